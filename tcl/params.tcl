@@ -1,0 +1,206 @@
+# ----------------------------------------------------------------------------
+# params.tcl   Slice dict loading, defaults and validation
+# ----------------------------------------------------------------------------
+
+source [file join [file dirname [info script]] template.tcl]
+
+namespace eval vusa::params {
+    variable keys   {cell style w_xor w_andor w_mux buffered drive inputs bits keeper}
+    variable types  {tap fa ha xor2 maj cbuf latch c42 rca}
+    variable styles {dpl srcpl mirror}
+
+    # Widths {Wn Wp} per style and block, in um
+    variable widths {
+        dpl    {w_xor {0.42 0.60} w_andor {0.42 0.60} w_mux {0.50 0.70}}
+        srcpl  {w_xor {0.42 0.60} w_andor {0.42 0.60} w_mux {0.50 0.70}}
+        mirror {w_xor {0.42 0.60} w_andor {0.42 0.60} w_mux {0.50 0.70}}
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Errors
+# ----------------------------------------------------------------------------
+
+proc vusa::params::fail {name key value why} {
+    return -code error -errorcode VUSA_DICT "vusa: $name: key $key = {$value}: $why"
+}
+
+# ----------------------------------------------------------------------------
+# Loading a dict file
+# ----------------------------------------------------------------------------
+
+# The file is evaluated in a safe interpreter, so a dict file can hold only
+# data and cannot touch the build.
+proc vusa::params::load {path} {
+    set name [file rootname [file tail $path]]
+    if {![file readable $path]} {
+        return -code error -errorcode VUSA_DICT "vusa: $name: dict file $path is missing"
+    }
+    set fh [open $path r]
+    set text [read $fh]
+    close $fh
+
+    set safe [interp create -safe]
+    set failed [catch {$safe eval $text} message]
+    if {!$failed && ![$safe eval {info exists slice}]} {
+        set failed 1
+        set message "no variable slice"
+    }
+    if {!$failed} {
+        set raw [$safe eval {set slice}]
+        if {[catch {dict size $raw}]} {
+            set failed 1
+            set message "slice is not a dict"
+        }
+    }
+    interp delete $safe
+    if {$failed} {
+        return -code error -errorcode VUSA_DICT "vusa: $name: dict file $path is garbled: $message"
+    }
+    return [complete $name $raw]
+}
+
+# ----------------------------------------------------------------------------
+# Defaults and checks
+# ----------------------------------------------------------------------------
+
+proc vusa::params::complete {name raw} {
+    variable keys
+    variable types
+    variable styles
+    variable widths
+
+    dict for {key value} $raw {
+        if {$key ni $keys} {
+            fail $name $key $value "unknown key"
+        }
+    }
+    if {![dict exists $raw cell]} {
+        fail $name cell "" "required key missing"
+    }
+    set type [dict get $raw cell]
+    if {$type ni $types} {
+        fail $name cell $type "unknown slice type, legal: $types"
+    }
+
+    set d [dict create cell $type style dpl buffered 1 drive 1 inputs single bits 8 keeper 1]
+    set d [dict merge $d $raw]
+
+    set style [dict get $d style]
+    if {$style ni $styles} {
+        fail $name style $style "legal: $styles"
+    }
+    set style_widths [dict get $widths $style]
+    foreach key {w_xor w_andor w_mux} {
+        if {![dict exists $raw $key]} {
+            dict set d $key [dict get $style_widths $key]
+        } elseif {$style eq "mirror"} {
+            fail $name $key [dict get $raw $key] "a mirror adder has no XOR, AND/OR or mux block"
+        }
+    }
+
+    foreach {key legal} {buffered {0 1} drive {1 2 4} inputs {single dual} keeper {0 1}} {
+        if {[dict get $d $key] ni $legal} {
+            fail $name $key [dict get $d $key] "legal: $legal"
+        }
+    }
+    set bits [dict get $d bits]
+    if {![string is integer -strict $bits] || $bits < 1 || $bits > 32} {
+        fail $name bits $bits "legal: 1 to 32"
+    }
+    if {[dict get $d drive] != 1 && ![dict get $d buffered]} {
+        fail $name drive [dict get $d drive] "a drive other than 1 needs buffered = 1"
+    }
+
+    foreach key {w_xor w_andor w_mux} {
+        check_pair $name $key [dict get $d $key]
+    }
+    check_name $name $d
+    dict set d name $name
+    return $d
+}
+
+# A width pair {Wn Wp}: each on the grid, each finger at least the minimum
+# width and at most the band's finger, at most four equal fingers.
+proc vusa::params::check_pair {name key pair} {
+    if {[catch {llength $pair} count] || $count != 2} {
+        fail $name $key $pair "expected a pair {Wn Wp}"
+    }
+    foreach width $pair side {n p} {
+        if {![string is double -strict $width]} {
+            fail $name $key $pair "$side width is not a number"
+        }
+        fingers $name $key $pair $side $width
+    }
+}
+
+# Finger count and finger width of one device, in um
+proc vusa::params::fingers {name key pair side width} {
+    set grid  [vusa::template::get grid]
+    set fmax  [vusa::template::get finger_max_$side]
+    set most  [vusa::template::get fingers_max]
+    set least [vusa::template::get width_min]
+
+    set units [expr {round($width / $grid)}]
+    if {abs($units * $grid - $width) > 1e-6} {
+        fail $name $key $pair "$side width $width is off the $grid um grid"
+    }
+    set fmax_units [expr {round($fmax / $grid)}]
+    set count [expr {($units + $fmax_units - 1) / $fmax_units}]
+    if {$count > $most} {
+        fail $name $key $pair "$side width $width needs $count fingers of at most $fmax um, legal: $most"
+    }
+    if {$units % $count} {
+        fail $name $key $pair "$side width $width does not split into $count equal fingers on the $grid um grid"
+    }
+    set finger [expr {($units / $count) * $grid}]
+    if {$finger < $least - 1e-6} {
+        fail $name $key $pair "$side finger $finger is under the $least um minimum"
+    }
+    return [list $count $finger]
+}
+
+# The cell name agrees with the dict: a drive suffix only on buffered
+# cells, and _dr exactly where the inputs are dual.
+proc vusa::params::check_name {name d} {
+    set type [dict get $d cell]
+    set dual [expr {[dict get $d inputs] eq "dual"}]
+    set has_dr [regexp {_dr(_[0-9]+)?$} $name]
+    if {$dual != $has_dr} {
+        fail $name inputs [dict get $d inputs] "the name must end in _dr exactly where inputs = dual"
+    }
+    if {![string match vusa_* $name]} {
+        fail $name cell $type "a library cell name starts with vusa_"
+    }
+    switch $type {
+        tap - rca {
+            return
+        }
+        fa {
+            set stem "vusa_fa_[dict get $d style]"
+            if {[dict get $d style] eq "mirror" && ![dict get $d buffered]} {
+                fail $name buffered 0 "a mirror adder is always buffered"
+            }
+        }
+        latch {
+            set stem vusa_latch_c2mos
+        }
+        default {
+            set stem "vusa_$type"
+        }
+    }
+    set suffix [expr {$dual ? "_dr" : ""}]
+    if {[dict get $d buffered]} {
+        append suffix "_[dict get $d drive]"
+    }
+    if {$name ne "$stem$suffix"} {
+        fail $name cell $type "the dict describes $stem$suffix"
+    }
+}
+
+# Finger count and finger width of one block side, for generators
+proc vusa::params::split {d key side} {
+    set pair [dict get $d $key]
+    set width [lindex $pair [expr {$side eq "n" ? 0 : 1}]]
+    return [fingers [dict get $d name] $key $pair $side $width]
+}

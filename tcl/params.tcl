@@ -22,6 +22,7 @@ namespace eval vusa::params {
 # ----------------------------------------------------------------------------
 
 proc vusa::params::fail {name key value why} {
+    set value [string trim [regsub -all {\s+} $value " "]]
     return -code error -errorcode VUSA_DICT "vusa: $name: key $key = {$value}: $why"
 }
 
@@ -141,17 +142,36 @@ proc vusa::params::fingers {name key pair side width} {
     set most  [vusa::template::get fingers_max]
     set least [vusa::template::get width_min]
 
+    if {!($width > 0 && $width <= $most * $fmax + $grid)} {
+        if {!($width > 0)} {
+            fail $name $key $pair "$side width $width is not positive"
+        }
+        if {$width > 1000.0} {
+            fail $name $key $pair "$side width $width is over [expr {$most * $fmax}] um"
+        }
+        set count [expr {int(ceil($width / $fmax - 1e-9))}]
+        fail $name $key $pair "$side width $width needs $count fingers of at most $fmax um, legal: $most"
+    }
     set units [expr {round($width / $grid)}]
     if {abs($units * $grid - $width) > 1e-6} {
         fail $name $key $pair "$side width $width is off the $grid um grid"
     }
+
+    # The fewest equal fingers that stay within the band and on the grid
     set fmax_units [expr {round($fmax / $grid)}]
-    set count [expr {($units + $fmax_units - 1) / $fmax_units}]
-    if {$count > $most} {
-        fail $name $key $pair "$side width $width needs $count fingers of at most $fmax um, legal: $most"
+    set least_count [expr {($units + $fmax_units - 1) / $fmax_units}]
+    if {$least_count > $most} {
+        fail $name $key $pair "$side width $width needs $least_count fingers of at most $fmax um, legal: $most"
     }
-    if {$units % $count} {
-        fail $name $key $pair "$side width $width does not split into $count equal fingers on the $grid um grid"
+    set count 0
+    for {set try $least_count} {$try <= $most} {incr try} {
+        if {$units % $try == 0} {
+            set count $try
+            break
+        }
+    }
+    if {!$count} {
+        fail $name $key $pair "$side width $width does not split into $least_count to $most equal fingers on the $grid um grid"
     }
     set finger [expr {($units / $count) * $grid}]
     if {$finger < $least - 1e-6} {
@@ -173,8 +193,18 @@ proc vusa::params::check_name {name d} {
         fail $name cell $type "a library cell name starts with vusa_"
     }
     switch $type {
-        tap - rca {
+        tap {
+            set stem vusa_tap
+        }
+        rca {
+            set expected "vusa_rca[dict get $d bits]"
+            if {$name ne $expected} {
+                fail $name cell $type "the dict describes $expected"
+            }
             return
+        }
+        xor2 {
+            set stem "vusa_xor2_[dict get $d style]"
         }
         fa {
             set stem "vusa_fa_[dict get $d style]"

@@ -1,0 +1,176 @@
+Design Review
+=============
+
+This document is the project's table of the findings from the review of the
+plan. Where two findings describe the same fault they are merged into one row.
+Each row gives the failing case, the fix that the plan takes and the test or
+run that covers it. Where the part is not built yet, the row names the build
+stage (the plan, Section 11) that brings its cover. Severity H stops CI or the
+product, and severity M breaks a requirement.
+
+1. Findings
+-----------
+
+The findings are listed below. The project is at the start of stage 1, and
+the rows that name a test or run (R1, R2, R11 and R12) name those of that
+stage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 5 30 32 28
+
+   * - ID
+     - Sev
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - H
+     - An nMOS gate below y = 0.48 um comes too close to the ptap pSD strip
+       of a kit cell in the flipped row (pSD.j), and a pMOS gate above
+       y = 3.30 um ends too close to the edge of the pSD band (pSD.i).
+     - The template limits nMOS gates to y = 0.48 to 1.44 um and pMOS gates
+       to y = 2.06 to 3.30 um, which makes one finger at most 0.96 um (n) and
+       1.24 um (p). Activ is kept at least 0.11 um inside both side edges
+       (the plan, Sections 2 and 3).
+     - ``signoff/extremes.toml``, which draws the DPL slice at its smallest
+       and largest legal widths and at drive 4 and runs drc, lvs and
+       abutment on them beside kit cells.
+   * - R2
+     - H
+     - A fault copy either keeps the unpatched GDS and passes, or runs a full
+       make that stops with an error on the broken cell and costs about
+       26 minutes.
+     - A fault's build remakes only the patched cell's GDS (and its schematic
+       for a design fault), and its ``fails`` names that cell's item (the
+       plan, Section 9).
+     - The faults check on every landing. Its two stage 1 faults
+       (``carry_select_layout`` and ``xnor_cut_layout``) each rebuild only
+       the GDS of the patched cell and name that cell's lvs item, and the
+       core-minutes are recorded per stage (the plan, Section 10). The
+       design faults follow in stage 3.
+   * - R3
+     - H
+     - Because the stock ihp-sg13g2 PDN has no macro grid and ``tapcell``
+       cuts rows at macros, the column's Metal1 rails stay unconnected and
+       the routed block fails LVS.
+     - The column carries Metal4 VDD and VSS straps over its tap slices,
+       joined to every row's rails, as its LEF supply pins. blocks/demo has
+       its own PDN script with a macro grid (the plan, Sections 6 and 7).
+     - Stage 7.
+   * - R4
+     - H
+     - In the library's Liberty the column's arcs would need about 479,000
+       side states (256 for CI to CO alone), far beyond any budget.
+     - The column is left out of the Liberty. OpenSTA ``write_timing_model``
+       writes a timing view for the flow only, and signoff does not judge it
+       (the plan, Section 6).
+     - Stage 7.
+   * - R5
+     - H
+     - Flipping bit 1 about its shared rail lays its CO pin on the CO pin of
+       bit 0, so full-height carry tracks short CO0 to CO1 and CI1 to CI2,
+       and shortened ones leave the carry open.
+     - The tiler draws each carry hop from CO of bit i to CI of bit i + 1 on
+       Metal2, with a Metal3 jog within 0.42 um of the row boundary (the
+       plan, Section 7).
+     - Stage 7.
+   * - R6
+     - H
+     - Timing-driven placement runs ``remove_buffers``, which deletes
+       ``vusa_cbuf_1`` (CO = CI), and repair may swap one adder for another
+       of the same function.
+     - Every Vusa instance is set dont_touch, every Vusa cell is in
+       DONT_USE_CELLS, and every cell has a distinct cell_footprint in the
+       Liberty (the plan, Section 6).
+     - Stage 4, and stage 6 for ``vusa_cbuf_1`` itself.
+   * - R7
+     - M
+     - QN follows D while CLK is high, but without a D-to-QN arc the liberty
+       check fails and the Verilog specify block lacks the path.
+     - The latch gets a negative-unate combinational D-to-QN arc, taken with
+       CLK held high, and a matching specify path (the plan, Section 5).
+     - Stage 3.
+   * - R8
+     - M
+     - Datasheets built from sign-off figures depend on a run that comes
+       after the build, which leaves a clean clone without their input and a
+       committed copy stale.
+     - Datasheets are made from the dict and the Liberty only. The bench
+       figures go to the study, which is written from the run's report.json
+       and compared by CI with the committed copy within 1 % (the plan,
+       Section 4).
+     - Stage 3 for the datasheets, stage 5 for the study comparison.
+   * - R9
+     - H
+     - Every side state of every arc on the full 7 x 7 grid comes to about
+       18,000 transients for the cells of stages 1 to 6, which is about
+       1.9 hours on 2 cores.
+     - Each arc is characterised in two passes. The first probes every side
+       state at two grid points, and the second runs the full grid for the
+       slowest state of each sense. One ngspice session runs one state at one
+       corner, and the run list is counted and timed before a cell is added
+       (the plan, Sections 5 and 10).
+     - Stage 3.
+   * - R10
+     - M
+     - A bare C2MOS storage node at 125 C drifts by 10 % of VDD in about
+       0.9 us and loses a stored 0 under a stopped or slow clock, far beyond
+       the few nanoseconds for which the logic check holds a vector.
+     - The library's latch is static, with a clocked keeper. The dynamic form
+       (``keeper = 0``) carries a longest clock-low time taken from a
+       retention bench at both corners (the plan, Section 1).
+     - Stage 2 for the keeper, stage 3 for the retention bench.
+   * - R11
+     - M
+     - Names built from cell, style and drive give a ``buffered = 0`` or
+       ``inputs = dual`` dict the name of the buffered cell, and cannot
+       produce ``vusa_tap_1`` or ``vusa_rca8``.
+     - A cell's name is the name of its dict file, and validation checks that
+       the name agrees with the dict (the plan, Section 1).
+     - The dict validation tests in ``tests/test_params.tcl``.
+   * - R12
+     - H
+     - Fault copies run on one core and repeat logic on every cell, the
+       column included, so six design faults overrun the sign-off share on
+       2 cores, and 14 row cells exceed the 500-junction abutment cap.
+     - Every fault names only the patched cell's item, the budget is kept in
+       core-minutes sized for 2 cores, and junctions past the cap are listed
+       in ``signoff/pending`` (the plan, Sections 9 and 10).
+     - The faults check on every landing, with its core-minutes recorded per
+       stage. Stage 3 for the design faults, stage 6 for the junction cap.
+
+2. Cases from the second review
+-------------------------------
+
+The three cases below concern what Liberty can describe. They are not in the
+plan's list of findings, and the parts they affect are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 35 25
+
+   * - ID
+     - Failing case
+     - Fix
+     - Covered by
+   * - S1
+     - The latch's setup time and minimum pulse width change with the load on
+       QN, which Liberty setup tables do not model.
+     - A buffer is placed between the storage node and QN, with the keeper
+       fed from the storage node, or the search is run at the largest QN
+       load.
+     - Stage 2 for the circuit, stage 3 for the search.
+   * - S2
+     - In an unbuffered adder an input pin conducts through the pass network
+       to an output, which makes the input load depend on the output load,
+       and Liberty cannot express that.
+     - Unbuffered row cells drive their pass network from inverters inside
+       the slice, so no input pin has a conducting path to an output.
+     - Stage 5.
+   * - S3
+     - Liberty holds only the slowest side state of each sense, so hold
+       analysis works with a delay that is too long.
+     - The fastest side state of each sense is characterised as well and
+       written as an arc with its own ``when``.
+     - Stage 3.

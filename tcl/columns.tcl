@@ -1,0 +1,182 @@
+# ----------------------------------------------------------------------------
+# columns.tcl   Transistor columns of a slice, placed left to right
+# ----------------------------------------------------------------------------
+
+namespace eval vusa::columns {
+    # Gate to contact centre, and the pitch of two gates that share a contact
+    variable half   0.285
+    variable shared 0.57
+    # Gate to gate across a diffusion break (Act.b between the two contacts)
+    variable broken 1.08
+    # Gate centre to the Activ end beyond its outer contact
+    variable reach  0.435
+    variable pad_y  1.75
+}
+
+# ----------------------------------------------------------------------------
+# Groups to columns
+# ----------------------------------------------------------------------------
+
+# A group is {gate NET n {LEFT RIGHT WIDTH} p {LEFT RIGHT WIDTH}}, either side
+# optional, WIDTH the total of the transistor. Wide transistors become equal
+# fingers in neighbouring columns, alternating source and drain.
+proc vusa::columns::expand {name groups} {
+    set columns {}
+    foreach group $groups {
+        set gate [dict get $group gate]
+        set count 1
+        set split {}
+        foreach side {n p} {
+            if {![dict exists $group $side]} continue
+            lassign [dict get $group $side] left right width
+            lassign [vusa::params::fingers $name $gate {} $side $width] fingers finger
+            dict set split $side [list $left $right $fingers $finger]
+            set count [expr {max($count, $fingers)}]
+        }
+        for {set k 0} {$k < $count} {incr k} {
+            set column [dict create gate $gate]
+            dict for {side entry} $split {
+                lassign $entry left right fingers finger
+                if {$k >= $fingers} continue
+                if {$k % 2} {
+                    dict set column $side [list $right $left $finger]
+                } else {
+                    dict set column $side [list $left $right $finger]
+                }
+            }
+            lappend columns $column
+        }
+    }
+    return $columns
+}
+
+# ----------------------------------------------------------------------------
+# Placement
+# ----------------------------------------------------------------------------
+
+# Places columns, draws diffusion, gates and gate pads, and returns
+# {width W terminals {{net band x ybottom ytop} ...} pads {{net x y} ...}}.
+proc vusa::columns::place {columns} {
+    variable half
+    variable shared
+    variable broken
+    variable reach
+    variable pad_y
+
+    set margin  [vusa::template::get activ_margin]
+    set first   [expr {$margin + $reach}]
+    set xs {}
+    set last [dict create]
+    set previous ""
+
+    # Gate positions
+    foreach column $columns {
+        set x $first
+        if {$previous ne ""} {
+            set x [expr {$previous + $shared}]
+        }
+        foreach side {n p} {
+            if {![dict exists $column $side] || ![dict exists $last $side]} continue
+            lassign [dict get $last $side] lx lright
+            set left [lindex [dict get $column $side] 0]
+            set need [expr {($lx == $previous && $lright eq $left) ? $shared : $broken}]
+            set x [expr {max($x, $lx + $need)}]
+        }
+        set x [vusa::draw::snap $x]
+        foreach side {n p} {
+            if {[dict exists $column $side]} {
+                dict set last $side [list $x [lindex [dict get $column $side] 1]]
+            }
+        }
+        lappend xs $x
+        set previous $x
+    }
+    set right_edge [expr {[lindex $xs end] + $reach + $margin}]
+    set site [vusa::template::get site_width]
+    set width [expr {ceil($right_edge / $site - 1e-6) * $site}]
+
+    # Diffusion chains and their contact regions
+    set terminals {}
+    foreach side {n p} {
+        set chain {}
+        foreach column $columns x $xs {
+            if {![dict exists $column $side]} {
+                set terminals [concat $terminals [chain $side $chain]]
+                set chain {}
+                continue
+            }
+            lassign [dict get $column $side] left right finger
+            if {[llength $chain] && [lindex $chain end 2] ne $left} {
+                set terminals [concat $terminals [chain $side $chain]]
+                set chain {}
+            }
+            lappend chain [list $x $left $right $finger]
+        }
+        set terminals [concat $terminals [chain $side $chain]]
+    }
+
+    # Gates and pads
+    set pads {}
+    set gl [vusa::template::get gate_length]
+    set endcap [vusa::draw::r gate_endcap]
+    foreach column $columns x $xs {
+        set net [dict get $column gate]
+        set bottom [expr {$pad_y - 0.15}]
+        set top    [expr {$pad_y + 0.15}]
+        if {[dict exists $column n]} {
+            set bottom [expr {[lindex [vusa::template::get ngate_y] 0] - $endcap}]
+        }
+        if {[dict exists $column p]} {
+            set top [expr {[lindex [vusa::template::get pgate_y] 1] + $endcap}]
+        }
+        vusa::draw::rect poly [expr {$x - $gl / 2}] $bottom [expr {$x + $gl / 2}] $top $net
+        vusa::draw::pcontact $x $pad_y $net
+        lappend pads [list $net $x $pad_y]
+    }
+
+    return [dict create width $width terminals $terminals pads $pads xs $xs]
+}
+
+# Diffusion of one chain of abutting transistors. Returns its contact
+# regions as {net band x ybottom ytop}, the y range being the Activ already
+# drawn there.
+proc vusa::columns::chain {side chain} {
+    variable half
+    variable reach
+    if {![llength $chain]} {
+        return {}
+    }
+    set layer [expr {$side eq "n" ? "ndiff" : "pdiff"}]
+    set regions {}
+
+    foreach device $chain {
+        lassign $device x left right finger
+        lassign [span $side $finger] y1 y2
+        vusa::draw::rect $layer [expr {$x - $reach}] $y1 [expr {$x + $reach}] $y2
+    }
+
+    # Left end, shared regions between gates, right end
+    lassign [lindex $chain 0] x left right finger
+    lappend regions [list $left $side [expr {$x - $half}] {*}[span $side $finger]]
+    for {set k 1} {$k < [llength $chain]} {incr k} {
+        lassign [lindex $chain [expr {$k - 1}]] xa - net fa
+        lassign [lindex $chain $k] xb - - fb
+        lassign [span $side [expr {min($fa, $fb)}]] y1 y2
+        vusa::draw::rect $layer $xa $y1 $xb $y2
+        lappend regions [list $net $side [expr {($xa + $xb) / 2.0}] $y1 $y2]
+    }
+    lassign [lindex $chain end] x left right finger
+    lappend regions [list $right $side [expr {$x + $half}] {*}[span $side $finger]]
+    return $regions
+}
+
+# Channel y range of a finger: nMOS from the bottom of its band, pMOS from
+# the top of its band
+proc vusa::columns::span {side finger} {
+    if {$side eq "n"} {
+        set y1 [lindex [vusa::template::get ngate_y] 0]
+        return [list $y1 [expr {$y1 + $finger}]]
+    }
+    set y2 [lindex [vusa::template::get pgate_y] 1]
+    return [list [expr {$y2 - $finger}] $y2]
+}

@@ -1,0 +1,126 @@
+# ----------------------------------------------------------------------------
+# draw.tcl   Layout primitives as shape lists, painted in Magic
+# ----------------------------------------------------------------------------
+
+namespace eval vusa::draw {
+    variable shapes {}
+    variable ports  {}
+
+    # Rule values used by the primitives, in um
+    variable rule [dict create \
+        cont            0.16 \
+        cont_activ      0.07 \
+        cont_gate       0.14 \
+        m1_endcap       0.05 \
+        poly_cont       0.07 \
+        via             0.20 \
+        via_endcap      0.045 \
+        m1_width        0.16 \
+        m2_width        0.20 \
+        m1_space        0.18 \
+        m2_space        0.21 \
+        via_space       0.21 \
+        m1_area         0.09 \
+        m2_area         0.144 \
+        gate_endcap     0.18 \
+    ]
+}
+
+proc vusa::draw::r {key} {
+    variable rule
+    return [dict get $rule $key]
+}
+
+proc vusa::draw::reset {} {
+    variable shapes {}
+    variable ports {}
+}
+
+# ----------------------------------------------------------------------------
+# Shapes
+# ----------------------------------------------------------------------------
+
+# Every shape is {layer x1 y1 x2 y2 net} in um, snapped to the 0.005 grid
+proc vusa::draw::snap {value} {
+    return [expr {round($value / 0.005) * 0.005}]
+}
+
+proc vusa::draw::rect {layer x1 y1 x2 y2 {net ""}} {
+    variable shapes
+    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
+    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
+    set shape [list $layer [snap $x1] [snap $y1] [snap $x2] [snap $y2] $net]
+    lappend shapes $shape
+    return $shape
+}
+
+# Centred box
+proc vusa::draw::cbox {layer x y width height {net ""}} {
+    return [rect $layer [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] \
+        [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}] $net]
+}
+
+# Diffusion contact with its Metal1 endcaps along x
+proc vusa::draw::dcontact {type x y net} {
+    set c [r cont]
+    cbox [expr {$type eq "n" ? "ndc" : "pdc"}] $x $y $c $c $net
+    return [cbox m1 $x $y [expr {$c + 2 * [r m1_endcap]}] $c $net]
+}
+
+# Poly contact: poly pad, contact and a Metal1 pad large enough for M1.d
+proc vusa::draw::pcontact {x y net} {
+    set c [r cont]
+    set pad [expr {$c + 2 * [r poly_cont]}]
+    cbox poly $x $y $pad $pad $net
+    cbox pc $x $y $c $c $net
+    return [cbox m1 $x $y [expr {$c + 0.10}] [expr {$c + 0.20}] $net]
+}
+
+# Via1 with Metal1 endcaps along x and Metal2 endcaps along y
+proc vusa::draw::via1 {x y net} {
+    set v [r via]
+    set long [expr {$v + 2 * [r via_endcap]}]
+    cbox v1 $x $y $v $v $net
+    cbox m1 $x $y $long $v $net
+    cbox m2 $x $y $v $long $net
+}
+
+# ----------------------------------------------------------------------------
+# Ports
+# ----------------------------------------------------------------------------
+
+# A port label on a Metal1 box, with its LEF class and use
+proc vusa::draw::port {name box class use} {
+    variable ports
+    lappend ports [list $name $box $class $use]
+}
+
+# ----------------------------------------------------------------------------
+# Painting in Magic
+# ----------------------------------------------------------------------------
+
+# Diffusions first, so that poly over them becomes a transistor, then cuts
+# and metals on top.
+proc vusa::draw::paint {} {
+    variable shapes
+    variable ports
+    set order {nwell ndiff pdiff ptap ntap poly ndc pdc pc ptapc ntapc m1 v1 m2}
+    foreach layer $order {
+        foreach shape $shapes {
+            lassign $shape kind x1 y1 x2 y2
+            if {$kind ne $layer} continue
+            box ${x1}um ${y1}um ${x2}um ${y2}um
+            paint $kind
+        }
+    }
+    set index 0
+    foreach port $ports {
+        lassign $port name rect class use
+        lassign $rect x1 y1 x2 y2
+        box ${x1}um ${y1}um ${x2}um ${y2}um
+        label $name c metal1
+        port make [incr index]
+        port class $class
+        port use $use
+    }
+}

@@ -3,14 +3,16 @@
 # ----------------------------------------------------------------------------
 
 namespace eval vusa::columns {
-    # Gate to contact centre, and the pitch of two gates that share a contact
-    variable half   0.285
-    variable shared 0.57
-    # Gate to gate across a diffusion break (Act.b between the two contacts)
-    variable broken 1.08
+    # Gate to contact centre, the pitch of two gates that share a contact,
+    # and of two gates across a diffusion break (Act.b needs 1.33 um), all
+    # on the routing lattice
+    variable half   0.41
+    variable shared 0.82
+    variable broken 1.64
     # Gate centre to the Activ end beyond its outer contact
-    variable reach  0.435
-    variable pad_y  1.75
+    variable reach  0.56
+    variable pad_y  1.675
+    variable pad_rows {1.29 1.675 2.06}
 }
 
 # ----------------------------------------------------------------------------
@@ -33,8 +35,9 @@ proc vusa::columns::expand {name groups} {
             dict set split $side [list $left $right $fingers $finger]
             set count [expr {max($count, $fingers)}]
         }
+        set part [expr {[dict exists $group part] ? [dict get $group part] : 0}]
         for {set k 0} {$k < $count} {incr k} {
-            set column [dict create gate $gate]
+            set column [dict create gate $gate part $part]
             dict for {side entry} $split {
                 lassign $entry left right fingers finger
                 if {$k >= $fingers} continue
@@ -62,6 +65,7 @@ proc vusa::columns::place {columns} {
     variable broken
     variable reach
     variable pad_y
+    variable pad_rows
 
     set margin  [vusa::template::get activ_margin]
     set first   [expr {$margin + $reach}]
@@ -70,10 +74,22 @@ proc vusa::columns::place {columns} {
     set previous ""
 
     # Gate positions
+    set part [dict get [lindex $columns 0] part]
+    set gaps {}
     foreach column $columns {
         set x $first
         if {$previous ne ""} {
             set x [expr {$previous + $shared}]
+        }
+
+        # Three empty lattice columns between parts carry the nets that the
+        # parts share, and their pins
+        if {[dict get $column part] != $part} {
+            set x [expr {$previous + $broken + 6 * $half}]
+            lappend gaps [list [expr {$previous + 2 * $half}] [expr {$previous + 3 * $half}] \
+                               [expr {$previous + 4 * $half}]]
+            set last [dict create]
+            set part [dict get $column part]
         }
         foreach side {n p} {
             if {![dict exists $column $side] || ![dict exists $last $side]} continue
@@ -99,7 +115,13 @@ proc vusa::columns::place {columns} {
     set terminals {}
     foreach side {n p} {
         set chain {}
+        set part [dict get [lindex $columns 0] part]
         foreach column $columns x $xs {
+            if {[dict get $column part] != $part} {
+                set terminals [concat $terminals [chain $side $chain]]
+                set chain {}
+                set part [dict get $column part]
+            }
             if {![dict exists $column $side]} {
                 set terminals [concat $terminals [chain $side $chain]]
                 set chain {}
@@ -115,14 +137,31 @@ proc vusa::columns::place {columns} {
         set terminals [concat $terminals [chain $side $chain]]
     }
 
-    # Gates and pads
+    # Gates, and the rows where each gate can take its contact: between
+    # its own nMOS and pMOS with Cnt.e kept, the middle row always
     set pads {}
     set gl [vusa::template::get gate_length]
     set endcap [vusa::draw::r gate_endcap]
+    set keep [expr {[vusa::draw::r cont] / 2.0 + 0.14}]
     foreach column $columns x $xs {
         set net [dict get $column gate]
-        set bottom [expr {$pad_y - 0.15}]
-        set top    [expr {$pad_y + 0.15}]
+        set rows {}
+        foreach y $pad_rows {
+            set fits 1
+            if {[dict exists $column n] && $y < $pad_y} {
+                lassign [span n [lindex [dict get $column n] 2]] - ntop
+                set fits [expr {$y - $keep >= $ntop}]
+            }
+            if {[dict exists $column p] && $y > $pad_y} {
+                lassign [span p [lindex [dict get $column p] 2]] pbottom
+                set fits [expr {$y + $keep <= $pbottom}]
+            }
+            if {$fits} {
+                lappend rows $y
+            }
+        }
+        set bottom [expr {[lindex $rows 0] - 0.15}]
+        set top    [expr {[lindex $rows end] + 0.15}]
         if {[dict exists $column n]} {
             set bottom [expr {[lindex [vusa::template::get ngate_y] 0] - $endcap}]
         }
@@ -130,11 +169,10 @@ proc vusa::columns::place {columns} {
             set top [expr {[lindex [vusa::template::get pgate_y] 1] + $endcap}]
         }
         vusa::draw::rect poly [expr {$x - $gl / 2}] $bottom [expr {$x + $gl / 2}] $top $net
-        vusa::draw::pcontact $x $pad_y $net
-        lappend pads [list $net $x $pad_y]
+        lappend pads [list $net $x $rows]
     }
 
-    return [dict create width $width terminals $terminals pads $pads xs $xs]
+    return [dict create width $width terminals $terminals pads $pads xs $xs gaps $gaps]
 }
 
 # Diffusion of one chain of abutting transistors. Returns its contact
@@ -163,7 +201,7 @@ proc vusa::columns::chain {side chain} {
         lassign [lindex $chain $k] xb - - fb
         lassign [span $side [expr {min($fa, $fb)}]] y1 y2
         vusa::draw::rect $layer $xa $y1 $xb $y2
-        lappend regions [list $net $side [expr {($xa + $xb) / 2.0}] $y1 $y2]
+        lappend regions [list $net $side [expr {$xa + $half}] $y1 $y2]
     }
     lassign [lindex $chain end] x left right finger
     lappend regions [list $right $side [expr {$x + $half}] {*}[span $side $finger]]

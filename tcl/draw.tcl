@@ -42,7 +42,7 @@ proc vusa::draw::reset {} {
 
 # Every shape is {layer x1 y1 x2 y2 net} in um, snapped to the 0.005 grid
 proc vusa::draw::snap {value} {
-    return [expr {round($value / 0.005) * 0.005}]
+    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
 }
 
 proc vusa::draw::rect {layer x1 y1 x2 y2 {net ""}} {
@@ -60,28 +60,34 @@ proc vusa::draw::cbox {layer x y width height {net ""}} {
         [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}] $net]
 }
 
-# Diffusion contact with its Metal1 endcaps along x
-proc vusa::draw::dcontact {type x y net} {
+# Diffusion contact with its Metal1 endcaps along y, or along x
+proc vusa::draw::dcontact {type x y net {along y}} {
     set c [r cont]
+    set long [expr {$c + 2 * [r m1_endcap]}]
     cbox [expr {$type eq "n" ? "ndc" : "pdc"}] $x $y $c $c $net
-    return [cbox m1 $x $y [expr {$c + 2 * [r m1_endcap]}] $c $net]
+    if {$along eq "x"} {
+        return [cbox m1 $x $y $long $c $net]
+    }
+    return [cbox m1 $x $y $c $long $net]
 }
 
-# Poly contact: poly pad, contact and a Metal1 pad large enough for M1.d
+# Poly contact: poly pad, contact and a Metal1 pad with endcaps along x
 proc vusa::draw::pcontact {x y net} {
     set c [r cont]
     set pad [expr {$c + 2 * [r poly_cont]}]
     cbox poly $x $y $pad $pad $net
     cbox pc $x $y $c $c $net
-    return [cbox m1 $x $y [expr {$c + 0.10}] [expr {$c + 0.20}] $net]
+    return [cbox m1 $x $y [expr {$c + 2 * [r m1_endcap]}] $c $net]
 }
 
-# Via1 with Metal1 endcaps along x and Metal2 endcaps along y
+# Via1 with Metal1 endcaps along x and Metal2 endcaps along y; Metal1
+# also encloses the cut box by 0.005 um on the other sides
 proc vusa::draw::via1 {x y net} {
     set v [r via]
     set long [expr {$v + 2 * [r via_endcap]}]
+    set short [expr {$v + 0.01}]
     cbox v1 $x $y $v $v $net
-    cbox m1 $x $y $long $v $net
+    cbox m1 $x $y $long $short $net
     cbox m2 $x $y $v $long $net
 }
 
@@ -109,18 +115,18 @@ proc vusa::draw::paint {} {
         foreach shape $shapes {
             lassign $shape kind x1 y1 x2 y2
             if {$kind ne $layer} continue
-            box ${x1}um ${y1}um ${x2}um ${y2}um
-            paint $kind
+            ::magic::box ${x1}um ${y1}um ${x2}um ${y2}um
+            ::magic::paint $kind
         }
     }
     set index 0
     foreach port $ports {
         lassign $port name rect class use
         lassign $rect x1 y1 x2 y2
-        box ${x1}um ${y1}um ${x2}um ${y2}um
-        label $name c metal1
-        port make [incr index]
-        port class $class
-        port use $use
+        ::magic::box ${x1}um ${y1}um ${x2}um ${y2}um
+        ::magic::label $name c metal1
+        ::magic::port make [incr index]
+        ::magic::port class $class
+        ::magic::port use $use
     }
 }

@@ -32,28 +32,29 @@ proc vusa::fa::netlist {d} {
     set mux   [dict get $d w_mux]
     set drive [dict get $d drive]
 
-    # Input complements
+    # Sum half: its own input complements, XOR and XNOR in DPL, and the sum
+    # multiplexer with its own carry-in complement
     vusa::netlist::inverter A  A_N  $complement
     vusa::netlist::inverter B  B_N  $complement
     vusa::netlist::inverter CI CI_N $complement
-
-    # XOR and XNOR in DPL
     branch X  A_N B   B   A   $xor
     branch X  A   B_N B_N A_N $xor
     branch XN B   A   A   B_N $xor
     branch XN B_N A_N A_N B   $xor
-
-    # NAND and NOR without supply connections
-    branch ND A B_N A A_N $andor
-    branch ND B A_N B B_N $andor
-    branch NR A A_N A B_N $andor
-    branch NR B B_N B A_N $andor
-
-    # Output multiplexers selected by the carry input
     branch SN  CI   X  CI_N X  $mux
     branch SN  CI_N XN CI   XN $mux
-    branch CON CI   NR CI_N NR $mux
-    branch CON CI_N ND CI   ND $mux
+
+    # Carry half: NAND and NOR without supply connections, and the carry
+    # multiplexer, each half with complements of its own
+    vusa::netlist::inverter A  A_N2  $complement
+    vusa::netlist::inverter B  B_N2  $complement
+    vusa::netlist::inverter CI CI_N2 $complement
+    branch ND A B_N2 A A_N2 $andor
+    branch ND B A_N2 B B_N2 $andor
+    branch NR A A_N2 A B_N2 $andor
+    branch NR B B_N2 B A_N2 $andor
+    branch CON CI    NR CI_N2 NR $mux
+    branch CON CI_N2 ND CI    ND $mux
 
     # Output inverters
     set pair [list [expr {$drive * [lindex $output 0]}] [expr {$drive * [lindex $output 1]}]]

@@ -1,0 +1,57 @@
+# ----------------------------------------------------------------------------
+# layout.tcl   Paints one slice in Magic and writes mag, GDS, LEF
+# ----------------------------------------------------------------------------
+
+set here [file dirname [file normalize [info script]]]
+foreach file {params.tcl draw.tcl columns.tcl route.tcl slice.tcl} {
+    source [file join $here $file]
+}
+
+proc vusa::layout_main {dict_path build} {
+    set d [vusa::params::load $dict_path]
+    set name [dict get $d name]
+    set type [dict get $d cell]
+    source [file join $::here layout $type.tcl]
+    set result [vusa::${type}::layout $d]
+    set width [dict get $result width]
+
+    # Fresh cell
+    file mkdir [file join $build mag] [file join $build gds raw] [file join $build lef]
+    cd [file join $build mag]
+    file delete -force $name.mag
+    drc off
+    load $name -silent
+    select top cell
+    erase *
+    vusa::draw::paint
+
+    box 0um 0um ${width}um [vusa::template::get height]um
+    property FIXED_BBOX [box values]
+    property LEFclass CORE
+    property LEFsite CoreSite
+    property LEFsymmetry "X Y"
+
+    # Quick rule check in Magic; the sign-off deck stays the judge
+    drc style drc(full)
+    drc on
+    select top cell
+    drc check
+    drc catchup
+    set errors [drc listall why]
+    puts "vusa: $name: width $width um, Magic DRC [expr {[llength $errors] / 2}] rule groups"
+    foreach {why boxes} $errors {
+        puts "vusa: $name: drc: $why at [lrange [lindex $boxes 0] 0 3] ([llength $boxes] boxes)"
+    }
+
+    save $name
+    gds write [file join .. gds raw $name.gds]
+    lef write [file join .. lef $name.lef]
+}
+
+if {[catch {vusa::layout_main $env(VUSA_DICT) $env(VUSA_BUILD)} message]} {
+    puts stderr $message
+    puts stderr $::errorInfo
+    quit -noprompt
+    exit 1
+}
+quit -noprompt

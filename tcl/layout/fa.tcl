@@ -1,0 +1,68 @@
+# ----------------------------------------------------------------------------
+# fa.tcl   Layout of the alternative-structure full adder
+# ----------------------------------------------------------------------------
+
+namespace eval vusa::fa {
+    variable complement {0.50 0.74}
+    variable output     {0.74 1.12}
+}
+
+# One column group: gate net, nMOS {left right width}, pMOS {left right width}
+proc vusa::fa::group {gate n p} {
+    set group [dict create gate $gate]
+    if {[llength $n]} { dict set group n $n }
+    if {[llength $p]} { dict set group p $p }
+    return $group
+}
+
+proc vusa::fa::layout {d} {
+    variable complement
+    variable output
+    if {[dict get $d style] ne "dpl" || ![dict get $d buffered] || [dict get $d inputs] ne "single"} {
+        return -code error "vusa: [dict get $d name]: only the buffered single-rail DPL adder is drawn so far"
+    }
+    lassign [dict get $d w_xor]   xn xp
+    lassign [dict get $d w_andor] an ap
+    lassign [dict get $d w_mux]   mn mp
+    lassign $complement cn cp
+    set drive [dict get $d drive]
+    set on [expr {$drive * [lindex $output 0]}]
+    set op [expr {$drive * [lindex $output 1]}]
+
+    # Sum half: output and carry-in inverters, sum multiplexer, XOR/XNOR
+    # with its own input complements
+    set sum [list \
+        [group SN    [list S     VSS   $on] [list S     VDD   $op]] \
+        [group CI    [list VSS   CI_N  $cn] [list VDD   CI_N  $cp]] \
+        [group CI_N  [list XN    SN    $mn] [list X     SN    $mp]] \
+        [group CI    [list SN    X     $mn] [list SN    XN    $mp]] \
+        [group B     [list VSS   B_N   $cn] [list VDD   B_N   $cp]] \
+        [group A     [list B_N   X     $xn] [list B_N   XN    $xp]] \
+        [group B     [list A     XN    $xn] [list A     X     $xp]] \
+        [group B_N   [list XN    A_N   $xn] [list X     A_N   $xp]] \
+        [group A_N   [list X     B     $xn] [list XN    B     $xp]] \
+        [group A     [list A_N   VSS   $cn] [list A_N   VDD   $cp]]]
+
+    # Carry half: its own input complements, NAND/NOR, carry multiplexer
+    # with its own carry-in complement, output inverter
+    set carry [list \
+        [group B     [list VSS   B_N2  $cn] [list VDD   B_N2  $cp]] \
+        [group A     [list VSS   A_N2  $cn] [list VDD   A_N2  $cp]] \
+        [group B     [list B_N2  NR    $an] [list A_N2  NR    $ap]] \
+        [group A     [list NR    A_N2  $an] [list NR    B_N2  $ap]] \
+        [group B     [list A_N2  ND    $an] [list B_N2  ND    $ap]] \
+        [group A     [list ND    B_N2  $an] [list ND    A_N2  $ap]] \
+        [group CI    [list NR    CON   $mn] [list ND    CON   $mp]] \
+        [group CI_N2 [list CON   ND    $mn] [list CON   NR    $mp]] \
+        [group CI    [list CI_N2 VSS   $cn] [list CI_N2 VDD   $cp]] \
+        [group CON   [list VSS   CO    $on] [list VDD   CO    $op]]]
+
+    set groups {}
+    foreach part {0 1} list [list $sum $carry] {
+        foreach group $list {
+            lappend groups [dict replace $group part $part]
+        }
+    }
+
+    return [vusa::slice::build [dict get $d name] $groups {A B CI S CO}]
+}

@@ -1,0 +1,458 @@
+# ----------------------------------------------------------------------------
+# slice.tcl   Rails, contacts, routing and pins of a row slice
+# ----------------------------------------------------------------------------
+
+namespace eval vusa::slice {
+    # Contact rows, in the order they are offered to nets
+    variable rows_n  {0.905 1.29 0.52}
+    variable rows_p  {2.83 2.445 3.215}
+    variable vss_row 0.52
+    variable vdd_row 3.215
+    variable lattice_y {0.52 8}
+    variable gap_rows  {4 1 6 2 5 0 7 3}
+}
+
+# ----------------------------------------------------------------------------
+# Rails and wells
+# ----------------------------------------------------------------------------
+
+proc vusa::slice::frame {width} {
+    lassign [vusa::template::get vss_rail] v1 v2
+    lassign [vusa::template::get vdd_rail] d1 d2
+    lassign [vusa::template::get nwell_y] w1 w2
+    set over [vusa::template::get nwell_overhang]
+    vusa::draw::rect nwell [expr {-$over}] $w1 [expr {$width + $over}] $w2
+    vusa::draw::rect m1 0 $v1 $width $v2 VSS
+    vusa::draw::rect m1 0 $d1 $width $d2 VDD
+    vusa::draw::port VSS [list 0 $v1 $width $v2] inout ground
+    vusa::draw::port VDD [list 0 $d1 $width $d2] inout power
+}
+
+# ----------------------------------------------------------------------------
+# Contacts
+# ----------------------------------------------------------------------------
+
+# Dogbone Activ that reaches a contact row, and the contact itself
+proc vusa::slice::contact {band x y ylo yhi net along} {
+    set layer [expr {$band eq "n" ? "ndiff" : "pdiff"}]
+    set reach [expr {[vusa::draw::r cont] / 2.0 + [vusa::draw::r cont_activ]}]
+    vusa::draw::rect $layer [expr {$x - $reach}] [expr {min($ylo, $y - $reach)}] \
+        [expr {$x + $reach}] [expr {max($yhi, $y + $reach)}]
+    vusa::draw::dcontact $band $x $y $net $along
+}
+
+# Supply contacts sit next to their rail with a strap to it. Signal
+# contacts are left to the router, which picks one row in the band.
+proc vusa::slice::terminals {terminals} {
+    variable vss_row
+    variable vdd_row
+    set signals {}
+    set half [expr {[vusa::draw::r m1_width] / 2.0}]
+    foreach terminal $terminals {
+        lassign $terminal net band x ylo yhi
+        switch $net {
+            VSS {
+                contact $band $x $vss_row $ylo $yhi VSS x
+                vusa::draw::rect m1 [expr {$x - $half}] 0 [expr {$x + $half}] $vss_row VSS
+            }
+            VDD {
+                contact $band $x $vdd_row $ylo $yhi VDD x
+                vusa::draw::rect m1 [expr {$x - $half}] $vdd_row [expr {$x + $half}] 3.78 VDD
+            }
+            default {
+                lappend signals $terminal
+            }
+        }
+    }
+    return $signals
+}
+
+# ----------------------------------------------------------------------------
+# Routing
+# ----------------------------------------------------------------------------
+
+proc vusa::slice::route {width signals pads pins gaps} {
+    variable lattice_y
+    variable rows_n
+    variable rows_p
+    variable vss_row
+    variable gap_rows
+    set x0 [expr {[vusa::template::get activ_margin] + $vusa::columns::reach - $vusa::columns::half}]
+    set nx [expr {int(floor(($width - $x0) / $vusa::route::pitch_x)) + 1}]
+    vusa::route::reset $x0 $nx {*}$lattice_y
+    vusa::route::obstacles
+
+    # Parts of the slice as column ranges, split at the gaps
+    set ranges {}
+    set lo 0
+    foreach gap $gaps {
+        lassign $gap xa - xb
+        set ca [lindex [vusa::route::node m1 $xa [lindex $lattice_y 0]] 1]
+        set cb [lindex [vusa::route::node m1 $xb [lindex $lattice_y 0]] 1]
+        lappend ranges [list $lo $ca]
+        set lo $cb
+    }
+    lappend ranges [list $lo [expr {$nx - 1}]]
+
+    # Candidates of every terminal by net and part
+    set terminals [dict create]
+    set regions [dict create]
+    foreach signal $signals {
+        lassign $signal net band x ylo yhi
+        set candidates {}
+        foreach row [expr {$band eq "n" ? $rows_n : $rows_p}] {
+            set node [vusa::route::node m1 $x $row]
+            lappend candidates [list $node ch]
+            dict set regions $net,[lindex $node 1],[lindex $node 2] [list $band $ylo $yhi]
+        }
+        dict lappend terminals $net@[part_of $ranges [lindex $candidates 0 0 1]] $candidates
+    }
+    foreach pad $pads {
+        lassign $pad net x rows
+        set candidates {}
+        foreach y $rows {
+            set node [vusa::route::node m1 $x $y]
+            lappend candidates [list $node ch]
+            dict set regions $net,[lindex $node 1],[lindex $node 2] pad
+        }
+        dict lappend terminals $net@[part_of $ranges [lindex $candidates 0 0 1]] $candidates
+    }
+
+    # A net in two neighbouring parts crosses the gap between them on a row
+    # of its own: each part's piece ends at its side of the gap
+    set joins {}
+    for {set k 0} {$k < [llength $gaps]} {incr k} {
+        set right [expr {$k + 1}]
+        set cross [lsort [lmap key [dict keys $terminals] {
+            lassign [split $key @] net part
+            expr {$part == $k && [dict exists $terminals $net@$right] ? $net : [continue]}
+        }]]
+        if {[llength $cross] > [llength $gap_rows]} {
+            return -code error "vusa: route: [llength $cross] nets cross gap $k, rows for [llength $gap_rows]"
+        }
+        set ca [lindex $ranges $k 1]
+        set cb [lindex $ranges $right 0]
+        foreach net $cross row $gap_rows {
+            if {$net eq ""} break
+            dict lappend terminals $net@$k [list [list [list m1 $ca $row] m1]]
+            dict lappend terminals $net@$right [list [list [list m1 $cb $row] m1]]
+            lappend joins [list $net $ca $cb $row]
+        }
+    }
+
+    # Pins land on lattice nodes that lie on a Metal2 track crossing
+    set pin_nodes {}
+    set pitch_x [vusa::template::get m2_track_x]
+    set pitch_y [vusa::template::get m1_track_y]
+    for {set i 0} {$i < $nx} {incr i} {
+        for {set j 1} {$j < [lindex $lattice_y 1] - 1} {incr j} {
+            lassign [vusa::route::xy $i $j] x y
+            set dx [expr {abs($x - $pitch_x * round($x / $pitch_x))}]
+            set dy [expr {abs($y - $pitch_y * round($y / $pitch_y))}]
+            if {$dx <= 0.05 && $dy <= 0.04 && $x > 0.3 && $x < $width - 0.3} {
+                lappend pin_nodes [list m1 $i $j]
+            }
+        }
+    }
+    set gap_pins {}
+    foreach join $joins {
+        lassign $join net ca cb row
+        if {$net ni $pins || $net in [dict keys $gap_pins]} continue
+        lassign [vusa::route::xy $ca $row] xa y
+        lassign [vusa::route::xy $cb $row] xb
+        set middle [expr {($xa + $xb) / 2.0}]
+        set px [expr {$pitch_x * round($middle / $pitch_x)}]
+        set py [expr {$pitch_y * round($y / $pitch_y)}]
+        set hx [expr {[vusa::draw::r via] / 2.0 + [vusa::draw::r via_endcap]}]
+        set hy [expr {[vusa::draw::r via] / 2.0 + 0.005}]
+        dict set gap_pins $net [list [expr {$px - $hx}] [expr {min($y - 0.08, $py - $hy)}] \
+                                     [expr {$px + $hx}] [expr {max($y + 0.08, $py + $hy)}]]
+    }
+    foreach net $pins {
+        if {[dict exists $gap_pins $net]} continue
+        foreach part [lsort -integer -decreasing [lmap key [dict keys $terminals] {
+                expr {[lindex [split $key @] 0] eq $net ? [lindex [split $key @] 1] : [continue]}}]] {
+            lassign [lindex $ranges $part] lo hi
+            set candidates [lmap node $pin_nodes {
+                expr {[lindex $node 1] >= $lo && [lindex $node 1] <= $hi ? [list $node pn] : [continue]}
+            }]
+            if {[llength $candidates]} {
+                dict lappend terminals $net@$part $candidates
+                break
+            }
+        }
+    }
+
+    # Nets with most terminals first, each kept within its part
+    set order [lsort -integer -decreasing -index 1 [lmap key [lsort [dict keys $terminals]] {
+        list $key [llength [dict get $terminals $key]]
+    }]]
+    set nets [dict create]
+    set bounds [dict create]
+    foreach entry $order {
+        set key [lindex $entry 0]
+        dict set nets $key [dict get $terminals $key]
+        dict set bounds $key [lindex $ranges [lindex [split $key @] 1]]
+    }
+
+    # A lone piece of Metal1 that cannot grow to M1.d makes its nodes dearer
+    # for its net, and the slice is routed again
+    set base $vusa::draw::shapes
+    for {set attempt 0} {1} {incr attempt} {
+        set vusa::draw::shapes $base
+        set routed [vusa::route::all $nets $bounds]
+        set trial [draw_routing $routed $regions $joins $gap_pins]
+        set failed [fix_area m1 [vusa::draw::r m1_area] [vusa::draw::r m1_space] $width]
+        if {![llength $failed]} {
+            set vusa::draw::shapes $base
+            break
+        }
+        if {$attempt >= 5} {
+            lassign [lindex $failed 0] net x1 y1
+            return -code error "vusa: route: Metal1 of $net at ($x1, $y1) stays under M1.d"
+        }
+        foreach item $failed {
+            lassign $item net x1 y1 x2 y2
+            set node [vusa::route::nearest [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+            foreach use {v1 ch pn} {
+                set key $use,[lindex $node 1],[lindex $node 2]
+                set old [expr {[info exists vusa::route::hist($key)] ? $vusa::route::hist($key) : 0.0}]
+                set vusa::route::hist($key) [expr {$old + 20.0}]
+            }
+        }
+    }
+    return [draw_routing $routed $regions $joins $gap_pins]
+}
+
+# Draws routed wires, chosen contacts and pads, gap joins and pins, and
+# returns the pins as {net box}
+proc vusa::slice::draw_routing {routed regions joins gap_pins} {
+    set placed {}
+    foreach item [vusa::route::chosen $routed] {
+        lassign $item key x y use
+        set net [lindex [split $key @] 0]
+        if {$use eq "pn"} {
+            lassign [vusa::route::via_boxes $x $y] - - - box
+            vusa::draw::rect m1 {*}$box $net
+            lappend placed [list $net $box]
+            continue
+        }
+        set node [vusa::route::node m1 $x $y]
+        set region [dict get $regions $net,[lindex $node 1],[lindex $node 2]]
+        if {$region eq "pad"} {
+            vusa::draw::pcontact $x $y $net
+            continue
+        }
+        lassign $region band ylo yhi
+        contact $band $x $y $ylo $yhi $net x
+    }
+    vusa::route::draw $routed
+    foreach join $joins {
+        lassign $join net ca cb row
+        lassign [vusa::route::xy $ca $row] xa y
+        lassign [vusa::route::xy $cb $row] xb
+        vusa::draw::rect m1 {*}[vusa::route::wire_box m1 $xa $y $xb $y] $net
+    }
+    dict for {net box} $gap_pins {
+        vusa::draw::rect m1 {*}$box $net
+        lappend placed [list $net $box]
+    }
+    return $placed
+}
+
+proc vusa::slice::part_of {ranges col} {
+    set k 0
+    foreach range $ranges {
+        lassign $range lo hi
+        if {$col >= $lo && $col <= $hi} {
+            return $k
+        }
+        incr k
+    }
+    return -code error "vusa: route: column $col lies in no part"
+}
+
+# ----------------------------------------------------------------------------
+# Minimum area
+# ----------------------------------------------------------------------------
+
+# Exact area of a union of boxes, by coordinate compression
+proc vusa::slice::union_area {boxes} {
+    set xs {}
+    set ys {}
+    foreach box $boxes {
+        lassign $box x1 y1 x2 y2
+        lappend xs $x1 $x2
+        lappend ys $y1 $y2
+    }
+    set xs [lsort -real -unique $xs]
+    set ys [lsort -real -unique $ys]
+    set area 0.0
+    for {set i 0} {$i < [llength $xs] - 1} {incr i} {
+        set xa [lindex $xs $i]
+        set xb [lindex $xs [expr {$i + 1}]]
+        for {set j 0} {$j < [llength $ys] - 1} {incr j} {
+            set ya [lindex $ys $j]
+            set yb [lindex $ys [expr {$j + 1}]]
+            set cx [expr {($xa + $xb) / 2.0}]
+            set cy [expr {($ya + $yb) / 2.0}]
+            foreach box $boxes {
+                lassign $box x1 y1 x2 y2
+                if {$cx > $x1 && $cx < $x2 && $cy > $y1 && $cy < $y2} {
+                    set area [expr {$area + ($xb - $xa) * ($yb - $ya)}]
+                    break
+                }
+            }
+        }
+    }
+    return $area
+}
+
+# Groups of touching boxes of one net on one layer
+proc vusa::slice::pieces {layer} {
+    set boxes {}
+    foreach shape $vusa::draw::shapes {
+        lassign $shape kind x1 y1 x2 y2 net
+        if {$kind eq $layer && $net ne ""} {
+            lappend boxes [list $net $x1 $y1 $x2 $y2]
+        }
+    }
+    set count [llength $boxes]
+    for {set k 0} {$k < $count} {incr k} {
+        set group($k) $k
+    }
+    proc find {k} {
+        upvar 1 group group
+        while {$group($k) != $k} {
+            set k $group($k)
+        }
+        return $k
+    }
+    for {set a 0} {$a < $count} {incr a} {
+        lassign [lindex $boxes $a] na {*}ba
+        for {set b [expr {$a + 1}]} {$b < $count} {incr b} {
+            lassign [lindex $boxes $b] nb {*}bb
+            if {$na ne $nb} continue
+            if {[vusa::route::gap {*}[lrange [lindex $boxes $a] 1 4] {*}[lrange [lindex $boxes $b] 1 4]] == 0} {
+                set group([find $a]) [find $b]
+            }
+        }
+    }
+    set result [dict create]
+    for {set k 0} {$k < $count} {incr k} {
+        dict lappend result [find $k] [lindex $boxes $k]
+    }
+    return [dict values $result]
+}
+
+# Grow every piece under the layer's minimum area by a strip along x or y
+# that keeps the spacing to everything else
+proc vusa::slice::fix_area {layer least space width} {
+    set failed {}
+    foreach piece [pieces $layer] {
+        set net [lindex $piece 0 0]
+        set boxes [lmap item $piece {lrange $item 1 4}]
+        if {[union_area $boxes] >= $least - 1e-6} continue
+        set x1 [tcl::mathfunc::min {*}[lmap b $boxes {lindex $b 0}]]
+        set y1 [tcl::mathfunc::min {*}[lmap b $boxes {lindex $b 1}]]
+        set x2 [tcl::mathfunc::max {*}[lmap b $boxes {lindex $b 2}]]
+        set y2 [tcl::mathfunc::max {*}[lmap b $boxes {lindex $b 3}]]
+        set done 0
+        set trials {}
+        foreach gx {0 0.05 0.10 0.15 0.20 0.25 0.30 0.40} {
+            foreach gy {0 0.05 0.10 0.15 0.20 0.25 0.30} {
+                foreach ax {0 0.5 1} ay {0 0.5 1} {
+                    lappend trials [list [expr {$gx + $gy}] \
+                        [list [expr {$x1 - $gx * $ax}] [expr {$y1 - $gy * $ay}] \
+                              [expr {$x2 + $gx * (1 - $ax)}] [expr {$y2 + $gy * (1 - $ay)}]]]
+                }
+            }
+        }
+        foreach trial [lsort -real -index 0 $trials] {
+            set box [lindex $trial 1]
+            if {[union_area [concat $boxes [list $box]]] < $least} continue
+            if {[lindex $box 0] < 0.0 || [lindex $box 2] > $width} continue
+            set ok 1
+            foreach shape $vusa::draw::shapes {
+                lassign $shape kind sx1 sy1 sx2 sy2 snet
+                if {$kind ne $layer || $snet eq $net} continue
+                if {[vusa::route::gap {*}$box $sx1 $sy1 $sx2 $sy2] < $space - 1e-6} {
+                    set ok 0
+                    break
+                }
+            }
+            if {$ok} {
+                vusa::draw::rect $layer {*}$box $net
+                set done 1
+                break
+            }
+        }
+        if {!$done} {
+            lappend failed [list $net $x1 $y1 $x2 $y2]
+        }
+    }
+    return $failed
+}
+
+# Fill the gap between two pieces of one net that come nearer than the
+# layer's space without touching
+proc vusa::slice::bridge {layer space} {
+    set boxes {}
+    foreach shape $vusa::draw::shapes {
+        lassign $shape kind x1 y1 x2 y2 net
+        if {$kind eq $layer && $net ne ""} {
+            lappend boxes [list $net $x1 $y1 $x2 $y2]
+        }
+    }
+    set count [llength $boxes]
+    for {set a 0} {$a < $count} {incr a} {
+        lassign [lindex $boxes $a] na ax1 ay1 ax2 ay2
+        for {set b [expr {$a + 1}]} {$b < $count} {incr b} {
+            lassign [lindex $boxes $b] nb bx1 by1 bx2 by2
+            if {$na ne $nb} continue
+            set gap [vusa::route::gap $ax1 $ay1 $ax2 $ay2 $bx1 $by1 $bx2 $by2]
+            if {$gap == 0 || $gap >= $space - 1e-6} continue
+            set fx1 [expr {min($ax2, $bx2)}]
+            set fx2 [expr {max($ax1, $bx1)}]
+            set fy1 [expr {min($ay2, $by2)}]
+            set fy2 [expr {max($ay1, $by1)}]
+            if {$fx1 > $fx2} {
+                set fx1 [expr {max($ax1, $bx1)}]
+                set fx2 [expr {min($ax2, $bx2)}]
+            }
+            if {$fy1 > $fy2} {
+                set fy1 [expr {max($ay1, $by1)}]
+                set fy2 [expr {min($ay2, $by2)}]
+            }
+            vusa::draw::rect $layer $fx1 $fy1 $fx2 $fy2 $na
+        }
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Whole slice
+# ----------------------------------------------------------------------------
+
+# Draws a slice from its column groups and returns {width W pins {...}}
+proc vusa::slice::build {name groups pins} {
+    vusa::draw::reset
+    set columns [vusa::columns::expand $name $groups]
+    set placement [vusa::columns::place $columns]
+    set width [dict get $placement width]
+    frame $width
+    set signals [terminals [dict get $placement terminals]]
+    set placed [route $width $signals [dict get $placement pads] $pins [dict get $placement gaps]]
+    bridge m1 [vusa::draw::r m1_space]
+    bridge m2 [vusa::draw::r m2_space]
+    foreach layer {m1 m2} {
+        set failed [fix_area $layer [vusa::draw::r ${layer}_area] [vusa::draw::r ${layer}_space] $width]
+        if {[llength $failed]} {
+            return -code error "vusa: $name: $layer pieces under the minimum area: $failed"
+        }
+    }
+    foreach pin $placed {
+        lassign $pin net box
+        vusa::draw::port $net $box [expr {$net in {S CO QN Y} ? "output" : "input"}] signal
+    }
+    return [dict create width $width pins $placed]
+}

@@ -85,7 +85,7 @@ proc vusa::columns::place {columns} {
         # Three empty lattice columns between parts carry the nets that the
         # parts share, and their pins
         if {[dict get $column part] != $part} {
-            set x [expr {$previous + $broken + 6 * $half}]
+            set x [expr {$previous + 6 * $half}]
             lappend gaps [list [expr {$previous + 2 * $half}] [expr {$previous + 3 * $half}] \
                                [expr {$previous + 4 * $half}]]
             set last [dict create]

@@ -48,10 +48,9 @@ proc vusa::layout_main {dict_path build} {
     lef write [file join .. lef $name.lef]
 }
 
+# Magic's quit always exits 0, so a failed build leaves by Tcl's exit
 if {[catch {vusa::layout_main $env(VUSA_DICT) $env(VUSA_BUILD)} message]} {
     puts stderr $message
-    puts stderr $::errorInfo
-    quit -noprompt
     exit 1
 }
 quit -noprompt

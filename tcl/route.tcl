@@ -2,11 +2,12 @@
 # route.tcl   Metal1 and Metal2 lattice router inside a slice
 # ----------------------------------------------------------------------------
 
-# The slice is routed on a lattice of 0.34 um in x and 0.39 um in y, where
-# Metal1 wires on any two nodes keep M1.b. A Metal2 wire or a via also keeps
-# other nets off the neighbouring nodes. Nets are routed again and again
-# with negotiated congestion: a node shared by two nets costs more on every
-# pass, until no node is shared.
+# The slice is routed on a lattice of 0.41 um in x and 0.385 um in y, where
+# Metal1 wires on any two nodes keep M1.b and Metal2 wires in neighbouring
+# columns keep M2.b. Vias, contacts and Metal2 in neighbouring rows keep
+# each other's nodes as the table of conflicts says. Each net takes its
+# cheapest path, sharing nodes only where it must, and the nets it then
+# shares with are torn up and routed again.
 
 namespace eval vusa::route {
     variable x0    0.0

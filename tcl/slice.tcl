@@ -80,7 +80,6 @@ proc vusa::slice::route {width signals pads pins gaps} {
     set x0 [expr {[vusa::template::get activ_margin] + $vusa::columns::reach - $vusa::columns::half}]
     set nx [expr {int(floor(($width - $x0) / $vusa::route::pitch_x)) + 1}]
     vusa::route::reset $x0 $nx {*}$lattice_y
-    vusa::route::obstacles
 
     # Parts of the slice as column ranges, split at the gaps
     set ranges {}
@@ -168,6 +167,19 @@ proc vusa::slice::route {width signals pads pins gaps} {
         dict set gap_pins $net [list [expr {$px - $hx}] [expr {min($y - 0.08, $py - $hy)}] \
                                      [expr {$px + $hx}] [expr {max($y + 0.08, $py + $hy)}]]
     }
+    # Joins and their pins are drawn before routing, so that the parts'
+    # wiring keeps its distance from them
+    foreach join $joins {
+        lassign $join net ca cb row
+        lassign [vusa::route::xy $ca $row] xa y
+        lassign [vusa::route::xy $cb $row] xb
+        vusa::draw::rect m1 {*}[vusa::route::wire_box m1 $xa $y $xb $y] $net
+    }
+    dict for {net box} $gap_pins {
+        vusa::draw::rect m1 {*}$box $net
+    }
+    vusa::route::obstacles
+
     foreach net $pins {
         if {[dict exists $gap_pins $net]} continue
         foreach part [lsort -integer -decreasing [lmap key [dict keys $terminals] {
@@ -247,14 +259,7 @@ proc vusa::slice::draw_routing {routed regions joins gap_pins} {
         contact $band $x $y $ylo $yhi $net x
     }
     vusa::route::draw $routed
-    foreach join $joins {
-        lassign $join net ca cb row
-        lassign [vusa::route::xy $ca $row] xa y
-        lassign [vusa::route::xy $cb $row] xb
-        vusa::draw::rect m1 {*}[vusa::route::wire_box m1 $xa $y $xb $y] $net
-    }
     dict for {net box} $gap_pins {
-        vusa::draw::rect m1 {*}$box $net
         lappend placed [list $net $box]
     }
     return $placed

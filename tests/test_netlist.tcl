@@ -16,29 +16,12 @@ source [file join $root tcl params.tcl]
 set complement {0.50 0.74}
 set output     {0.74 1.12}
 
-# Scratch folder, removed at the end
-set fh [file tempfile scratch vusa-netlist]
-close $fh
-file delete $scratch
-file mkdir $scratch
+set suffix  .spice
+source [file join $root tests writer.tcl]
 
 # ----------------------------------------------------------------------------
 # Helpers
 # ----------------------------------------------------------------------------
-
-# Writer run as the build runs it, giving exit code, output path and message
-proc write {dict_path name} {
-    global tclsh writer scratch
-    set out [file join $scratch $name.spice]
-    if {[catch {exec $tclsh $writer $dict_path $out} message options]} {
-        set code [lindex [dict get $options -errorcode] 2]
-        if {$code eq ""} {
-            set code error
-        }
-        return [list $code $out $message]
-    }
-    return [list 0 $out ""]
-}
 
 # Schematic text of a dict that must write cleanly, cached per dict
 proc schematic {dict_path} {
@@ -84,13 +67,14 @@ proc total {text model} {
     return [format %.3f $sum]
 }
 
-# Adder widths summed by hand from its dict: three complement inverters,
-# four branches each of XOR/XNOR, AND/OR and mux, two output inverters
+# Adder widths summed by hand from its dict: six complement inverters, three
+# per half, four devices a side each in XOR/XNOR, NAND/NOR and the two muxes,
+# and two output inverters
 proc hand_total {dict_path side} {
     global complement output
     set d [vusa::params::load $dict_path]
     set i [expr {$side eq "n" ? 0 : 1}]
-    set sum [expr {3 * [lindex $complement $i]
+    set sum [expr {6 * [lindex $complement $i]
         + 4 * [lindex [dict get $d w_xor] $i]
         + 4 * [lindex [dict get $d w_andor] $i]
         + 4 * [lindex [dict get $d w_mux] $i]
@@ -119,18 +103,55 @@ test netlist-1.3 {subcircuit closes} -body {
     lindex [split [string trimright [schematic $adder] \n] \n] end
 } -result {.ends vusa_fa_dpl_1}
 
-test netlist-1.4 {34 devices, 17 of each type} -body {
+test netlist-1.4 {40 devices, 20 of each type} -body {
     set text [schematic $adder]
     list [llength [devices $text]] [count $text sg13_lv_nmos] [count $text sg13_lv_pmos]
-} -result {34 17 17}
+} -result {40 20 20}
 
 test netlist-1.5 {nMOS width total} -body {
     list [total [schematic $adder] sg13_lv_nmos] [hand_total $adder n]
-} -result {8.340 8.340}
+} -result {9.840 9.840}
 
 test netlist-1.6 {pMOS width total} -body {
     list [total [schematic $adder] sg13_lv_pmos] [hand_total $adder p]
-} -result {12.060 12.060}
+} -result {14.280 14.280}
+
+test netlist-1.7 {six input inverters, three per half} -body {
+    set found {}
+    foreach line [split [schematic $adder] \n] {
+        lassign $line id drain gate source bulk model width
+        if {[string match X* $id] && $gate in {A B CI} && $source in {VDD VSS}} {
+            lappend found [list $gate $drain $source [string range $width 2 end-1]]
+        }
+    }
+    lsort $found
+} -result [list \
+    {A A_N VDD 0.740}   {A A_N VSS 0.500}   {A A_N2 VDD 0.740}   {A A_N2 VSS 0.500} \
+    {B B_N VDD 0.740}   {B B_N VSS 0.500}   {B B_N2 VDD 0.740}   {B B_N2 VSS 0.500} \
+    {CI CI_N VDD 0.740} {CI CI_N VSS 0.500} {CI CI_N2 VDD 0.740} {CI CI_N2 VSS 0.500}]
+
+test netlist-1.8 {each half uses only its own complements} -body {
+    set used {sum {} carry {}}
+    foreach line [split [schematic $adder] \n] {
+        lassign $line id drain gate source
+        if {![string match X* $id]} {
+            continue
+        }
+        if {$drain in {X XN SN}} {
+            set half sum
+        } elseif {$drain in {ND NR CON}} {
+            set half carry
+        } else {
+            continue
+        }
+        foreach net [list $gate $source] {
+            if {[string match *_N* $net] && $net ni [dict get $used $half]} {
+                dict lappend used $half $net
+            }
+        }
+    }
+    dict map {half nets} $used {lsort $nets}
+} -result {sum {A_N B_N CI_N} carry {A_N2 B_N2 CI_N2}}
 
 # ----------------------------------------------------------------------------
 # Fingered and stronger adders
@@ -146,19 +167,19 @@ test netlist-2.2 {fingered mux keeps one device per transistor} -body {
     list [llength [devices $text]] \
         [llength [lsearch -all [devices $text] {sg13_lv_nmos 1.500}]] \
         [llength [lsearch -all [devices $text] {sg13_lv_pmos 2.000}]]
-} -result {34 4 4}
+} -result {40 4 4}
 
 test netlist-2.3 {fingered mux width totals} -body {
     set text [schematic $wide_mux]
     list [total $text sg13_lv_nmos] [hand_total $wide_mux n] \
         [total $text sg13_lv_pmos] [hand_total $wide_mux p]
-} -result {12.340 12.340 17.260 17.260}
+} -result {13.840 13.840 19.480 19.480}
 
 test netlist-2.4 {drive 2 output inverter totals} -body {
     set text [schematic $drive_2]
     list [total $text sg13_lv_nmos] [hand_total $drive_2 n] \
         [total $text sg13_lv_pmos] [hand_total $drive_2 p]
-} -result {9.820 9.820 14.300 14.300}
+} -result {11.320 11.320 16.520 16.520}
 
 # ----------------------------------------------------------------------------
 # Failed writes

@@ -1,0 +1,55 @@
+# Vusa
+
+Vusa is a library of full-custom datapath bit slices for the IHP SG13G2
+process (sg13_lv devices, 1.2 V). Every slice is described by a small Tcl
+dict in `cells/NAME.tcl`. Tcl procedures run in Magic paint its layout from
+that dict, a separate Tcl procedure writes its schematic from the same dict,
+and the LEF and Verilog views are derived from those. The centre of the
+library is the full adder of "New High-Performance Full Adders Using an
+Alternative Logic Structure" (its Sections 3 and 4), in which the carry input
+selects through one multiplexer between XOR and XNOR of the operands and
+through a second between AND and OR.
+
+## Cells
+
+The cells built so far are listed below. The full plan of the library, with
+the cells still to come, is kept as open rows in `signoff/pending`.
+
+| Cell            | Function                                                      | Width   |
+|-----------------|---------------------------------------------------------------|---------|
+| `vusa_tap_1`    | ntap under VDD, ptap under VSS, rails only                    | 3 sites |
+| `vusa_fa_dpl_1` | full adder, DPL XOR/XNOR, pass-transistor NAND/NOR, buffered  | 58 sites |
+
+Slices sit in the rows of the kit's CoreSite (0.48 x 3.78 um) and abut the
+kit's own cells. They carry no well ties, so every row of slices needs a
+`vusa_tap_1` at both ends and at most 36 um between taps. The template is
+described in `doc/template.rst` and the adder in `doc/cells/vusa_fa_dpl_1.rst`.
+
+## Use
+
+Two commands serve a new user, run from the top of the repository:
+
+    make          # build every view and run the sign-off
+    make test     # unit tests, the extreme-width test dicts, then the sign-off
+
+Views land as follows. Built files go to `build/` and are never committed.
+The committed views under `views/` are copies that the sign-off holds equal
+to a fresh build; `make commit-views` refreshes them after a change.
+
+| View      | Built                           | Committed                 |
+|-----------|---------------------------------|---------------------------|
+| Layout    | `build/gds/NAME.gds`            | no                        |
+| LEF       | `build/lef/NAME.lef`            | `views/lef/NAME.lef`      |
+| Schematic | `build/spice/NAME.spice`        | `views/spice/NAME.spice`  |
+| Verilog   | `build/verilog/NAME.v`          | `views/verilog/NAME.v`    |
+
+## Tools
+
+The build needs Magic 8.3, KLayout with its Python module (`$PYTHON_EXE`),
+ngspice, Icarus Verilog, Tcl 8.6 and GNU make, with the IHP SG13G2 kit in
+`$PDK_ROOT`. Sign-off is the machine's `signoff` command, configured by
+`signoff/vusa.toml` and `signoff/extremes.toml`. Only a last line of
+`SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that
+failed is an open row of `signoff/pending`, each with its reason.
+`signoff/vusa.limits.toml` holds the specification's limits and is a locked
+copy that is never edited here.

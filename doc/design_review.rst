@@ -33,9 +33,11 @@ stage.
        to y = 2.06 to 3.30 um, which makes one finger at most 0.96 um (n) and
        1.24 um (p). Activ is kept at least 0.11 um inside both side edges
        (the plan, Sections 2 and 3).
-     - ``signoff/extremes.toml``, which draws the DPL slice at its smallest
-       and largest legal widths and at drive 4 and runs drc, lvs and
-       abutment on them beside kit cells.
+     - ``signoff/extremes.toml``, which runs drc, lvs and abutment beside
+       kit cells on the DPL slice drawn from test dicts. The dict at the
+       smallest legal widths passes. The dict at the largest legal widths
+       and drive 4 does not route yet, so it draws no layout and stands as
+       a listed miss in the pending list (``miss:extremes:vusa_fa_dpl_4``).
    * - R2
      - H
      - A fault copy either keeps the unpatched GDS and passes, or runs a full
@@ -144,7 +146,9 @@ stage.
 -------------------------------
 
 The three cases below concern what Liberty can describe. They are not in the
-plan's list of findings, and the parts they affect are not built yet.
+plan's list of findings, and the parts they affect are not built yet. Each
+stands as an open row of the pending list (``plan:case:latch_setup_load``,
+``plan:case:unbuffered_inputs`` and ``plan:case:fastest_arcs``).
 
 .. list-table::
    :header-rows: 1

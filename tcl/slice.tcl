@@ -399,6 +399,23 @@ proc vusa::slice::fix_area {layer least space width} {
     return $failed
 }
 
+proc vusa::slice::overlaps {a b} {
+    lassign $a ax1 ay1 ax2 ay2
+    lassign $b bx1 by1 bx2 by2
+    return [expr {min($ax2, $bx2) - max($ax1, $bx1) > 1e-6 && min($ay2, $by2) - max($ay1, $by1) > 1e-6}]
+}
+
+proc vusa::slice::clear_of_others {layer box net space} {
+    foreach shape $vusa::draw::shapes {
+        lassign $shape kind x1 y1 x2 y2 owner
+        if {$kind eq $layer && $owner ne $net
+                && [vusa::route::gap {*}$box $x1 $y1 $x2 $y2] < $space - 1e-6} {
+            return 0
+        }
+    }
+    return 1
+}
+
 # Fill the gap between two pieces of one net that come nearer than the
 # layer's space without touching
 proc vusa::slice::bridge {layer space} {
@@ -417,19 +434,51 @@ proc vusa::slice::bridge {layer space} {
             if {$na ne $nb} continue
             set gap [vusa::route::gap $ax1 $ay1 $ax2 $ay2 $bx1 $by1 $bx2 $by2]
             if {$gap == 0 || $gap >= $space - 1e-6} continue
+            # The gap itself where the boxes face each other, else their
+            # common bounding box, whichever keeps clear of other nets
             set fx1 [expr {min($ax2, $bx2)}]
             set fx2 [expr {max($ax1, $bx1)}]
             set fy1 [expr {min($ay2, $by2)}]
             set fy2 [expr {max($ay1, $by1)}]
-            if {$fx1 > $fx2} {
+            if {$fx1 >= $fx2} {
                 set fx1 [expr {max($ax1, $bx1)}]
                 set fx2 [expr {min($ax2, $bx2)}]
             }
-            if {$fy1 > $fy2} {
+            if {$fy1 >= $fy2} {
                 set fy1 [expr {max($ay1, $by1)}]
                 set fy2 [expr {min($ay2, $by2)}]
             }
-            vusa::draw::rect $layer $fx1 $fy1 $fx2 $fy2 $na
+            set fillers {}
+            if {$fx2 - $fx1 >= 0.16 - 1e-6 || $fy2 - $fy1 >= 0.16 - 1e-6} {
+                lappend fillers [list $fx1 $fy1 $fx2 $fy2]
+            }
+            # Strips of minimum width that overlap both boxes
+            set w 0.08
+            foreach xc [list [expr {$ax1 + $w}] [expr {$ax2 - $w}] [expr {$bx1 + $w}] [expr {$bx2 - $w}] $ax1 $ax2 $bx1 $bx2] {
+                set strip [list [expr {$xc - $w}] [expr {min($ay1, $by1)}] [expr {$xc + $w}] [expr {max($ay2, $by2)}]]
+                if {[overlaps $strip [list $ax1 $ay1 $ax2 $ay2]] && [overlaps $strip [list $bx1 $by1 $bx2 $by2]]} {
+                    lappend fillers $strip
+                }
+            }
+            foreach yc [list [expr {$ay1 + $w}] [expr {$ay2 - $w}] [expr {$by1 + $w}] [expr {$by2 - $w}] $ay1 $ay2 $by1 $by2] {
+                set strip [list [expr {min($ax1, $bx1)}] [expr {$yc - $w}] [expr {max($ax2, $bx2)}] [expr {$yc + $w}]]
+                if {[overlaps $strip [list $ax1 $ay1 $ax2 $ay2]] && [overlaps $strip [list $bx1 $by1 $bx2 $by2]]} {
+                    lappend fillers $strip
+                }
+            }
+            lappend fillers [list [expr {min($ax1, $bx1)}] [expr {min($ay1, $by1)}] \
+                                  [expr {max($ax2, $bx2)}] [expr {max($ay2, $by2)}]]
+            set placed 0
+            foreach filler $fillers {
+                if {[clear_of_others $layer $filler $na $space]} {
+                    vusa::draw::rect $layer {*}$filler $na
+                    set placed 1
+                    break
+                }
+            }
+            if {!$placed} {
+                return -code error "vusa: $layer gap of $na at ($ax2, $ay2) cannot be filled"
+            }
         }
     }
 }

@@ -6,7 +6,7 @@ It follows the alternative logic structure of New High-Performance Full
 Adders Using an Alternative Logic Structure, Section 3, with its XOR and
 XNOR in double pass-transistor logic (DPL) as in Section 4 of that paper.
 The slice contains 40 sg13_lv transistors and is drawn on the Vusa slice
-template, 55 sites (26.40 um) wide.
+template, 48 sites (23.04 um) wide.
 
 1. Pins
 -------
@@ -25,23 +25,23 @@ track crossing that each signal pin covers in the generated LEF.
    * - A
      - input
      - operand
-     - 13.44, 2.10
+     - 11.04, 2.10
    * - B
      - input
      - operand
-     - 13.44, 0.84
+     - 11.04, 0.84
    * - CI
      - input
      - carry input
-     - 13.44, 2.94
+     - 11.04, 2.94
    * - S
      - output
      - sum
-     - 1.92, 1.26
+     - 1.92, 1.68
    * - CO
      - output
      - carry output
-     - 24.48, 1.26
+     - 21.60, 1.26
    * - VDD
      - power
      - Metal1 rail, y = 3.56 to 4.00 um
@@ -367,37 +367,37 @@ Column Gate x (um) Gate  nMOS left, right pMOS left, right Devices
 ====== =========== ===== ================ ================ ==========
 1      0.67        SN    S, VSS           S, VDD           XM37, XM38
 2      1.49        CI    VSS, CI_N        VDD, CI_N        XM5, XM6
-3      3.13        CI_N  XN, SN           X, SN            XM17, XM16
-4      3.95        CI    SN, X            SN, XN           XM15, XM18
-5      5.59        B     VSS, B_N         VDD, B_N         XM3, XM4
-6      6.41        A     B_N, X           B_N, XN          XM9, XM12
-7      8.05        B     A, XN            A, X             XM11, XM8
-8      8.87        B_N   XN, A_N          X, A_N           XM13, XM10
-9      10.51       A_N   X, B             XN, B            XM7, XM14
-10     12.15       A     A_N, VSS         A_N, VDD         XM1, XM2
-11     14.61       B     VSS, B_N2        VDD, B_N2        XM21, XM22
-12     16.25       A     VSS, A_N2        VDD, A_N2        XM19, XM20
-13     17.89       B     B_N2, NR         A_N2, NR         XM31, XM32
-14     18.71       A     NR, A_N2         NR, B_N2         XM29, XM30
-15     19.53       B     A_N2, ND         B_N2, ND         XM27, XM28
-16     20.35       A     ND, B_N2         ND, A_N2         XM25, XM26
-17     21.99       CI    NR, CON          ND, CON          XM33, XM36
-18     22.81       CI_N2 CON, ND          CON, NR          XM35, XM34
-19     24.45       CI    CI_N2, VSS       CI_N2, VDD       XM23, XM24
-20     25.27       CON   VSS, CO          VDD, CO          XM39, XM40
+3      3.13        CI    X, SN            XN, SN           XM15, XM18
+4      3.95        CI_N  SN, XN           SN, X            XM17, XM16
+5      4.77        B_N   XN, A_N          X, A_N           XM13, XM10
+6      5.59        A     A_N, VSS         A_N, VDD         XM1, XM2
+7      6.41        B     VSS, B_N         VDD, B_N         XM3, XM4
+8      7.23        A     B_N, X           B_N, XN          XM9, XM12
+9      8.05        A_N   X, B             XN, B            XM7, XM14
+10     9.69        B     XN, A            X, A             XM11, XM8
+11     12.15       A     A_N2, VSS        A_N2, VDD        XM19, XM20
+12     12.97       B     VSS, B_N2        VDD, B_N2        XM21, XM22
+13     14.61       A     B_N2, ND         A_N2, ND         XM25, XM26
+14     15.43       B     ND, A_N2         ND, B_N2         XM27, XM28
+15     16.25       A     A_N2, NR         B_N2, NR         XM29, XM30
+16     17.07       B     NR, B_N2         NR, A_N2         XM31, XM32
+17     18.71       CI    NR, CON          ND, CON          XM33, XM36
+18     19.53       CI_N2 CON, ND          CON, NR          XM35, XM34
+19     21.17       CI    CI_N2, VSS       CI_N2, VDD       XM23, XM24
+20     21.99       CON   VSS, CO          VDD, CO          XM39, XM40
 ====== =========== ===== ================ ================ ==========
 
-Neighbouring columns share a contact in nine places and are separated by a
-diffusion break in nine places. The supply contacts of the inverters are
+Neighbouring columns share a contact in thirteen places and are separated
+by a diffusion break in five places. The supply contacts of the inverters are
 strapped to the rails, and all other nets are routed on Metal1 and Metal2.
 
 5.2 Gap and Crossing Nets
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The gap between the halves is formed by the lattice columns at x = 12.97,
-13.38 and 13.79 um. The halves share three nets, and each crosses the gap on
+The gap between the halves is formed by the lattice columns at x = 10.51,
+10.92 and 11.33 um. The halves share three nets, and each crosses the gap on
 a separate Metal1 row. The pins of these nets sit in the gap on the Metal2
-track at x = 13.44 um, as listed below.
+track at x = 11.04 um, as listed below.
 
 .. list-table::
    :header-rows: 1
@@ -434,9 +434,9 @@ kit (two sg13g2_xor2_1, one sg13g2_a22oi_1 and one sg13g2_inv_1).
      - Sites
      - Area (um2)
    * - vusa_fa_dpl_1
-     - 26.40
-     - 55
-     - 99.79
+     - 23.04
+     - 48
+     - 87.09
    * - Shipped gates
      - 12.00
      - 25
@@ -446,9 +446,9 @@ The area of vusa_fa_dpl_1 comes from the generated layout as measured by
 the sign-off lvs check. It is the figure vusa_fa_dpl_1.area_um2 of the run
 ``signoff run signoff/vusa.toml`` on 2026-12-20. The shipped-gate area is the sum of the kit cells' LEF sizes.
 
-The slice is 2.2 times the area of the shipped-gate adder, because the
+The slice is 1.9 times the area of the shipped-gate adder, because the
 router needs more columns than a hand layout would. Its gates stand 0.82 um
-apart where they share a contact and 1.64 um apart across each of the nine
+apart where they share a contact and 1.64 um apart across each of the five
 diffusion breaks, and the gap between the halves holds three empty lattice
 columns. A denser layout is open work.
 

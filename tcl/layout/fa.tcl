@@ -34,24 +34,24 @@ proc vusa::fa::layout {d} {
     set sum [list \
         [group SN    [list S     VSS   $on] [list S     VDD   $op]] \
         [group CI    [list VSS   CI_N  $cn] [list VDD   CI_N  $cp]] \
-        [group CI_N  [list XN    SN    $mn] [list X     SN    $mp]] \
-        [group CI    [list SN    X     $mn] [list SN    XN    $mp]] \
+        [group CI    [list X     SN    $mn] [list XN    SN    $mp]] \
+        [group CI_N  [list SN    XN    $mn] [list SN    X     $mp]] \
+        [group B_N   [list XN    A_N   $xn] [list X     A_N   $xp]] \
+        [group A     [list A_N   VSS   $cn] [list A_N   VDD   $cp]] \
         [group B     [list VSS   B_N   $cn] [list VDD   B_N   $cp]] \
         [group A     [list B_N   X     $xn] [list B_N   XN    $xp]] \
-        [group B     [list A     XN    $xn] [list A     X     $xp]] \
-        [group B_N   [list XN    A_N   $xn] [list X     A_N   $xp]] \
         [group A_N   [list X     B     $xn] [list XN    B     $xp]] \
-        [group A     [list A_N   VSS   $cn] [list A_N   VDD   $cp]]]
+        [group B     [list XN    A     $xn] [list X     A     $xp]]]
 
     # Carry half: its own input complements, NAND/NOR, carry multiplexer
     # with its own carry-in complement, output inverter
     set carry [list \
+        [group A     [list A_N2  VSS   $cn] [list A_N2  VDD   $cp]] \
         [group B     [list VSS   B_N2  $cn] [list VDD   B_N2  $cp]] \
-        [group A     [list VSS   A_N2  $cn] [list VDD   A_N2  $cp]] \
-        [group B     [list B_N2  NR    $an] [list A_N2  NR    $ap]] \
-        [group A     [list NR    A_N2  $an] [list NR    B_N2  $ap]] \
-        [group B     [list A_N2  ND    $an] [list B_N2  ND    $ap]] \
-        [group A     [list ND    B_N2  $an] [list ND    A_N2  $ap]] \
+        [group A     [list B_N2  ND    $an] [list A_N2  ND    $ap]] \
+        [group B     [list ND    A_N2  $an] [list ND    B_N2  $ap]] \
+        [group A     [list A_N2  NR    $an] [list B_N2  NR    $ap]] \
+        [group B     [list NR    B_N2  $an] [list NR    A_N2  $ap]] \
         [group CI    [list NR    CON   $mn] [list ND    CON   $mp]] \
         [group CI_N2 [list CON   ND    $mn] [list CON   NR    $mp]] \
         [group CI    [list CI_N2 VSS   $cn] [list CI_N2 VDD   $cp]] \

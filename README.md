@@ -18,7 +18,7 @@ the cells still to come, is kept as open rows in `signoff/pending`.
 | Cell            | Function                                                      | Width   |
 |-----------------|---------------------------------------------------------------|---------|
 | `vusa_tap_1`    | ntap under VDD, ptap under VSS, rails only                    | 3 sites |
-| `vusa_fa_dpl_1` | full adder, DPL XOR/XNOR, pass-transistor NAND/NOR, buffered  | 58 sites |
+| `vusa_fa_dpl_1` | full adder, DPL XOR/XNOR, pass-transistor NAND/NOR, buffered  | 48 sites |
 
 Slices sit in the rows of the kit's CoreSite (0.48 x 3.78 um) and abut the
 kit's own cells. They carry no well ties, so every row of slices needs a

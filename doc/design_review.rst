@@ -1,12 +1,13 @@
 Design Review
 =============
 
-This document is the project's table of the findings from the review of the
-plan. Where two findings describe the same fault they are merged into one row.
-Each row gives the failing case, the fix that the plan takes and the test or
-run that covers it. Where the part is not built yet, the row names the build
-stage (the plan, Section 11) that brings its cover. Severity H stops CI or the
-product, and severity M breaks a requirement.
+This document is the project's table of the findings of Design Review of the
+Vusa Plan on Vusa Architecture. Where two findings describe the same fault
+they are merged into one row. Each row gives the failing case, the fix that
+the architecture takes and the test or run that covers it. Where the part is
+not built yet, the row names the build stage (Vusa Architecture, Section 11)
+that brings its cover. Severity H stops CI or the product, and severity M
+breaks a requirement.
 
 1. Findings
 -----------
@@ -32,7 +33,7 @@ stage.
      - The template limits nMOS gates to y = 0.48 to 1.44 um and pMOS gates
        to y = 2.06 to 3.30 um, which makes one finger at most 0.96 um (n) and
        1.24 um (p). Activ is kept at least 0.11 um inside both side edges
-       (the plan, Sections 2 and 3).
+       (Vusa Architecture, Sections 2 and 3).
      - ``signoff/extremes.toml``, which runs drc, lvs and abutment beside
        kit cells on the DPL slice drawn from test dicts. The dict at the
        smallest legal widths passes. The dict at the largest legal widths
@@ -49,7 +50,7 @@ stage.
      - The faults check on every landing. Its two stage 1 faults
        (``carry_select_layout`` and ``xnor_cut_layout``) each rebuild only
        the GDS of the patched cell and name that cell's lvs item, and the
-       core-minutes are recorded per stage (the plan, Section 10). The
+       core-minutes are recorded per stage (Vusa Architecture, Section 10). The
        design faults follow in stage 3.
    * - R3
      - H
@@ -58,7 +59,7 @@ stage.
        the routed block fails LVS.
      - The column carries Metal4 VDD and VSS straps over its tap slices,
        joined to every row's rails, as its LEF supply pins. blocks/demo has
-       its own PDN script with a macro grid (the plan, Sections 6 and 7).
+       its own PDN script with a macro grid (Vusa Architecture, Sections 6 and 7).
      - Stage 7.
    * - R4
      - H
@@ -66,7 +67,7 @@ stage.
        side states (256 for CI to CO alone), far beyond any budget.
      - The column is left out of the Liberty. OpenSTA ``write_timing_model``
        writes a timing view for the flow only, and signoff does not judge it
-       (the plan, Section 6).
+       (Vusa Architecture, Section 6).
      - Stage 7.
    * - R5
      - H
@@ -84,14 +85,14 @@ stage.
        of the same function.
      - Every Vusa instance is set dont_touch, every Vusa cell is in
        DONT_USE_CELLS, and every cell has a distinct cell_footprint in the
-       Liberty (the plan, Section 6).
+       Liberty (Vusa Architecture, Section 6).
      - Stage 4, and stage 6 for ``vusa_cbuf_1`` itself.
    * - R7
      - M
      - QN follows D while CLK is high, but without a D-to-QN arc the liberty
        check fails and the Verilog specify block lacks the path.
      - The latch gets a negative-unate combinational D-to-QN arc, taken with
-       CLK held high, and a matching specify path (the plan, Section 5).
+       CLK held high, and a matching specify path (Vusa Architecture, Section 5).
      - Stage 3.
    * - R8
      - M
@@ -100,8 +101,8 @@ stage.
        committed copy stale.
      - Datasheets are made from the dict and the Liberty only. The bench
        figures go to the study, which is written from the run's report.json
-       and compared by CI with the committed copy within 1 % (the plan,
-       Section 4).
+       and compared by CI with the committed copy within 1 % (Vusa
+       Architecture, Section 4).
      - Stage 3 for the datasheets, stage 5 for the study comparison.
    * - R9
      - H
@@ -112,7 +113,7 @@ stage.
        state at two grid points, and the second runs the full grid for the
        slowest state of each sense. One ngspice session runs one state at one
        corner, and the run list is counted and timed before a cell is added
-       (the plan, Sections 5 and 10).
+       (Vusa Architecture, Sections 5 and 10).
      - Stage 3.
    * - R10
      - M
@@ -121,7 +122,7 @@ stage.
        the few nanoseconds for which the logic check holds a vector.
      - The library's latch is static, with a clocked keeper. The dynamic form
        (``keeper = 0``) carries a longest clock-low time taken from a
-       retention bench at both corners (the plan, Section 1).
+       retention bench at both corners (Vusa Architecture, Section 1).
      - Stage 2 for the keeper, stage 3 for the retention bench.
    * - R11
      - M
@@ -129,7 +130,7 @@ stage.
        ``inputs = dual`` dict the name of the buffered cell, and cannot
        produce ``vusa_tap_1`` or ``vusa_rca8``.
      - A cell's name is the name of its dict file, and validation checks that
-       the name agrees with the dict (the plan, Section 1).
+       the name agrees with the dict (Vusa Architecture, Section 1).
      - The dict validation tests in ``tests/test_params.tcl``.
    * - R12
      - H
@@ -138,7 +139,7 @@ stage.
        2 cores, and 14 row cells exceed the 500-junction abutment cap.
      - Every fault names only the patched cell's item, the budget is kept in
        core-minutes sized for 2 cores, and junctions past the cap are listed
-       in ``signoff/pending`` (the plan, Sections 9 and 10).
+       in ``signoff/pending`` (Vusa Architecture, Sections 9 and 10).
      - The faults check on every landing, with its core-minutes recorded per
        stage. Stage 3 for the design faults, stage 6 for the junction cap.
 
@@ -146,7 +147,7 @@ stage.
 -------------------------------
 
 The three cases below concern what Liberty can describe. They are not in the
-plan's list of findings, and the parts they affect are not built yet. Each
+review's list of findings, and the parts they affect are not built yet. Each
 stands as an open row of the pending list (``plan:case:latch_setup_load``,
 ``plan:case:unbuffered_inputs`` and ``plan:case:fastest_arcs``).
 

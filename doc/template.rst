@@ -5,7 +5,7 @@ All Vusa row cells are drawn on one slice template. The template follows
 the abutment of the kit's sg13g2_stdcell library, so slices stand in the
 same rows as kit cells and share rails with them across a flipped row. The
 numbers below are held in the template source (tcl/template.tcl) and follow
-the plan, Section 2.
+Vusa Architecture, Section 2.
 
 1. Site and Rows
 ----------------
@@ -133,7 +133,7 @@ their use are given below, with k an integer.
      - left free inside the slices
 
 The carry and operand tracks are used by the column of a later build stage
-(the plan, Section 7), which runs its operands on Metal3 over the slices.
+(Vusa Architecture, Section 7), which runs its operands on Metal3 over the slices.
 A slice therefore draws nothing above Metal2.
 
 5. Taps

@@ -456,4 +456,4 @@ columns. A denser layout is open work.
 -------------------
 
 Timing and power are not characterised yet. The Liberty views and the bench
-figures of the study follow in later build stages (the plan, Section 11).
+figures of the study follow in later build stages (Vusa Architecture, Section 11).

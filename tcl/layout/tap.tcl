@@ -2,16 +2,16 @@
 # tap.tcl   Layout of the well and substrate tie
 # ----------------------------------------------------------------------------
 
-namespace eval vusa::tap {
-    variable sites 3
-}
+namespace eval vusa::tap {}
 
 # Tap strips run the full width, as the kit's own strips do, so that they
-# merge with a neighbour's strip. The ntap is kept at least 1 um wide.
+# merge with a neighbour's strip. The width is the fewest sites that keep
+# the ntap at its least width.
 proc vusa::tap::layout {d} {
-    variable sites
     vusa::draw::reset
-    set width [expr {$sites * [vusa::template::get site_width]}]
+    set site  [vusa::template::get site_width]
+    set sites [expr {int(ceil([vusa::template::get tap_ntap_width] / $site + 1e-9))}]
+    set width [expr {$sites * $site}]
     vusa::slice::frame $width
     vusa::draw::rect ptap 0 -0.15 $width 0.15 VSS
     vusa::draw::rect ntap 0 3.63 $width 3.93 VDD

@@ -292,12 +292,15 @@ crossing and at least 0.3 um inside the side edges.
 A slice can be built from parts placed side by side, such as the two halves
 of the full adder. Neighbouring parts stand 2.46 um apart from gate to
 gate, which leaves three empty lattice columns between their outer
-contacts, and these form the gap between them. The router keeps each net of a part within that part. A net used by
-two neighbouring parts crosses the gap on a Metal1 row of its own, and its
-pin, where it has one, is placed in the gap on the Metal2 track nearest the
-middle of the crossing. The crossing rows are taken in the order 2.06, 0.905,
-2.83, 1.29, 2.445, 0.52, 3.215 and 1.675 um, and at most eight nets can
-cross one gap.
+contacts, and these form the gap between them. The router keeps each net of
+a part within that part. A net used by two neighbouring parts crosses the
+gap on a Metal1 row of its own. Pin nets take the rows 1.29, 1.675 and
+2.06 um first, which lie within 0.04 um of a Metal1 track, and each pin is
+a Metal1 box on the crossing wire over the track crossing nearest the middle
+of the gap, large enough for a via. The order of the crossing rows is taken from a fixed list of
+orders, the next being tried when the router does not finish, because a
+crowded slice can route with one order and not with another. At most eight
+nets can cross one gap.
 
 6.6 Area and Spacing Fills
 ~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -37,7 +37,7 @@ proc vusa::columns::expand {name groups} {
         }
         set part [expr {[dict exists $group part] ? [dict get $group part] : 0}]
         for {set k 0} {$k < $count} {incr k} {
-            set column [dict create gate $gate part $part]
+            set column [dict create gate $gate part $part finger $k fingers $count]
             dict for {side entry} $split {
                 lassign $entry left right fingers finger
                 if {$k >= $fingers} continue
@@ -169,7 +169,17 @@ proc vusa::columns::place {columns} {
             set top [expr {[lindex [vusa::template::get pgate_y] 1] + $endcap}]
         }
         vusa::draw::rect poly [expr {$x - $gl / 2}] $bottom [expr {$x + $gl / 2}] $top $net
-        lappend pads [list $net $x $rows]
+
+        # Fingers of one transistor share the first finger's contact on
+        # the middle row, joined by a poly bar along that row
+        if {[dict get $column finger] > 0} {
+            vusa::draw::rect poly $previous_x [expr {$pad_y - $gl / 2}] $x [expr {$pad_y + $gl / 2}] $net
+        } elseif {[dict get $column fingers] > 1} {
+            lappend pads [list $net $x [list $pad_y]]
+        } else {
+            lappend pads [list $net $x $rows]
+        }
+        set previous_x $x
     }
 
     return [dict create width $width terminals $terminals pads $pads xs $xs gaps $gaps]

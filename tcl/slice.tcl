@@ -9,7 +9,10 @@ namespace eval vusa::slice {
     variable vss_row 0.52
     variable vdd_row 3.215
     variable lattice_y {0.52 8}
-    variable gap_rows  {4 1 6 2 5 0 7 3}
+    variable gap_orders {
+        {2 3 4 1 5 6 0 7} {4 2 3 1 5 6 0 7} {4 3 2 1 5 6 0 7} {2 4 3 1 5 6 0 7}
+        {4 1 6 2 5 0 7 3}
+    }
 }
 
 # ----------------------------------------------------------------------------
@@ -71,12 +74,28 @@ proc vusa::slice::terminals {terminals} {
 # Routing
 # ----------------------------------------------------------------------------
 
+# The gap rows are tried in a fixed list of orders, because a crowded slice
+# can route with one and not with another
 proc vusa::slice::route {width signals pads pins gaps} {
+    variable gap_orders
+    set start $vusa::draw::shapes
+    foreach order $gap_orders {
+        set vusa::draw::shapes $start
+        if {![catch {route_rows $width $signals $pads $pins $gaps $order} result]} {
+            return $result
+        }
+        if {![string match "vusa: route:*" $result]} {
+            return -code error $result
+        }
+    }
+    return -code error "$result, with every order of gap rows"
+}
+
+proc vusa::slice::route_rows {width signals pads pins gaps gap_rows} {
     variable lattice_y
     variable rows_n
     variable rows_p
     variable vss_row
-    variable gap_rows
     set x0 [expr {[vusa::template::get activ_margin] + $vusa::columns::reach - $vusa::columns::half}]
     set nx [expr {int(floor(($width - $x0) / $vusa::route::pitch_x)) + 1}]
     vusa::route::reset $x0 $nx {*}$lattice_y
@@ -131,6 +150,10 @@ proc vusa::slice::route {width signals pads pins gaps} {
         }
         set ca [lindex $ranges $k 1]
         set cb [lindex $ranges $right 0]
+
+        # Pins first, on the rows nearest a Metal1 track
+        set cross [concat [lmap net $cross {expr {$net in $pins ? $net : [continue]}}] \
+                          [lmap net $cross {expr {$net in $pins ? [continue] : $net}}]]
         foreach net $cross row $gap_rows {
             if {$net eq ""} break
             dict lappend terminals $net@$k [list [list [list m1 $ca $row] m1]]
@@ -153,6 +176,8 @@ proc vusa::slice::route {width signals pads pins gaps} {
             }
         }
     }
+    # A pin in the gap is a box over the track crossing nearest the middle
+    # of its join, large enough for a via; the pin rows keep it compact
     set gap_pins {}
     foreach join $joins {
         lassign $join net ca cb row
@@ -192,6 +217,9 @@ proc vusa::slice::route {width signals pads pins gaps} {
                 dict lappend terminals $net@$part $candidates
                 break
             }
+        }
+        if {![llength $candidates]} {
+            return -code error "vusa: pin $net: no lattice node of its part lies on a Metal2 track crossing"
         }
     }
 

@@ -25,19 +25,19 @@ track crossing that each signal pin covers in the generated LEF.
    * - A
      - input
      - operand
-     - 11.04, 2.10
+     - 11.04, 1.26
    * - B
      - input
      - operand
-     - 11.04, 0.84
+     - 11.04, 1.68
    * - CI
      - input
      - carry input
-     - 11.04, 2.94
+     - 11.04, 2.10
    * - S
      - output
      - sum
-     - 1.92, 1.68
+     - 1.92, 1.26
    * - CO
      - output
      - carry output
@@ -396,8 +396,9 @@ strapped to the rails, and all other nets are routed on Metal1 and Metal2.
 
 The gap between the halves is formed by the lattice columns at x = 10.51,
 10.92 and 11.33 um. The halves share three nets, and each crosses the gap on
-a separate Metal1 row. The pins of these nets sit in the gap on the Metal2
-track at x = 11.04 um, as listed below.
+a separate Metal1 row near a Metal1 track. Each pin is a Metal1 box on its
+crossing wire that covers the track crossing on the Metal2 track at
+x = 11.04 um with room for a via, as listed below.
 
 .. list-table::
    :header-rows: 1
@@ -407,14 +408,14 @@ track at x = 11.04 um, as listed below.
      - Crossing row y (um)
      - Pin track crossing y (um)
    * - A
+     - 1.29
+     - 1.26
+   * - B
+     - 1.675
+     - 1.68
+   * - CI
      - 2.06
      - 2.10
-   * - B
-     - 0.905
-     - 0.84
-   * - CI
-     - 2.83
-     - 2.94
 
 The S pin lies in the sum half near the left edge, and the CO pin lies in
 the carry half near the right edge.

@@ -36,9 +36,10 @@ stage.
        (Vusa Architecture, Sections 2 and 3).
      - ``signoff/extremes.toml``, which runs drc, lvs and abutment beside
        kit cells on the DPL slice drawn from test dicts. The dict at the
-       smallest legal widths passes. The dict at the largest legal widths
-       and drive 4 does not route yet, so it draws no layout and stands as
-       a listed miss in the pending list (``miss:extremes:vusa_fa_dpl_4``).
+       smallest legal widths passes all three. The dict at the largest legal
+       widths and drive 4 passes lvs and abutment, and passes drc but for
+       LU.a and LU.b: it is 64.8 um wide, more than the tap policy allows
+       between taps, and both rules stand open in the pending list.
    * - R2
      - H
      - A fault copy either keeps the unpatched GDS and passes, or runs a full

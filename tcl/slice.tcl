@@ -524,13 +524,16 @@ proc vusa::slice::build {name groups pins} {
     frame $width
     set signals [terminals [dict get $placement terminals]]
     set placed [route $width $signals [dict get $placement pads] $pins [dict get $placement gaps]]
-    bridge m1 [vusa::draw::r m1_space]
-    bridge m2 [vusa::draw::r m2_space]
+    # Growing a piece to its minimum area can leave a new narrow gap to
+    # its own net, so the gaps are filled once more afterwards
     foreach layer {m1 m2} {
-        set failed [fix_area $layer [vusa::draw::r ${layer}_area] [vusa::draw::r ${layer}_space] $width]
+        set space [vusa::draw::r ${layer}_space]
+        bridge $layer $space
+        set failed [fix_area $layer [vusa::draw::r ${layer}_area] $space $width]
         if {[llength $failed]} {
             return -code error "vusa: $name: $layer pieces under the minimum area: $failed"
         }
+        bridge $layer $space
     }
     foreach pin $placed {
         lassign $pin net box

@@ -354,28 +354,32 @@ proc vusa::slice::pieces {layer} {
     for {set k 0} {$k < $count} {incr k} {
         set group($k) $k
     }
-    proc find {k} {
-        upvar 1 group group
-        while {$group($k) != $k} {
-            set k $group($k)
-        }
-        return $k
-    }
     for {set a 0} {$a < $count} {incr a} {
-        lassign [lindex $boxes $a] na {*}ba
+        set na [lindex $boxes $a 0]
+        set ba [lrange [lindex $boxes $a] 1 4]
         for {set b [expr {$a + 1}]} {$b < $count} {incr b} {
-            lassign [lindex $boxes $b] nb {*}bb
+            set nb [lindex $boxes $b 0]
+            set bb [lrange [lindex $boxes $b] 1 4]
             if {$na ne $nb} continue
-            if {[vusa::route::gap {*}[lrange [lindex $boxes $a] 1 4] {*}[lrange [lindex $boxes $b] 1 4]] == 0} {
-                set group([find $a]) [find $b]
+            if {[vusa::route::gap {*}$ba {*}$bb] == 0} {
+                set group([root group $a]) [root group $b]
             }
         }
     }
     set result [dict create]
     for {set k 0} {$k < $count} {incr k} {
-        dict lappend result [find $k] [lindex $boxes $k]
+        dict lappend result [root group $k] [lindex $boxes $k]
     }
     return [dict values $result]
+}
+
+# Representative of a box in the caller's union-find array
+proc vusa::slice::root {name k} {
+    upvar 1 $name group
+    while {$group($k) != $k} {
+        set k $group($k)
+    }
+    return $k
 }
 
 # Grow every piece under the layer's minimum area by a strip along x or y

@@ -341,8 +341,8 @@ proc vusa::slice::union_area {boxes} {
     return $area
 }
 
-# Groups of touching boxes of one net on one layer
-proc vusa::slice::pieces {layer} {
+# Drawn boxes of a layer that belong to a net, as {net x1 y1 x2 y2}
+proc vusa::slice::net_boxes {layer} {
     set boxes {}
     foreach shape $vusa::draw::shapes {
         lassign $shape kind x1 y1 x2 y2 net
@@ -350,6 +350,12 @@ proc vusa::slice::pieces {layer} {
             lappend boxes [list $net $x1 $y1 $x2 $y2]
         }
     }
+    return $boxes
+}
+
+# Groups of touching boxes of one net on one layer
+proc vusa::slice::pieces {layer} {
+    set boxes [net_boxes $layer]
     set count [llength $boxes]
     for {set k 0} {$k < $count} {incr k} {
         set group($k) $k
@@ -451,13 +457,7 @@ proc vusa::slice::clear_of_others {layer box net space} {
 # Fill the gap between two pieces of one net that come nearer than the
 # layer's space without touching
 proc vusa::slice::bridge {layer space} {
-    set boxes {}
-    foreach shape $vusa::draw::shapes {
-        lassign $shape kind x1 y1 x2 y2 net
-        if {$kind eq $layer && $net ne ""} {
-            lappend boxes [list $net $x1 $y1 $x2 $y2]
-        }
-    }
+    set boxes [net_boxes $layer]
     set count [llength $boxes]
     for {set a 0} {$a < $count} {incr a} {
         lassign [lindex $boxes $a] na ax1 ay1 ax2 ay2

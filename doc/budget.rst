@@ -24,38 +24,38 @@ after the other. The core-minutes are user plus system time.
      - Budget
    * - Unit tests (Tcl and Python)
      - ``make unit``
-     - 2.8
-     - 0.05
+     - 28.3
+     - 0.47
      - 2
    * - Layout, schematic, LEF and Verilog of every cell
      - ``make views``
-     - 23.6
-     - 0.39
+     - 23.8
+     - 0.40
      - 4
    * - Extreme-width test dicts, drc, lvs and abutment
      - ``make extremes``
-     - 251.0
-     - 4.69
+     - 218.2
+     - 4.16
      - (not in the table)
    * - Sign-off run with its faults
      - ``make signoff``
-     - 40.6
-     - 1.71
+     - 35.8
+     - 1.61
      - 42
 
 The stages of characterisation, the routed block and the column are not
-built yet, so they have no figure.
+built yet, so they have no figure. Most of the unit-test time is the layout
+test, which draws the full adder once in plain Tcl.
 
 Most of the extreme-width stage is the test dict at the largest legal widths
-and drive 4 (``vusa_fa_dpl_4``), whose routing does not converge and ends at
-the router's limit of reroutes. It is a listed miss of the pending list, and
-it costs about 4.3 core-minutes on every run until the router handles it.
+and drive 4 (``vusa_fa_dpl_4``), a 64.8 um slice whose routing alone takes
+about 2.3 minutes on one core.
 
 2. Whole CI Run
 ---------------
 
 ``bash .ci/run`` on a fresh clone with an empty HOME, on 2026-12-20, took
-319 s of wall time and 6.9 core-minutes (403 s user, 10 s system). No run
-was made on a 2-core machine. The core-minutes put such a run at 3.5 minutes
+303 s of wall time and 6.6 core-minutes (384 s user, 9 s system). No run
+was made on a 2-core machine. The core-minutes put such a run at 3.3 minutes
 or more, and the single-threaded routing of ``vusa_fa_dpl_4`` alone at about
-4 minutes, far inside the 60 minutes that CI allows.
+2.3 minutes, far inside the 60 minutes that CI allows.

@@ -31,7 +31,6 @@ proc vusa::route::reset {x0 nx y0 ny} {
     variable hard
     variable held
     variable hist
-    variable wires
     variable reserved
     array unset reserved
     array set reserved {}
@@ -41,7 +40,6 @@ proc vusa::route::reset {x0 nx y0 ny} {
     array set hard {}
     array set held {}
     array set hist {}
-    set wires [dict create]
     set vusa::route::x0 $x0
     set vusa::route::y0 $y0
     set vusa::route::nx $nx
@@ -516,7 +514,6 @@ proc vusa::route::all {nets bounds_given} {
     set steps 0
     while {[llength $queue]} {
         if {[incr steps] > $limit} {
-            variable last $routed
             return -code error "vusa: route: nets still shared after $limit reroutes: $queue"
         }
         set queue [lassign $queue net]
@@ -542,9 +539,6 @@ proc vusa::route::all {nets bounds_given} {
             if {$victim ni $queue} {
                 lappend queue $victim
             }
-        }
-        if {[info exists ::env(VUSA_ROUTE_DEBUG)] && [llength $victims]} {
-            puts "route: $net tears up [lsort -unique $victims]"
         }
     }
     return $routed

@@ -207,6 +207,7 @@ proc vusa::slice::route_rows {width signals pads pins gaps gap_rows} {
 
     foreach net $pins {
         if {[dict exists $gap_pins $net]} continue
+        set candidates {}
         foreach part [lsort -integer -decreasing [lmap key [dict keys $terminals] {
                 expr {[lindex [split $key @] 0] eq $net ? [lindex [split $key @] 1] : [continue]}}]] {
             lassign [lindex $ranges $part] lo hi
@@ -241,7 +242,7 @@ proc vusa::slice::route_rows {width signals pads pins gaps gap_rows} {
     for {set attempt 0} {1} {incr attempt} {
         set vusa::draw::shapes $base
         set routed [vusa::route::all $nets $bounds]
-        set trial [draw_routing $routed $regions $joins $gap_pins]
+        draw_routing $routed $regions $joins $gap_pins
         set failed [fix_area m1 [vusa::draw::r m1_area] [vusa::draw::r m1_space] $width]
         if {![llength $failed]} {
             set vusa::draw::shapes $base

@@ -161,7 +161,8 @@ proc vusa::params::fingers {name key pair side width} {
     set fmax_units [expr {round($fmax / $grid)}]
     set least_count [expr {($units + $fmax_units - 1) / $fmax_units}]
     if {$least_count > $most} {
-        fail $name $key $pair "$side width $width needs $least_count fingers of at most $fmax um, legal: $most"
+        set hint [nearest $side $units]
+        fail $name $key $pair "$side width $width needs $least_count fingers of at most $fmax um, legal: $most$hint"
     }
     set count 0
     for {set try $least_count} {$try <= $most} {incr try} {
@@ -171,13 +172,59 @@ proc vusa::params::fingers {name key pair side width} {
         }
     }
     if {!$count} {
-        fail $name $key $pair "$side width $width does not split into $least_count to $most equal fingers on the $grid um grid"
+        set hint [nearest $side $units]
+        fail $name $key $pair "$side width $width does not split into $least_count to $most equal fingers on the $grid um grid$hint"
     }
     set finger [expr {($units / $count) * $grid}]
     if {$finger < $least - 1e-6} {
         fail $name $key $pair "$side finger $finger is under the $least um minimum"
     }
     return [list $count $finger]
+}
+
+# Whether a width of some grid steps is one that fingers accepts
+proc vusa::params::legal {side units} {
+    set grid        [vusa::template::get grid]
+    set fmax_units  [expr {round([vusa::template::get finger_max_$side] / $grid)}]
+    set least_units [expr {round([vusa::template::get width_min] / $grid)}]
+    set most        [vusa::template::get fingers_max]
+
+    for {set count 1} {$count <= $most} {incr count} {
+        if {$units % $count == 0} {
+            set finger [expr {$units / $count}]
+            if {$finger >= $least_units && $finger <= $fmax_units} {
+                return 1
+            }
+        }
+    }
+    return 0
+}
+
+# Message tail naming the nearest legal widths around a refused one.
+# The walk is capped at 16 grid steps each way. Inside the range a legal
+# width lies within 3 steps on both sides, so only a width past the
+# largest comes back with the upper one missing.
+proc vusa::params::nearest {side units} {
+    set grid   [vusa::template::get grid]
+    set reach  16
+    set digits [expr {max(0, int(ceil(-log10($grid) - 1e-9)))}]
+
+    set found {}
+    foreach direction {-1 1} {
+        for {set step 1} {$step <= $reach} {incr step} {
+            set try [expr {$units + $direction * $step}]
+            if {[legal $side $try]} {
+                set width [format %.*f $digits [expr {$try * $grid}]]
+                lappend found [string trimright [string trimright $width 0] .]
+                break
+            }
+        }
+    }
+
+    if {![llength $found]} {
+        return ""
+    }
+    return ", nearest legal [join $found " and "]"
 }
 
 # The cell name agrees with the dict: a drive suffix only on buffered

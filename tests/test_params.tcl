@@ -112,6 +112,44 @@ test params-1.17 {single width instead of a pair} -body {
     adder w_xor 0.42
 } -returnCodes error -match glob -result {*key w_xor = {0.42}:*pair*}
 
+test params-1.18 {n width 1.045 names its nearest legal widths} -body {
+    adder w_xor {1.045 0.60}
+} -returnCodes error -match glob -result {*key w_xor = {1.045 0.60}: n width 1.045 does not split into 2 to 4 equal fingers on the 0.005 um grid, nearest legal 1.04 and 1.05}
+
+test params-1.19 {p width 1.925 names its nearest legal widths} -body {
+    adder w_xor {0.42 1.925}
+} -returnCodes error -match glob -result {*key w_xor = {0.42 1.925}: p width 1.925 does not split into 2 to 4 equal fingers on the 0.005 um grid, nearest legal 1.92 and 1.93}
+
+test params-1.20 {p width 1.745 names its nearest legal widths} -body {
+    adder w_andor {0.42 1.745}
+} -returnCodes error -match glob -result {*key w_andor = {0.42 1.745}: p width 1.745 does not split into 2 to 4 equal fingers on the 0.005 um grid, nearest legal 1.74 and 1.75}
+
+test params-1.21 {n width 1.50 is two fingers of 0.75} -body {
+    fingers [adder w_andor {1.50 0.60}] w_andor n
+} -result {2 0.750}
+
+test params-1.22 {n width 1.505 is one step past two fingers of 0.75} -body {
+    adder w_andor {1.505 0.60}
+} -returnCodes error -match glob -result {*key w_andor = {1.505 0.60}:*does not split*, nearest legal 1.5 and 1.51}
+
+test params-1.23 {n width 1.495 is one step short of two fingers of 0.75} -body {
+    adder w_andor {1.495 0.60}
+} -returnCodes error -match glob -result {*key w_andor = {1.495 0.60}:*does not split*, nearest legal 1.49 and 1.5}
+
+test params-1.24 {p width 4.955 has the largest p width above it} -body {
+    adder w_mux {0.50 4.955}
+} -returnCodes error -match glob -result {*key w_mux = {0.50 4.955}:*does not split into 4 to 4 *, nearest legal 4.94 and 4.96}
+
+# 4.965 is one grid step past 4.96, the largest p width, so nothing legal
+# lies above it
+test params-1.25 {p width 4.965 names only the legal width below} -body {
+    adder w_mux {0.50 4.965}
+} -returnCodes error -match glob -result {*key w_mux = {0.50 4.965}:*needs 5 fingers*, nearest legal 4.96}
+
+test params-1.26 {p width 1.92 is two fingers of 0.96} -body {
+    fingers [adder w_mux {0.50 1.92}] w_mux p
+} -result {2 0.960}
+
 # ----------------------------------------------------------------------------
 # Keys and values
 # ----------------------------------------------------------------------------

@@ -146,7 +146,12 @@ cell vusa_tap_1 under the following policy:
 * taps stand at most 36 um apart.
 
 This keeps every device within 18 um of a tie, against the 20 um that LU.a
-and LU.b allow.
+and LU.b allow. Because ``tapcell`` fixes the taps before placement, a row
+slice can be at most 72 sites (34.56 um) wide, the free span between two
+taps. The generator places the columns of a dict first and refuses a slice
+that would be wider, with one line that gives the width reached and the
+dict key whose transistors take the most columns. Nothing is drawn for a
+refused dict.
 
 The tap cell is described in the table below.
 

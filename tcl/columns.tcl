@@ -36,8 +36,9 @@ proc vusa::columns::expand {name groups} {
             set count [expr {max($count, $fingers)}]
         }
         set part [expr {[dict exists $group part] ? [dict get $group part] : 0}]
+        set key [expr {[dict exists $group key] ? [dict get $group key] : ""}]
         for {set k 0} {$k < $count} {incr k} {
-            set column [dict create gate $gate part $part finger $k fingers $count]
+            set column [dict create gate $gate part $part finger $k fingers $count key $key]
             dict for {side entry} $split {
                 lassign $entry left right fingers finger
                 if {$k >= $fingers} continue

@@ -20,6 +20,8 @@ namespace eval vusa::route {
     # Step costs per lattice step, and per via
     variable cost [dict create m1_x 1.0 m1_y 1.2 m2_x 1.6 m2_y 1.0 via 1.0]
     variable passes 80
+    # Nets routed since the caller last cleared it
+    variable count 0
     variable keep_off 4.0
 }
 
@@ -513,6 +515,7 @@ proc vusa::route::all {nets bounds_given} {
     set limit [expr {$passes * [dict size $nets]}]
     set steps 0
     while {[llength $queue]} {
+        incr vusa::route::count
         if {[incr steps] > $limit} {
             return -code error "vusa: route: nets still shared after $limit reroutes: $queue"
         }

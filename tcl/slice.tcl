@@ -97,7 +97,10 @@ proc vusa::slice::route_rows {width signals pads pins gaps gap_rows} {
     variable rows_p
     variable vss_row
     set x0 [expr {[vusa::template::get activ_margin] + $vusa::columns::reach - $vusa::columns::half}]
-    set nx [expr {int(floor(($width - $x0) / $vusa::route::pitch_x)) + 1}]
+    # The last lattice column keeps the same margin to the right side as
+    # the first keeps to the left, so that no wire or via comes nearer to
+    # a neighbour's metal than half its spacing
+    set nx [expr {int(floor(($width - 2 * $x0) / $vusa::route::pitch_x + 1e-6)) + 1}]
     vusa::route::reset $x0 $nx {*}$lattice_y
 
     # Parts of the slice as column ranges, split at the gaps
@@ -415,7 +418,9 @@ proc vusa::slice::fix_area {layer least space width} {
         foreach trial [lsort -real -index 0 $trials] {
             set box [lindex $trial 1]
             if {[union_area [concat $boxes [list $box]]] < $least} continue
-            if {[lindex $box 0] < 0.0 || [lindex $box 2] > $width} continue
+            # Half the spacing stays free at both sides, where a neighbour's
+            # metal may come as close
+            if {[lindex $box 0] < $space / 2.0 - 1e-6 || [lindex $box 2] > $width - $space / 2.0 + 1e-6} continue
             set ok 1
             foreach shape $vusa::draw::shapes {
                 lassign $shape kind sx1 sy1 sx2 sy2 snet
@@ -520,17 +525,55 @@ proc vusa::slice::bridge {layer space} {
 # Whole slice
 # ----------------------------------------------------------------------------
 
+# A row slice wider than the free span between two taps has no legal
+# site, so it is refused before anything is drawn. The message names the
+# dict key whose transistors take the most columns.
+proc vusa::slice::check_width {name width columns} {
+    set site [vusa::template::get site_width]
+    set most [vusa::template::get sites_max]
+    set sites [expr {int(round($width / $site))}]
+    if {$sites <= $most} {
+        return $sites
+    }
+    set count [dict create]
+    foreach column $columns {
+        set key [expr {[dict exists $column key] ? [dict get $column key] : ""}]
+        if {$key ne ""} {
+            dict incr count $key
+        }
+    }
+    set widest ""
+    set most_columns 0
+    foreach key [lsort [dict keys $count]] {
+        if {[dict get $count $key] > $most_columns} {
+            set most_columns [dict get $count $key]
+            set widest $key
+        }
+    }
+    set advice [expr {$widest eq "" ? "" : "; reduce $widest"}]
+    return -code error -errorcode VUSA_WIDE \
+        "vusa: $name: slice would be $sites sites ([format %.2f $width] um), over the $most sites between two taps$advice"
+}
+
 # Draws a slice from its column groups and returns {width W pins {...}}
 proc vusa::slice::build {name groups pins} {
     vusa::draw::reset
+    set vusa::route::count 0
     set columns [vusa::columns::expand $name $groups]
     set placement [vusa::columns::place $columns]
     set width [dict get $placement width]
+    if {[catch {check_width $name $width $columns} message options]} {
+        vusa::draw::reset
+        return -options $options $message
+    }
     frame $width
     set signals [terminals [dict get $placement terminals]]
     set placed [route $width $signals [dict get $placement pads] $pins [dict get $placement gaps]]
+    # Two vias of one net in neighbouring rows of one column are too close
+    # for V1.b; joined into one via area, they take a legal cut array.
     # Growing a piece to its minimum area can leave a new narrow gap to
     # its own net, so the gaps are filled once more afterwards
+    bridge v1 [vusa::draw::r via_space]
     foreach layer {m1 m2} {
         set space [vusa::draw::r ${layer}_space]
         bridge $layer $space
@@ -544,5 +587,16 @@ proc vusa::slice::build {name groups pins} {
         lassign $pin net box
         vusa::draw::port $net $box [expr {$net in {S CO QN Y} ? "output" : "input"}] signal
     }
-    return [dict create width $width pins $placed]
+    set transistors 0
+    foreach group $groups {
+        foreach side {n p} {
+            if {[dict exists $group $side]} {
+                incr transistors
+            }
+        }
+    }
+    set m2 [union_area [lmap item [net_boxes m2] {lrange $item 1 4}]]
+    return [dict create width $width pins $placed \
+        sites [expr {int(round($width / [vusa::template::get site_width]))}] \
+        transistors $transistors m2_um2 [format %.3f $m2] passes $vusa::route::count]
 }

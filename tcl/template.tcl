@@ -25,6 +25,7 @@ namespace eval vusa::template {
         m1_track_y      0.42 \
         tap_ntap_width  1.0 \
         tap_pitch_max   36.0 \
+        sites_max       72 \
     ]
 
     proc get {key} {

@@ -349,6 +349,44 @@ test layout-7.2 {boxes of two nets 0.10 apart are left apart} -setup {
     list [llength $vusa::draw::shapes] [llength [vusa::slice::pieces m1]]
 } -result {2 2}
 
+test layout-7.3 {vias of one net in neighbouring rows are joined into one via area} -setup {
+    vusa::draw::reset
+    vusa::draw::cbox v1 1.0 1.675 0.20 0.20 N
+    vusa::draw::cbox v1 1.0 2.060 0.20 0.20 N
+} -body {
+    vusa::slice::bridge v1 0.21
+    list [llength $vusa::draw::shapes] [llength [vusa::slice::pieces v1]]
+} -result {3 1}
+
+test layout-7.4 {vias of two nets in neighbouring rows are not joined} -setup {
+    vusa::draw::reset
+    vusa::draw::cbox v1 1.0 1.675 0.20 0.20 N
+    vusa::draw::cbox v1 1.0 2.060 0.20 0.20 P
+} -body {
+    vusa::slice::bridge v1 0.21
+    llength $vusa::draw::shapes
+} -result 2
+
+# A piece at the right side must not grow into the half spacing that a
+# neighbour's metal may take
+test layout-6.3 {lone Metal1 box at the right side grows inwards only} -setup {
+    vusa::draw::reset
+    vusa::draw::rect m1 4.65 1.0 4.91 1.16 N
+} -body {
+    set failed [vusa::slice::fix_area m1 0.09 0.18 5.0]
+    set right [tcl::mathfunc::max {*}[lmap box [boxes [on_layer $vusa::draw::shapes m1 N]] {lindex $box 2}]]
+    list $failed [expr {$right <= 5.0 - 0.09 + 1e-6}]
+} -result {{} 1}
+
+test layout-6.4 {lone Metal1 box at the left side grows inwards only} -setup {
+    vusa::draw::reset
+    vusa::draw::rect m1 0.09 1.0 0.35 1.16 N
+} -body {
+    set failed [vusa::slice::fix_area m1 0.09 0.18 5.0]
+    set left [tcl::mathfunc::min {*}[lmap box [boxes [on_layer $vusa::draw::shapes m1 N]] {lindex $box 0}]]
+    list $failed [expr {$left >= 0.09 - 1e-6}]
+} -result {{} 1}
+
 # ----------------------------------------------------------------------------
 # Full adder
 # ----------------------------------------------------------------------------
@@ -513,6 +551,50 @@ test layout-10.6 {slice with no room for its pins places them or fails} -body {
     }
     lsort [lmap pin [dict get $result pins] {lindex $pin 0}]
 } -match regexp -result {^(refused|A Y)$}
+
+# ----------------------------------------------------------------------------
+# Widest row slice
+# ----------------------------------------------------------------------------
+
+# Columns tagged with dict keys, for the refusal message
+proc keyed {args} {
+    set columns {}
+    foreach {key count} $args {
+        for {set k 0} {$k < $count} {incr k} {
+            lappend columns [dict create gate G key $key]
+        }
+    }
+    return $columns
+}
+
+test layout-11.1 {72 sites (34.56 um) is a legal row slice} -body {
+    vusa::slice::check_width vusa_t 34.56 [keyed w_xor 3]
+} -result 72
+
+test layout-11.2 {73 sites (35.04 um) is refused with the width reached} -body {
+    vusa::slice::check_width vusa_t 35.04 [keyed w_xor 3 w_mux 2]
+} -returnCodes error -result {vusa: vusa_t: slice would be 73 sites (35.04 um), over the 72 sites between two taps; reduce w_xor}
+
+test layout-11.3 {the key with the most columns is named, whichever comes first} -body {
+    catch {vusa::slice::check_width vusa_t 35.04 [keyed w_xor 2 w_mux 3]} message
+    return $message
+} -match glob -result {*; reduce w_mux}
+
+test layout-11.4 {columns without keys are refused without advice} -body {
+    vusa::slice::check_width vusa_t 35.04 [keyed "" 4]
+} -returnCodes error -result {vusa: vusa_t: slice would be 73 sites (35.04 um), over the 72 sites between two taps}
+
+test layout-11.5 {a width that is not a number fails} -body {
+    vusa::slice::check_width vusa_t wide [keyed w_xor 3]
+} -returnCodes error -match glob -result {*}
+
+test layout-11.6 {drive 4 at the largest widths is refused in one line, nothing drawn} -setup {
+    vusa::draw::reset
+} -body {
+    set d [vusa::params::load [file join $root tests cases dicts too_wide vusa_fa_dpl_4.tcl]]
+    set code [catch {vusa::fa::layout $d} message]
+    list $code [llength [split $message \n]] [llength $vusa::draw::shapes] $message
+} -result {1 1 0 {vusa: vusa_fa_dpl_4: slice would be 135 sites (64.80 um), over the 72 sites between two taps; reduce w_andor}}
 
 # ----------------------------------------------------------------------------
 

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# vusa_fa_dpl_4.tcl   DPL adder test dict at its largest widths
+# vusa_fa_dpl_4.tcl   DPL adder at its largest widths, too wide for a row
 # ----------------------------------------------------------------------------
 
 set slice {

@@ -22,7 +22,9 @@ the cells still to come, is kept as open rows in `signoff/pending`.
 
 Slices sit in the rows of the kit's CoreSite (0.48 x 3.78 um) and abut the
 kit's own cells. They carry no well ties, so every row of slices needs a
-`vusa_tap_1` at both ends and at most 36 um between taps. The template is
+`vusa_tap_1` at both ends and at most 36 um between taps. A slice is
+therefore at most 72 sites wide, and the generator refuses a dict whose
+slice would be wider. The template is
 described in `doc/template.rst` and the adder in `doc/cells/vusa_fa_dpl_1.rst`.
 
 ## Use
@@ -30,7 +32,7 @@ described in `doc/template.rst` and the adder in `doc/cells/vusa_fa_dpl_1.rst`.
 Two commands serve a new user, run from the top of the repository:
 
     make          # build every view and run the sign-off
-    make test     # unit tests, the extreme-width test dicts, then the sign-off
+    make test     # unit tests, the width test dicts, then the sign-off
 
 Views land as follows. Built files go to `build/` and are never committed.
 The committed views under `views/` are copies that the sign-off holds equal

@@ -35,11 +35,11 @@ stage.
        1.24 um (p). Activ is kept at least 0.11 um inside both side edges
        (Vusa Architecture, Sections 2 and 3).
      - ``signoff/extremes.toml``, which runs drc, lvs and abutment beside
-       kit cells on the DPL slice drawn from test dicts. The dict at the
-       smallest legal widths passes all three. The dict at the largest legal
-       widths and drive 4 passes lvs and abutment, and passes drc but for
-       LU.a and LU.b: it is 64.8 um wide, more than the tap policy allows
-       between taps, and both rules stand open in the pending list.
+       kit cells on the DPL slice drawn from the test dicts of
+       ``tests/cases/extremes``, among them the smallest legal widths and
+       the largest widths that fit a row at drive 4. The largest legal
+       widths at drive 4 give a slice of 135 sites, which the generator
+       refuses (C5).
    * - R2
      - H
      - A fault copy either keeps the unpatched GDS and passes, or runs a full
@@ -180,3 +180,70 @@ stands as an open row of the pending list (``plan:case:latch_setup_load``,
      - The fastest side state of each sense is characterised as well and
        written as an arc with its own ``when``.
      - Stage 3.
+
+3. Review of the Placement Change
+---------------------------------
+
+Stage 1b moves the generator to the kit's gate pitch, a generated column
+order and one set of input complements (Vusa Architecture, Section 2.1).
+Its review found the rows below. Only C5 is built so far. The kit-pitch
+placement, the order search and the negotiated router were written and run
+on the adder, but the adder with shared complements did not route at
+28 sites or at any wider gate pitch tried, so the product adder is still
+drawn by the stage 1 generator, and C1 to C4 stand open as rows of the
+pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 5 30 32 28
+
+   * - ID
+     - Sev
+     - Failing case
+     - Fix
+     - Covered by
+   * - C1
+     - H
+     - Series gates at 0.31 um leave no room for a 0.30 um poly contact pad
+       between their neighbours (Gat.b), or the pads of two gates touch.
+     - Series gates stand 0.51 um apart, with pads moved sideways where a
+       neighbour needs room.
+     - Open (``plan:stage1b:pitch``). The adder is still drawn at the
+       stage 1 pitch of 0.82 um.
+   * - C2
+     - H
+     - The stage 1 layout fault patches name the carry half's own CI
+       inverter, so they no longer apply once the complements are shared.
+     - The layout faults are based again on the shared complements, and
+       change only net names in a column list.
+     - Open with C3 of the plan (``plan:stage1b:shared_complements``). The
+       faults still apply to the stage 1 adder and are caught by
+       ``lvs:vusa_fa_dpl_1``.
+   * - C3
+     - H
+     - The extreme test dicts had no line in the budget, and scoring orders
+       by routing each would cost minutes per order.
+     - A budget line for test dicts (8 core-minutes), and orders scored
+       without routing.
+     - The budget line is in the build budget document, with the timed run
+       of the test dicts. The order search is open
+       (``plan:stage1b:order``).
+   * - C4
+     - M
+     - Via1 rows 0.385 um apart fail V1.b, and width sets drawn at random
+       fail it in drc and abutment.
+     - Routing rows 0.42 um apart, and a fixed list of width dicts drawn
+       once with a stated seed, judged by drc, lvs and abutment in CI.
+     - The width dicts are in ``tests/cases/extremes`` (the two sets found
+       at review and four drawn with seed 4021). Those that fail are
+       listed misses with their reasons. The 0.42 um rows are open
+       (``plan:stage1b:router``).
+   * - C5
+     - M
+     - A row slice wider than the 34.56 um between two taps has no legal
+       site.
+     - The generator refuses a slice over 72 sites, naming the width
+       reached and the key to reduce, and draws nothing.
+     - Layout tests just inside and just past 72 sites, and the refusal of
+       the drive 4 dict at the largest legal widths
+       (``tests/cases/dicts/too_wide``).

@@ -9,9 +9,10 @@ whole of CI must stay within 100 core-minutes.
 1. Measured Stages
 ------------------
 
-Each stage below was timed with ``/usr/bin/time`` around its make target in a
-fresh clone of the repository on an 8-core machine, on 2026-12-20, one stage
-after the other. The core-minutes are user plus system time.
+Each stage below was timed with ``/usr/bin/time`` around its make target
+(``make -j8``) in a fresh clone of the repository on an 8-core machine, on
+2026-12-20, one stage after the other. The core-minutes are user plus
+system time.
 
 .. list-table::
    :header-rows: 1
@@ -24,38 +25,40 @@ after the other. The core-minutes are user plus system time.
      - Budget
    * - Unit tests (Tcl and Python)
      - ``make unit``
-     - 28.3
-     - 0.47
+     - 62.6
+     - 1.03
      - 2
    * - Layout, schematic, LEF and Verilog of every cell
      - ``make views``
-     - 23.8
-     - 0.40
+     - 56.5
+     - 0.96
      - 4
-   * - Extreme-width test dicts, drc, lvs and abutment
+   * - Width test dicts, drc, lvs and abutment
      - ``make extremes``
-     - 218.2
-     - 4.16
-     - (not in the table)
+     - 307.5
+     - 20.2
+     - 8
    * - Sign-off run with its faults
      - ``make signoff``
-     - 35.8
-     - 1.61
-     - 42
+     - 69.1
+     - 3.04
+     - 34
 
 The stages of characterisation, the routed block and the column are not
 built yet, so they have no figure. Most of the unit-test time is the layout
 test, which draws the full adder once in plain Tcl.
 
-Most of the extreme-width stage is the test dict at the largest legal widths
-and drive 4 (``vusa_fa_dpl_4``), a 64.8 um slice whose routing alone takes
-about 2.3 minutes on one core.
+The width test dicts take 2.5 times their share. Seven sets are drawn and
+each is judged by a sign-off run of its own, and those runs (drc, lvs and
+abutment, about a minute of one core each) take about as much as the
+share alone. Most of the rest is the routing of two sets, the largest
+widths that fit at drive 4 (3,035 nets routed) and the third drawn set
+(1,455). The refused set review1 costs only its placement.
 
 2. Whole CI Run
 ---------------
 
 ``bash .ci/run`` on a fresh clone with an empty HOME, on 2026-12-20, took
-303 s of wall time and 6.6 core-minutes (384 s user, 9 s system). No run
-was made on a 2-core machine. The core-minutes put such a run at 3.3 minutes
-or more, and the single-threaded routing of ``vusa_fa_dpl_4`` alone at about
-2.3 minutes, far inside the 60 minutes that CI allows.
+659 s of wall time and 31.6 core-minutes (1,846 s user, 47 s system). No
+run was made on a 2-core machine. The core-minutes put such a run at about
+16 minutes, inside the 60 minutes that CI allows.

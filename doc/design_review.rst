@@ -187,9 +187,14 @@ stands as an open row of the pending list (``plan:case:latch_setup_load``,
 Stage 1b moves the generator to the kit's gate pitch, a generated column
 order and one set of input complements (Vusa Architecture, Section 2.1).
 Its review found the rows below. Only C5 is built so far. The kit-pitch
-placement, the order search and the negotiated router were written and run
-on the adder, but the adder with shared complements did not route at
-28 sites or at any wider gate pitch tried, so the product adder is still
+placement, the order search and a router by negotiated congestion were
+written and run on the adder with shared complements (runs of 2026-12-20,
+kept apart from the product code on the branch ``wip/stage-1b-dense``). The
+best orders found
+place it in 24 to 26 sites, but with a channel density of 7 to 9 signal
+nets against the five free Metal1 rows between the diffusion rows, and it
+did not route in 150 passes at that pitch or at pitches up to 1.275 um, nor
+in two parts joined across a gap. The product adder is therefore still
 drawn by the stage 1 generator, and C1 to C4 stand open as rows of the
 pending list.
 
@@ -226,7 +231,8 @@ pending list.
      - A budget line for test dicts (8 core-minutes), and orders scored
        without routing.
      - The budget line is in the build budget document, with the timed run
-       of the test dicts. The order search is open
+       of the test dicts, which take 20.2 core-minutes against 8
+       (``plan:budget:test_dicts``). The order search is open
        (``plan:stage1b:order``).
    * - C4
      - M

@@ -219,8 +219,9 @@ break separates them.
 ~~~~~~~~~~~~~~~~~~~
 
 Contacts and wires lie on a routing lattice of 0.41 um in x and 0.385 um in
-y. Its first column is at x = 0.26 um, and gate centres and contact centres
-fall on lattice columns. Its eight rows start at y = 0.52 um and are used as
+y. Its first column is at x = 0.26 um and its last stands at least 0.26 um
+inside the right side, and gate centres and contact centres fall on
+lattice columns. Its eight rows start at y = 0.52 um and are used as
 listed below.
 
 .. list-table::
@@ -312,9 +313,12 @@ nets can cross one gap.
 
 A piece of Metal1 under the minimum area that cannot grow makes its lattice
 nodes dearer, and the slice is routed again, up to five more times. After
-routing, gaps between two shapes of the same net that are narrower than the
-layer's spacing are filled, and pieces under the minimum area are grown by
-a strip that keeps the spacing to other nets. A piece that cannot be grown
+routing, two vias of one net in neighbouring rows of one column are joined
+into one via area, which Magic writes as a legal cut array (V1.b). Gaps
+between two shapes of the same net that are narrower than the layer's
+spacing are filled, and pieces under the minimum area are grown by a strip
+that keeps the spacing to other nets and half the spacing to both sides of
+the slice. A piece that cannot be grown
 stops the build with an error. The rule values that the drawing code uses
 are listed below.
 

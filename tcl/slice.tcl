@@ -526,8 +526,8 @@ proc vusa::slice::bridge {layer space} {
 # ----------------------------------------------------------------------------
 
 # A row slice wider than the free span between two taps has no legal
-# site, so it is refused before anything is drawn. The message names the
-# dict key whose transistors take the most columns.
+# site, so it is refused before routing, and nothing is painted. The
+# message names the dict key whose transistors take the most columns.
 proc vusa::slice::check_width {name width columns} {
     set site [vusa::template::get site_width]
     set most [vusa::template::get sites_max]

@@ -58,7 +58,10 @@ widths that fit at drive 4 (3,035 nets routed) and the third drawn set
 2. Whole CI Run
 ---------------
 
-``bash .ci/run`` on a fresh clone with an empty HOME, on 2026-12-20, took
-659 s of wall time and 31.6 core-minutes (1,846 s user, 47 s system). No
-run was made on a 2-core machine. The core-minutes put such a run at about
-16 minutes, inside the 60 minutes that CI allows.
+``bash .ci/run`` on a fresh clone of main at commit 3e56b46 with an empty HOME, on
+2026-12-20, took 363 s of wall time and 18.9 core-minutes (1,106 s user,
+30 s system). An earlier run of the same generator on the same day, made
+while other jobs loaded the machine, took 659 s and 31.6 core-minutes, so
+the figures vary by more than a half with the load. No run was made on a
+2-core machine. The larger figure puts such a run at about 16 minutes,
+inside the 60 minutes that CI allows.

@@ -142,16 +142,15 @@ proc vusa::params::fingers {name key pair side width} {
     set most  [vusa::template::get fingers_max]
     set least [vusa::template::get width_min]
 
-    if {!($width > 0 && $width <= $most * $fmax + $grid)} {
-        if {!($width > 0)} {
-            fail $name $key $pair "$side width $width is not positive"
-        }
-        if {$width > 1000.0} {
-            fail $name $key $pair "$side width $width is over [expr {$most * $fmax}] um"
-        }
-        set count [expr {int(ceil($width / $fmax - 1e-9))}]
-        fail $name $key $pair "$side width $width needs $count fingers of at most $fmax um, legal: $most"
+    if {!($width > 0)} {
+        fail $name $key $pair "$side width $width is not positive"
     }
+    if {$width > 1000.0} {
+        fail $name $key $pair "$side width $width is over [expr {$most * $fmax}] um"
+    }
+
+    # Widths are compared in grid steps, so that one step past the widest
+    # legal width is refused like any other, with its nearest legal width
     set units [expr {round($width / $grid)}]
     if {abs($units * $grid - $width) > 1e-6} {
         fail $name $key $pair "$side width $width is off the $grid um grid"

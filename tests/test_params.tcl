@@ -81,7 +81,7 @@ test params-1.9 {n width 3.00 is four fingers of 0.75} -body {
 
 test params-1.10 {n width 3.85 needs five fingers} -body {
     adder w_andor {3.85 0.60}
-} -returnCodes error -match glob -result {*key w_andor = {3.85 0.60}:*needs 5 fingers*legal: 4}
+} -returnCodes error -match glob -result {*key w_andor = {3.85 0.60}:*needs 5 fingers*legal: 4, nearest legal 3.84}
 
 test params-1.11 {n width 0.965 splits into no equal on-grid fingers} -body {
     adder w_mux {0.965 0.70}
@@ -145,6 +145,16 @@ test params-1.24 {p width 4.955 has the largest p width above it} -body {
 test params-1.25 {p width 4.965 names only the legal width below} -body {
     adder w_mux {0.50 4.965}
 } -returnCodes error -match glob -result {*key w_mux = {0.50 4.965}:*needs 5 fingers*, nearest legal 4.96}
+
+# 3.845 is one grid step past 3.84, the largest n width; it once slipped
+# past the range check as a float and lost its hint
+test params-1.25a {n width 3.845 names only the legal width below} -body {
+    adder w_andor {3.845 0.60}
+} -returnCodes error -match glob -result {*key w_andor = {3.845 0.60}:*needs 5 fingers*, nearest legal 3.84}
+
+test params-1.25b {p width 4.97 names only the legal width below} -body {
+    adder w_mux {0.50 4.97}
+} -returnCodes error -match glob -result {*key w_mux = {0.50 4.97}:*needs 5 fingers*, nearest legal 4.96}
 
 test params-1.26 {p width 1.92 is two fingers of 0.96} -body {
     fingers [adder w_mux {0.50 1.92}] w_mux p

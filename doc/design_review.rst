@@ -194,9 +194,31 @@ best orders found
 place it in 24 to 26 sites, but with a channel density of 7 to 9 signal
 nets against the five free Metal1 rows between the diffusion rows, and it
 did not route in 150 passes at that pitch or at pitches up to 1.275 um, nor
-in two parts joined across a gap. The product adder is therefore still
-drawn by the stage 1 generator, and C1 to C4 stand open as rows of the
-pending list.
+in two parts joined across a gap.
+
+A second round of runs on the same day (commit ``b52abbc`` of that branch)
+put the routing rows on the block's Metal1 tracks, added a Metal2 row over
+each rail and made the pins terminals of the router. An order search that
+scored channel density first found no order of the adder below 8 signal
+nets across one cut in 17,495 orders. With that order and its pins left
+off, no pass of 150 left fewer than 55 contested lattice nodes at the
+kit's pitch, or fewer than 12 at 1.02 um between gates, which is wider
+than stage 1. Each half alone routes at 0.765 um between gates, the sum half
+with the complements in 18 sites and the carry half in 13 sites. At that
+pitch the router finished the adder with a set of complements in each half
+(40 transistors) only with its pins left off, and the drawing then could
+not close a Metal1 gap. The stage 1 generator, given the searched orders,
+did not route the shared-complement adder in two parts with its gap
+widened from three to seven lattice columns, and it drew the
+40-transistor adder in 49 sites against 48 with the order written by hand.
+
+A wider pitch does not lower the channel density, so width does not buy
+routability for this netlist. The eight nets at the densest cut meet eight
+Metal2 rows and the few Metal1 rows that contacts and gate pads leave free,
+and every terminal still needs a vertical path across them. The product
+adder is therefore still drawn by the stage 1 generator, and C1 to C4
+stand open as rows of the pending list until the plan settles the routing
+layers or the complements of the adder.
 
 .. list-table::
    :header-rows: 1

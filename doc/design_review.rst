@@ -207,7 +207,8 @@ than stage 1. Each half alone routes at 0.765 um between gates, the sum half
 with the complements in 18 sites and the carry half in 13 sites. At that
 pitch the router finished the adder with a set of complements in each half
 (40 transistors) only with its pins left off, and the drawing then could
-not close a Metal1 gap. The stage 1 generator, given the searched orders,
+not close a Metal1 gap. At the kit's pitch that adder did not route either,
+with no pass of 100 below 44 contested nodes with its pins and 24 without. The stage 1 generator, given the searched orders,
 did not route the shared-complement adder in two parts with its gap
 widened from three to seven lattice columns, and it drew the
 40-transistor adder in 49 sites against 48 with the order written by hand.
@@ -217,8 +218,8 @@ routability for this netlist. The eight nets at the densest cut meet eight
 Metal2 rows and the few Metal1 rows that contacts and gate pads leave free,
 and every terminal still needs a vertical path across them. The product
 adder is therefore still drawn by the stage 1 generator, and C1 to C4
-stand open as rows of the pending list until the plan settles the routing
-layers or the complements of the adder.
+stand open as rows of the pending list until the plan settles the pitch,
+the routing layers or the complements of the adder.
 
 .. list-table::
    :header-rows: 1

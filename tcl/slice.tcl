@@ -571,9 +571,10 @@ proc vusa::slice::build {name groups pins} {
     set placed [route $width $signals [dict get $placement pads] $pins [dict get $placement gaps]]
     # Two vias of one net in neighbouring rows of one column are too close
     # for V1.b; joined into one via area, they take a legal cut array.
+    bridge v1 [vusa::draw::r via_space]
+
     # Growing a piece to its minimum area can leave a new narrow gap to
     # its own net, so the gaps are filled once more afterwards
-    bridge v1 [vusa::draw::r via_space]
     foreach layer {m1 m2} {
         set space [vusa::draw::r ${layer}_space]
         bridge $layer $space

@@ -1,11 +1,13 @@
 # ----------------------------------------------------------------------------
-# fa.tcl   Layout of the alternative-structure full adder
+# fa.tcl   Layout of the full adders
 # ----------------------------------------------------------------------------
 
 namespace eval vusa::fa {
     variable complement {0.50 0.74}
     variable output     {0.74 1.12}
 }
+
+source [file join [file dirname [info script]] fa_mirror.tcl]
 
 # One column group: gate net, nMOS {left right width}, pMOS {left right
 # width}, and the dict key that sets the widths
@@ -16,54 +18,120 @@ proc vusa::fa::group {gate n p {key ""}} {
     return $group
 }
 
-proc vusa::fa::layout {d} {
-    variable complement
+# Output inverter of the dict's drive, its output on the given side
+proc vusa::fa::buffer {d in out {side right}} {
     variable output
-    if {[dict get $d style] ne "dpl" || ![dict get $d buffered] || [dict get $d inputs] ne "single"} {
-        return -code error "vusa: [dict get $d name]: only the buffered single-rail DPL adder is drawn so far"
-    }
-    lassign [dict get $d w_xor]   xn xp
-    lassign [dict get $d w_andor] an ap
-    lassign [dict get $d w_mux]   mn mp
-    lassign $complement cn cp
     set drive [dict get $d drive]
     set on [expr {$drive * [lindex $output 0]}]
     set op [expr {$drive * [lindex $output 1]}]
+    if {$side eq "left"} {
+        return [group $in [list $out VSS $on] [list $out VDD $op] drive]
+    }
+    return [group $in [list VSS $out $on] [list VDD $out $op] drive]
+}
 
-    # Sum half: output and carry-in inverters, sum multiplexer, XOR/XNOR
-    # with its own input complements
-    set sum [list \
-        [group SN    [list S     VSS   $on] [list S     VDD   $op] drive] \
-        [group CI    [list VSS   CI_N  $cn] [list VDD   CI_N  $cp]] \
+# Complement inverter, its output on the given side
+proc vusa::fa::complement {in out {side right}} {
+    variable complement
+    lassign $complement cn cp
+    if {$side eq "left"} {
+        return [group $in [list $out VSS $cn] [list $out VDD $cp]]
+    }
+    return [group $in [list VSS $out $cn] [list VDD $out $cp]]
+}
+
+# ----------------------------------------------------------------------------
+# Blocks shared by the alternative-structure styles
+# ----------------------------------------------------------------------------
+
+# Sum output inverter, carry-in complement and sum multiplexer: CI selects
+# X, CI_N selects XN
+proc vusa::fa::sum_front {d} {
+    lassign [dict get $d w_mux] mn mp
+    return [list \
+        [buffer $d SN S left] \
+        [complement CI CI_N] \
         [group CI    [list X     SN    $mn] [list XN    SN    $mp] w_mux] \
-        [group CI_N  [list SN    XN    $mn] [list SN    X     $mp] w_mux] \
+        [group CI_N  [list SN    XN    $mn] [list SN    X     $mp] w_mux]]
+}
+
+# Carry half: pass-transistor NAND and NOR, carry multiplexer and output
+# inverter. With own = 1 the half makes its own complements, named with
+# the suffix 2; otherwise it takes A_N, B_N and CI_N from the sum half.
+proc vusa::fa::carry_half {d own} {
+    lassign [dict get $d w_andor] an ap
+    lassign [dict get $d w_mux]   mn mp
+    set suffix [expr {$own ? "2" : ""}]
+    set a_n  A_N$suffix
+    set b_n  B_N$suffix
+    set ci_n CI_N$suffix
+
+    set front {}
+    if {$own} {
+        set front [list [complement A $a_n left] [complement B $b_n]]
+    }
+    set back [list \
+        [group A     [list $b_n  ND    $an] [list $a_n  ND    $ap] w_andor] \
+        [group B     [list ND    $a_n  $an] [list ND    $b_n  $ap] w_andor] \
+        [group A     [list $a_n  NR    $an] [list $b_n  NR    $ap] w_andor] \
+        [group B     [list NR    $b_n  $an] [list NR    $a_n  $ap] w_andor] \
+        [group CI    [list NR    CON   $mn] [list ND    CON   $mp] w_mux] \
+        [group $ci_n [list CON   ND    $mn] [list CON   NR    $mp] w_mux]]
+    if {$own} {
+        lappend back [complement CI $ci_n left]
+    }
+    lappend back [buffer $d CON CO]
+    return [concat $front $back]
+}
+
+# ----------------------------------------------------------------------------
+# Styles
+# ----------------------------------------------------------------------------
+
+# DPL: XOR and XNOR each from two pass pairs, a set of complements in
+# each half
+proc vusa::fa::dpl {d} {
+    lassign [dict get $d w_xor] xn xp
+    set sum [concat [sum_front $d] [list \
         [group B_N   [list XN    A_N   $xn] [list X     A_N   $xp] w_xor] \
-        [group A     [list A_N   VSS   $cn] [list A_N   VDD   $cp]] \
-        [group B     [list VSS   B_N   $cn] [list VDD   B_N   $cp]] \
+        [complement A A_N left] \
+        [complement B B_N] \
         [group A     [list B_N   X     $xn] [list B_N   XN    $xp] w_xor] \
         [group A_N   [list X     B     $xn] [list XN    B     $xp] w_xor] \
-        [group B     [list XN    A     $xn] [list X     A     $xp] w_xor]]
+        [group B     [list XN    A     $xn] [list X     A     $xp] w_xor]]]
+    return [list $sum [carry_half $d 1]]
+}
 
-    # Carry half: its own input complements, NAND/NOR, carry multiplexer
-    # with its own carry-in complement, output inverter
-    set carry [list \
-        [group A     [list A_N2  VSS   $cn] [list A_N2  VDD   $cp]] \
-        [group B     [list VSS   B_N2  $cn] [list VDD   B_N2  $cp]] \
-        [group A     [list B_N2  ND    $an] [list A_N2  ND    $ap] w_andor] \
-        [group B     [list ND    A_N2  $an] [list ND    B_N2  $ap] w_andor] \
-        [group A     [list A_N2  NR    $an] [list B_N2  NR    $ap] w_andor] \
-        [group B     [list NR    B_N2  $an] [list NR    A_N2  $ap] w_andor] \
-        [group CI    [list NR    CON   $mn] [list ND    CON   $mp] w_mux] \
-        [group CI_N2 [list CON   ND    $mn] [list CON   NR    $mp] w_mux] \
-        [group CI    [list CI_N2 VSS   $cn] [list CI_N2 VDD   $cp]] \
-        [group CON   [list VSS   CO    $on] [list VDD   CO    $op] drive]]
+# SR-CPL: XOR and XNOR from four nMOS passes, restored to full swing by a
+# cross-coupled pMOS pair; one set of complements serves both halves
+proc vusa::fa::srcpl {d} {
+    lassign [dict get $d w_xor] xn xp
+    set sum [concat [sum_front $d] [list \
+        [group B     [list XN    A     $xn] {} w_xor] \
+        [group B_N   [list A     X     $xn] {} w_xor] \
+        [group B     [list X     A_N   $xn] {} w_xor] \
+        [group B_N   [list A_N   XN    $xn] {} w_xor] \
+        [group XN    {} [list X     VDD   $xp] w_xor] \
+        [group X     {} [list VDD   XN    $xp] w_xor] \
+        [complement A A_N left] \
+        [complement B B_N]]]
+    return [list $sum [carry_half $d 0]]
+}
 
+proc vusa::fa::layout {d} {
+    set name [dict get $d name]
+    if {![dict get $d buffered] || [dict get $d inputs] ne "single"} {
+        return -code error "vusa: $name: only buffered single-rail adders are drawn so far"
+    }
+    set style [dict get $d style]
+    if {$style eq "mirror"} {
+        return [vusa::slice::build $name [mirror $d] {A B CI S CO}]
+    }
     set groups {}
-    foreach part {0 1} list [list $sum $carry] {
+    foreach part {0 1} list [$style $d] {
         foreach group $list {
             lappend groups [dict replace $group part $part]
         }
     }
-
-    return [vusa::slice::build [dict get $d name] $groups {A B CI S CO}]
+    return [vusa::slice::build $name $groups {A B CI S CO}]
 }

@@ -1,11 +1,13 @@
 # ----------------------------------------------------------------------------
-# fa.tcl   Schematic of the alternative-structure full adder
+# fa.tcl   Schematic of the full adders
 # ----------------------------------------------------------------------------
 
 namespace eval vusa::fa {
     variable complement {0.50 0.74}
     variable output     {0.74 1.12}
 }
+
+source [file join [file dirname [info script]] fa_mirror.tcl]
 
 proc vusa::fa::ports {d} {
     if {[dict get $d inputs] eq "dual"} {
@@ -21,16 +23,62 @@ proc vusa::fa::branch {out ngate nsource pgate psource pair} {
 }
 
 proc vusa::fa::netlist {d} {
-    variable complement
-    variable output
-    if {[dict get $d style] ne "dpl" || ![dict get $d buffered] || [dict get $d inputs] ne "single"} {
-        return -code error "vusa: [dict get $d name]: only the buffered single-rail DPL adder is drawn so far"
+    if {![dict get $d buffered] || [dict get $d inputs] ne "single"} {
+        return -code error "vusa: [dict get $d name]: only buffered single-rail adders are drawn so far"
     }
     vusa::netlist::begin
-    set xor   [dict get $d w_xor]
+    [dict get $d style] $d
+}
+
+# Output inverters of the dict's drive
+proc vusa::fa::buffers {d} {
+    variable output
+    set drive [dict get $d drive]
+    set pair [list [expr {$drive * [lindex $output 0]}] [expr {$drive * [lindex $output 1]}]]
+    vusa::netlist::inverter SN  S  $pair
+    vusa::netlist::inverter CON CO $pair
+}
+
+# Carry half: NAND and NOR without supply connections, and the carry
+# multiplexer, from the complements named
+proc vusa::fa::carry {d a_n b_n ci_n} {
     set andor [dict get $d w_andor]
     set mux   [dict get $d w_mux]
-    set drive [dict get $d drive]
+    branch ND A $b_n A $a_n $andor
+    branch ND B $a_n B $b_n $andor
+    branch NR A $a_n A $b_n $andor
+    branch NR B $b_n B $a_n $andor
+    branch CON CI    NR $ci_n NR $mux
+    branch CON $ci_n ND CI    ND $mux
+}
+
+# SR-CPL: four nMOS passes make XOR and XNOR, a cross-coupled pMOS pair
+# restores them, and one set of complements serves both halves
+proc vusa::fa::srcpl {d} {
+    variable complement
+    lassign [dict get $d w_xor] xn xp
+    set mux [dict get $d w_mux]
+    vusa::netlist::inverter A  A_N  $complement
+    vusa::netlist::inverter B  B_N  $complement
+    vusa::netlist::inverter CI CI_N $complement
+    vusa::netlist::mos n X  B   A_N $xn
+    vusa::netlist::mos n X  B_N A   $xn
+    vusa::netlist::mos n XN B   A   $xn
+    vusa::netlist::mos n XN B_N A_N $xn
+    vusa::netlist::mos p X  XN  VDD $xp
+    vusa::netlist::mos p XN X   VDD $xp
+    branch SN  CI   X  CI_N X  $mux
+    branch SN  CI_N XN CI   XN $mux
+    carry $d A_N B_N CI_N
+    buffers $d
+}
+
+# DPL: XOR and XNOR each from two pass pairs, a set of complements in
+# each half
+proc vusa::fa::dpl {d} {
+    variable complement
+    set xor   [dict get $d w_xor]
+    set mux   [dict get $d w_mux]
 
     # Sum half: its own input complements, XOR and XNOR in DPL, and the sum
     # multiplexer with its own carry-in complement
@@ -49,15 +97,6 @@ proc vusa::fa::netlist {d} {
     vusa::netlist::inverter A  A_N2  $complement
     vusa::netlist::inverter B  B_N2  $complement
     vusa::netlist::inverter CI CI_N2 $complement
-    branch ND A B_N2 A A_N2 $andor
-    branch ND B A_N2 B B_N2 $andor
-    branch NR A A_N2 A B_N2 $andor
-    branch NR B B_N2 B A_N2 $andor
-    branch CON CI    NR CI_N2 NR $mux
-    branch CON CI_N2 ND CI    ND $mux
-
-    # Output inverters
-    set pair [list [expr {$drive * [lindex $output 0]}] [expr {$drive * [lindex $output 1]}]]
-    vusa::netlist::inverter SN  S  $pair
-    vusa::netlist::inverter CON CO $pair
+    carry $d A_N2 B_N2 CI_N2
+    buffers $d
 }

@@ -1,0 +1,1 @@
+proc vusa::fa::mirror {d} {}

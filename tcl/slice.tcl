@@ -11,7 +11,7 @@ namespace eval vusa::slice {
     variable lattice_y {0.52 8}
     variable gap_orders {
         {2 3 4 1 5 6 0 7} {4 2 3 1 5 6 0 7} {4 3 2 1 5 6 0 7} {2 4 3 1 5 6 0 7}
-        {4 1 6 2 5 0 7 3}
+        {4 1 6 2 5 0 7 3} {2 3 4 6 0 7 1 5} {2 3 4 0 6 7 1 5}
     }
 }
 
@@ -195,6 +195,11 @@ proc vusa::slice::route_rows {width signals pads pins gaps gap_rows} {
         dict set gap_pins $net [list [expr {$px - $hx}] [expr {min($y - 0.08, $py - $hy)}] \
                                      [expr {$px + $hx}] [expr {max($y + 0.08, $py + $hy)}]]
     }
+    set clash [pin_clash $gap_pins $joins]
+    if {[llength $clash]} {
+        return -code error "vusa: route: pin [lindex $clash 0] comes within M1.b of the join of [lindex $clash 1]"
+    }
+
     # Joins and their pins are drawn before routing, so that the parts'
     # wiring keeps its distance from them
     foreach join $joins {
@@ -266,6 +271,26 @@ proc vusa::slice::route_rows {width signals pads pins gaps gap_rows} {
         }
     }
     return [draw_routing $routed $regions $joins $gap_pins]
+}
+
+# A pin box reaches past its join row towards the track crossing, so a
+# join of another net on the next row can come too near it. Returns the
+# first such {pin net} pair, or nothing.
+proc vusa::slice::pin_clash {gap_pins joins} {
+    set space [vusa::draw::r m1_space]
+    dict for {net box} $gap_pins {
+        foreach join $joins {
+            lassign $join other ca cb row
+            if {$other eq $net} continue
+            lassign [vusa::route::xy $ca $row] xa y
+            lassign [vusa::route::xy $cb $row] xb
+            set wire [vusa::route::wire_box m1 $xa $y $xb $y]
+            if {[vusa::route::gap {*}$box {*}$wire] < $space - 1e-6} {
+                return [list $net $other]
+            }
+        }
+    }
+    return {}
 }
 
 # Draws routed wires, chosen contacts and pads, gap joins and pins, and

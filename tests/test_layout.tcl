@@ -538,9 +538,9 @@ test layout-10.4 {missing dict file} -body {
     vusa::params::load [file join $cases missing vusa_fa_dpl_1.tcl]
 } -returnCodes error -match glob -result {vusa: vusa_fa_dpl_1: dict file * is missing}
 
-test layout-10.5 {adder generator refuses a style it cannot draw} -body {
-    vusa::fa::layout [vusa::params::complete vusa_fa_srcpl_1 {cell fa style srcpl}]
-} -returnCodes error -match glob -result {vusa: vusa_fa_srcpl_1: only the buffered single-rail DPL adder*}
+test layout-10.5 {adder generator refuses an unbuffered adder it cannot draw yet} -body {
+    vusa::fa::layout [vusa::params::complete vusa_fa_srcpl {cell fa style srcpl buffered 0}]
+} -returnCodes error -match glob -result {vusa: vusa_fa_srcpl: only buffered single-rail adders are drawn so far}
 
 # A one-column slice has no lattice node near a Metal2 track crossing, so no
 # pin can be placed; the build must say so rather than return without pins.
@@ -551,6 +551,35 @@ test layout-10.6 {slice with no room for its pins places them or fails} -body {
     }
     lsort [lmap pin [dict get $result pins] {lindex $pin 0}]
 } -match regexp -result {^(refused|A Y)$}
+
+# ----------------------------------------------------------------------------
+# Gap pins beside joins
+# ----------------------------------------------------------------------------
+
+# Lattice rows 4 and 5 lie at y = 2.06 and 2.445, so a join wire on row 5
+# starts at 2.365. A pin box on row 4 covering the track crossing at 2.10
+# reaches 2.205 (0.16 short of it) and one ending at 2.185 keeps 0.18.
+set gap_setup {vusa::route::reset 0.0 10 0.52 8}
+
+test layout-12.1 {pin box 0.16 from another net's join clashes} -setup $gap_setup -body {
+    vusa::slice::pin_clash {CI {0.4 1.98 0.69 2.205}} {{CI 0 2 4} {B_N 0 2 5}}
+} -result {CI B_N}
+
+test layout-12.2 {pin box 0.18 from another net's join is clear} -setup $gap_setup -body {
+    vusa::slice::pin_clash {CI {0.4 1.98 0.69 2.185}} {{CI 0 2 4} {B_N 0 2 5}}
+} -result {}
+
+test layout-12.3 {pin box 0.175 from another net's join clashes} -setup $gap_setup -body {
+    vusa::slice::pin_clash {CI {0.4 1.98 0.69 2.19}} {{CI 0 2 4} {B_N 0 2 5}}
+} -result {CI B_N}
+
+test layout-12.4 {the pin's own join on the next row is no clash} -setup $gap_setup -body {
+    vusa::slice::pin_clash {CI {0.4 1.98 0.69 2.205}} {{CI 0 2 4} {CI 0 2 5}}
+} -result {}
+
+test layout-12.5 {a clash below the pin is found as well} -setup $gap_setup -body {
+    vusa::slice::pin_clash {A {0.4 1.155 0.69 1.37}} {{B 0 2 1} {A 0 2 2}}
+} -result {A B}
 
 # ----------------------------------------------------------------------------
 # Widest row slice

@@ -56,19 +56,24 @@ proc vusa::fa::sum_front {d} {
 }
 
 # Carry half: pass-transistor NAND and NOR, carry multiplexer and output
-# inverter. With own = 1 the half makes its own complements, named with
-# the suffix 2; otherwise it takes A_N, B_N and CI_N from the sum half.
+# inverter. The half makes its own complements of the inputs listed in
+# own, named with the suffix 2, and takes the others' from the sum half.
 proc vusa::fa::carry_half {d own} {
     lassign [dict get $d w_andor] an ap
     lassign [dict get $d w_mux]   mn mp
-    set suffix [expr {$own ? "2" : ""}]
-    set a_n  A_N$suffix
-    set b_n  B_N$suffix
-    set ci_n CI_N$suffix
+    foreach input {A B CI} {
+        set complement_of($input) [expr {$input in $own ? "${input}_N2" : "${input}_N"}]
+    }
+    set a_n  $complement_of(A)
+    set b_n  $complement_of(B)
+    set ci_n $complement_of(CI)
 
     set front {}
-    if {$own} {
-        set front [list [complement A $a_n left] [complement B $b_n]]
+    if {"A" in $own} {
+        lappend front [complement A $a_n left]
+    }
+    if {"B" in $own} {
+        lappend front [complement B $b_n]
     }
     set back [list \
         [group A     [list $b_n  ND    $an] [list $a_n  ND    $ap] w_andor] \
@@ -77,7 +82,7 @@ proc vusa::fa::carry_half {d own} {
         [group B     [list NR    $b_n  $an] [list NR    $a_n  $ap] w_andor] \
         [group CI    [list NR    CON   $mn] [list ND    CON   $mp] w_mux] \
         [group $ci_n [list CON   ND    $mn] [list CON   NR    $mp] w_mux]]
-    if {$own} {
+    if {"CI" in $own} {
         lappend back [complement CI $ci_n left]
     }
     lappend back [buffer $d CON CO]
@@ -99,11 +104,13 @@ proc vusa::fa::dpl {d} {
         [group A     [list B_N   X     $xn] [list B_N   XN    $xp] w_xor] \
         [group A_N   [list X     B     $xn] [list XN    B     $xp] w_xor] \
         [group B     [list XN    A     $xn] [list X     A     $xp] w_xor]]]
-    return [list $sum [carry_half $d 1]]
+    return [list $sum [carry_half $d {A B CI}]]
 }
 
 # SR-CPL: XOR and XNOR from four nMOS passes, restored to full swing by a
-# cross-coupled pMOS pair; one set of complements serves both halves
+# cross-coupled pMOS pair. The carry half takes A_N and B_N from the sum
+# half and makes its own CI_N2, because the slice with one CI_N for both
+# halves does not route.
 proc vusa::fa::srcpl {d} {
     lassign [dict get $d w_xor] xn xp
     set sum [concat [sum_front $d] [list \
@@ -115,7 +122,7 @@ proc vusa::fa::srcpl {d} {
         [group X     {} [list VDD   XN    $xp] w_xor] \
         [complement A A_N left] \
         [complement B B_N]]]
-    return [list $sum [carry_half $d 0]]
+    return [list $sum [carry_half $d CI]]
 }
 
 proc vusa::fa::layout {d} {

@@ -37,8 +37,15 @@ proc vusa::columns::expand {name groups} {
         }
         set part [expr {[dict exists $group part] ? [dict get $group part] : 0}]
         set key [expr {[dict exists $group key] ? [dict get $group key] : ""}]
+        set pgate $gate
+        if {[dict exists $group pgate]} {
+            set pgate [dict get $group pgate]
+            if {$count > 1 || [dict size $split] != 2} {
+                return -code error "vusa: $name: split gate $gate/$pgate needs one finger of nMOS and one of pMOS"
+            }
+        }
         for {set k 0} {$k < $count} {incr k} {
-            set column [dict create gate $gate part $part finger $k fingers $count key $key]
+            set column [dict create gate $gate pgate $pgate part $part finger $k fingers $count key $key]
             dict for {side entry} $split {
                 lassign $entry left right fingers finger
                 if {$k >= $fingers} continue
@@ -146,6 +153,11 @@ proc vusa::columns::place {columns} {
     set keep [expr {[vusa::draw::r cont] / 2.0 + 0.14}]
     foreach column $columns x $xs {
         set net [dict get $column gate]
+        if {[dict get $column pgate] ne $net} {
+            set pads [concat $pads [split_gate $column $x]]
+            set previous_x $x
+            continue
+        }
         set rows {}
         foreach y $pad_rows {
             set fits 1
@@ -184,6 +196,42 @@ proc vusa::columns::place {columns} {
     }
 
     return [dict create width $width terminals $terminals pads $pads xs $xs gaps $gaps]
+}
+
+# Whether one nMOS and one pMOS finger leave room for a gate contact on
+# each of the outer pad rows
+proc vusa::columns::split_fits {nwidth pwidth} {
+    variable pad_rows
+    set keep [expr {[vusa::draw::r cont] / 2.0 + [vusa::draw::r cont_gate]}]
+    lassign [span n $nwidth] - ntop
+    lassign [span p $pwidth] pbottom
+    return [expr {[lindex $pad_rows 0] - $keep >= $ntop - 1e-6
+               && [lindex $pad_rows end] + $keep <= $pbottom + 1e-6}]
+}
+
+# A column whose nMOS and pMOS take different gate nets: the poly is cut
+# between the bands, and each gate takes its contact on the pad row next
+# to its own band. Returns the two pads.
+proc vusa::columns::split_gate {column x} {
+    variable pad_rows
+    set gl     [vusa::template::get gate_length]
+    set endcap [vusa::draw::r gate_endcap]
+    set pad    [expr {[vusa::draw::r cont] / 2.0 + [vusa::draw::r poly_cont]}]
+    set ny [lindex $pad_rows 0]
+    set py [lindex $pad_rows end]
+
+    if {![split_fits [lindex [dict get $column n] 2] [lindex [dict get $column p] 2]]} {
+        return -code error "vusa: split gate [dict get $column gate]/[dict get $column pgate]:\
+            fingers too wide for the pad rows $ny and $py"
+    }
+
+    set bottom [expr {[lindex [vusa::template::get ngate_y] 0] - $endcap}]
+    set top    [expr {[lindex [vusa::template::get pgate_y] 1] + $endcap}]
+    vusa::draw::rect poly [expr {$x - $gl / 2}] $bottom [expr {$x + $gl / 2}] [expr {$ny + $pad}] \
+        [dict get $column gate]
+    vusa::draw::rect poly [expr {$x - $gl / 2}] [expr {$py - $pad}] [expr {$x + $gl / 2}] $top \
+        [dict get $column pgate]
+    return [list [list [dict get $column gate] $x [list $ny]] [list [dict get $column pgate] $x [list $py]]]
 }
 
 # Diffusion of one chain of abutting transistors. Returns its contact

@@ -582,6 +582,50 @@ test layout-12.5 {a clash below the pin is found as well} -setup $gap_setup -bod
 } -result {A B}
 
 # ----------------------------------------------------------------------------
+# Split gates
+# ----------------------------------------------------------------------------
+
+# The gate contacts sit on the pad rows 1.29 and 2.06, each 0.22 from the
+# Activ of its band, so an nMOS finger reaches at most 0.59 (0.48 + 0.59 =
+# 1.07) and a pMOS finger at most 1.02 (3.30 - 1.02 = 2.28)
+test layout-13.1 {split gate fits n 0.59 and p 1.02} -body {
+    vusa::columns::split_fits 0.59 1.02
+} -result 1
+
+test layout-13.2 {split gate refuses n 0.595} -body {
+    vusa::columns::split_fits 0.595 1.02
+} -result 0
+
+test layout-13.3 {split gate refuses p 1.025} -body {
+    vusa::columns::split_fits 0.59 1.025
+} -result 0
+
+proc split_column {n p} {
+    vusa::draw::reset
+    set groups [list [dict create gate B pgate XN n [list XN A $n] p [list X VDD $p]]]
+    set columns [vusa::columns::expand vusa_t $groups]
+    set placed [vusa::columns::place $columns]
+    list [dict get $placed pads] \
+        [lmap shape [on_layer $vusa::draw::shapes poly] {list [lindex $shape 2] [lindex $shape 4] [lindex $shape 5]}]
+}
+
+test layout-13.4 {split column: two poly pieces apart, a pad each on its own row} -body {
+    split_column 0.42 0.60
+} -result {{{B 0.670 1.29} {XN 0.670 2.06}} {{0.300 1.440 B} {1.910 3.480 XN}}}
+
+test layout-13.5 {split column with a finger too wide fails} -body {
+    split_column 0.60 0.60
+} -returnCodes error -match glob -result {vusa: split gate B/XN: fingers too wide*}
+
+test layout-13.6 {split column of two fingers fails} -body {
+    vusa::columns::expand vusa_t [list [dict create gate B pgate XN n {XN A 1.20} p {X VDD 0.60}]]
+} -returnCodes error -result {vusa: vusa_t: split gate B/XN needs one finger of nMOS and one of pMOS}
+
+test layout-13.7 {split column without its pMOS fails} -body {
+    vusa::columns::expand vusa_t [list [dict create gate B pgate XN n {XN A 0.42}]]
+} -returnCodes error -result {vusa: vusa_t: split gate B/XN needs one finger of nMOS and one of pMOS}
+
+# ----------------------------------------------------------------------------
 # Widest row slice
 # ----------------------------------------------------------------------------
 

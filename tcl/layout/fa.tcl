@@ -18,6 +18,11 @@ proc vusa::fa::group {gate n p {key ""}} {
     return $group
 }
 
+# A column whose nMOS and pMOS take different gate nets
+proc vusa::fa::split {ngate n pgate p key} {
+    return [dict create gate $ngate pgate $pgate key $key n $n p $p]
+}
+
 # Output inverter of the dict's drive, its output on the given side
 proc vusa::fa::buffer {d in out {side right}} {
     variable output
@@ -108,20 +113,30 @@ proc vusa::fa::dpl {d} {
 }
 
 # SR-CPL: XOR and XNOR from four nMOS passes, restored to full swing by a
-# cross-coupled pMOS pair. The carry half takes A_N and B_N from the sum
-# half and makes its own CI_N2, because the slice with one CI_N for both
-# halves does not route.
+# cross-coupled pMOS pair. Where one finger of each fits, the pMOS pair
+# stands over two of the passes on split gates. The carry half takes A_N
+# and B_N from the sum half and makes its own CI_N2, because the slice
+# with one CI_N for both halves does not route.
 proc vusa::fa::srcpl {d} {
     lassign [dict get $d w_xor] xn xp
-    set sum [concat [sum_front $d] [list \
-        [group B     [list XN    A     $xn] {} w_xor] \
-        [group B_N   [list A     X     $xn] {} w_xor] \
-        [group B     [list X     A_N   $xn] {} w_xor] \
-        [group B_N   [list A_N   XN    $xn] {} w_xor] \
-        [group XN    {} [list X     VDD   $xp] w_xor] \
-        [group X     {} [list VDD   XN    $xp] w_xor] \
-        [complement A A_N left] \
-        [complement B B_N]]]
+    lassign [vusa::params::split $d w_xor n] nfingers
+    lassign [vusa::params::split $d w_xor p] pfingers
+    if {$nfingers == 1 && $pfingers == 1 && [vusa::columns::split_fits $xn $xp]} {
+        set xor [list \
+            [split B   [list XN    A     $xn] XN [list X     VDD   $xp] w_xor] \
+            [split B_N [list A     X     $xn] X  [list VDD   XN    $xp] w_xor] \
+            [group B     [list X     A_N   $xn] {} w_xor] \
+            [group B_N   [list A_N   XN    $xn] {} w_xor]]
+    } else {
+        set xor [list \
+            [group XN    {} [list X     VDD   $xp] w_xor] \
+            [group X     {} [list VDD   XN    $xp] w_xor] \
+            [group B_N   [list A_N   XN    $xn] {} w_xor] \
+            [group B     [list XN    A     $xn] {} w_xor] \
+            [group B_N   [list A     X     $xn] {} w_xor] \
+            [group B     [list X     A_N   $xn] {} w_xor]]
+    }
+    set sum [concat [sum_front $d] $xor [list [complement A A_N left] [complement B B_N]]]
     return [list $sum [carry_half $d CI]]
 }
 

@@ -215,6 +215,13 @@ Two neighbouring gates share a contact when the diffusion nets that face
 each other agree on both the nMOS and the pMOS side. Otherwise a diffusion
 break separates them.
 
+A column can also hold an nMOS and a pMOS on different gate nets (a split
+gate), such as a pass transistor with a restoring pMOS above it. Its poly
+is cut between the bands, and each gate takes its contact on the outer pad
+row next to its own band (y = 1.29 um for the nMOS, 2.06 um for the pMOS).
+Both transistors must fit in one finger within the limits of those rows
+(Section 6.2), and the generator refuses a split column that does not.
+
 6.2 Routing Lattice
 ~~~~~~~~~~~~~~~~~~~
 
@@ -303,8 +310,11 @@ a part within that part. A net used by two neighbouring parts crosses the
 gap on a Metal1 row of its own. Pin nets take the rows 1.29, 1.675 and
 2.06 um first, which lie within 0.04 um of a Metal1 track, and each pin is
 a Metal1 box on the crossing wire over the track crossing nearest the middle
-of the gap, large enough for a via. The order of the crossing rows is taken from a fixed list of
-orders, the next being tried when the router does not finish, because a
+of the gap, large enough for a via. A pin box reaches up to 0.145 um past its
+row towards the track, which is too near a join of another net on the
+neighbouring row (M1.b), so such an assignment is refused. The order of the
+crossing rows is taken from a fixed list of orders, the next being tried
+when the router does not finish or a pin comes too near a join, because a
 crowded slice can route with one order and not with another. At most eight
 nets can cross one gap.
 

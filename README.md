@@ -19,13 +19,14 @@ the cells still to come, is kept as open rows in `signoff/pending`.
 |-----------------|---------------------------------------------------------------|---------|
 | `vusa_tap_1`    | ntap under VDD, ptap under VSS, rails only                    | 3 sites |
 | `vusa_fa_dpl_1` | full adder, DPL XOR/XNOR, pass-transistor NAND/NOR, buffered  | 48 sites |
+| `vusa_fa_srcpl_1` | full adder, SR-CPL XOR/XNOR, pass-transistor NAND/NOR, buffered | 43 sites |
 
 Slices sit in the rows of the kit's CoreSite (0.48 x 3.78 um) and abut the
 kit's own cells. They carry no well ties, so every row of slices needs a
 `vusa_tap_1` at both ends and at most 36 um between taps. A slice is
 therefore at most 72 sites wide, and the generator refuses a dict whose
-slice would be wider. The template is
-described in `doc/template.rst` and the adder in `doc/cells/vusa_fa_dpl_1.rst`.
+slice would be wider. The template is described in `doc/template.rst`,
+and each slice in `doc/cells/NAME.rst`.
 
 ## Use
 

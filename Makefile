@@ -23,6 +23,7 @@ VERILOG    := $(CELLS:%=$(BUILD)/verilog/%.v)
 EXT        := $(BUILD)/extremes
 SETS       := $(notdir $(patsubst %/,%,$(dir $(wildcard tests/cases/extremes/*/vusa_*.tcl))))
 set_cell    = $(basename $(notdir $(wildcard tests/cases/extremes/$(1)/vusa_*.tcl)))
+set_ports   = $(if $(filter vusa_latch%,$(call set_cell,$(1))),D CLK QN VDD VSS,A B CI S CO VDD VSS)
 
 .PHONY: all views signoff extremes test unit commit-views clean FORCE
 .DELETE_ON_ERROR:
@@ -73,6 +74,7 @@ extreme-%: FORCE $(BUILD)/gds/vusa_tap_1.gds $(BUILD)/lef/vusa_tap_1.lef $(BUILD
 	@cell=$(call set_cell,$*); \
 	if $(MAKE) --no-print-directory $(EXT)/$*/$$cell.built && \
 	   signoff run signoff/extremes.toml --only drc,lvs,abutment -D set=$* -D cell=$$cell \
+	       -D ports="$(call set_ports,$*)" \
 	       > $(EXT)/$*.signoff 2>&1; then \
 	    tail -1 $(EXT)/$*.signoff; echo "extremes: $* passed"; \
 	elif grep -qx "$*" tests/cases/extremes/misses; then \

@@ -38,7 +38,7 @@ proc vusa::layout_main {dict_path build} {
     drc check
     drc catchup
     set errors [drc listall why]
-    puts "vusa: $name: width $width um, Magic DRC [expr {[llength $errors] / 2}] rule groups"
+    puts "vusa: $name: width [format %.2f $width] um, Magic DRC [expr {[llength $errors] / 2}] rule groups"
     if {[dict exists $result sites]} {
         puts "vusa: $name: [dict get $result sites] sites, [dict get $result transistors] transistors,\
             Metal2 [dict get $result m2_um2] um2, column order by hand, [dict get $result passes] nets routed"

@@ -70,6 +70,20 @@ proc vusa::slice::terminals {terminals} {
     return $signals
 }
 
+# A node met nowhere else, such as the one between two gates of a series
+# stack, is joined by its diffusion alone. It gets no contact, because a
+# contact would only take rows that the nets passing over it need.
+proc vusa::slice::inner_off {signals pads pins} {
+    set count [dict create]
+    foreach item [concat $signals $pads] {
+        dict incr count [lindex $item 0]
+    }
+    return [lmap signal $signals {
+        set net [lindex $signal 0]
+        expr {[dict get $count $net] == 1 && $net ni $pins ? [continue] : $signal}
+    }]
+}
+
 # ----------------------------------------------------------------------------
 # Routing
 # ----------------------------------------------------------------------------
@@ -567,7 +581,7 @@ proc vusa::slice::build {name groups pins} {
         return -options $options $message
     }
     frame $width
-    set signals [terminals [dict get $placement terminals]]
+    set signals [inner_off [terminals [dict get $placement terminals]] [dict get $placement pads] $pins]
     set placed [route $width $signals [dict get $placement pads] $pins [dict get $placement gaps]]
     # Two vias of one net in neighbouring rows of one column are too close
     # for V1.b; joined into one via area, they take a legal cut array.

@@ -5,7 +5,6 @@
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_ss
 .include ../../../build/spice/vusa_fa_mirror_1.spice
 .temp 125
-.options savecurrents=0
 
 * Supply and inputs: vector k (A B CI = k in binary) from k ns, 50 ps edges
 VDD vdd 0 1.08

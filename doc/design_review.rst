@@ -236,8 +236,9 @@ the routing layers or the complements of the adder.
        between their neighbours (Gat.b), or the pads of two gates touch.
      - Series gates stand 0.51 um apart, with pads moved sideways where a
        neighbour needs room.
-     - Open (``plan:stage1b:pitch``). The adder is still drawn at the
-       stage 1 pitch of 0.82 um.
+     - Open (``plan:stage1b:pitch``). The adders are still drawn at the
+       stage 1 pitch of 0.82 um, the series stacks of the mirror adder
+       included, and the diffusion node inside a stack gets no contact.
    * - C2
      - H
      - The stage 1 layout fault patches name the carry half's own CI
@@ -245,8 +246,10 @@ the routing layers or the complements of the adder.
      - The layout faults are based again on the shared complements, and
        change only net names in a column list.
      - Open with C3 of the plan (``plan:stage1b:shared_complements``). The
-       faults still apply to the stage 1 adder and are caught by
-       ``lvs:vusa_fa_dpl_1``.
+       faults now patch the column lists that the DPL and SR-CPL adders
+       share (the sum multiplexer and the carry half, whose complements are
+       named from the inputs it inverts itself), and are caught by
+       ``lvs:vusa_fa_dpl_1`` and ``lvs:vusa_fa_srcpl_1``.
    * - C3
      - H
      - The extreme test dicts had no line in the budget, and scoring orders

@@ -270,8 +270,11 @@ beside it (Cnt.e).
 6.3 Contacts
 ~~~~~~~~~~~~
 
-Each source or drain region receives one diffusion contact. The router
-chooses its row among the three rows of the band, and a dogbone of Activ,
+Each source or drain region receives one diffusion contact, except a node
+that no other terminal of the slice shares, such as the node between two
+gates of a series stack. Its diffusion alone joins it, and a contact would
+only take rows that other nets need. The router chooses the row of a
+contact among the three rows of the band, and a dogbone of Activ,
 0.30 um wide, reaches from the channel to the contact. Supply contacts are
 fixed on the outer rows (VSS on 0.52 um, VDD on 3.215 um) and strapped to
 their rail with 0.16 um of Metal1. The router also chooses the row of each
@@ -310,8 +313,8 @@ a part within that part. A net used by two neighbouring parts crosses the
 gap on a Metal1 row of its own. Pin nets take the rows 1.29, 1.675 and
 2.06 um first, which lie within 0.04 um of a Metal1 track, and each pin is
 a Metal1 box on the crossing wire over the track crossing nearest the middle
-of the gap, large enough for a via. A pin box reaches up to 0.145 um past its
-row towards the track, which is too near a join of another net on the
+of the gap, large enough for a via. A pin box reaches up to 0.145 um past
+its row towards the track, which is too near a join of another net on the
 neighbouring row (M1.b), so such an assignment is refused. The order of the
 crossing rows is taken from a fixed list of orders, the next being tried
 when the router does not finish or a pin comes too near a join, because a

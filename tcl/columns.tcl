@@ -163,11 +163,11 @@ proc vusa::columns::place {columns} {
             set fits 1
             if {[dict exists $column n] && $y < $pad_y} {
                 lassign [span n [lindex [dict get $column n] 2]] - ntop
-                set fits [expr {$y - $keep >= $ntop}]
+                set fits [expr {$y - $keep >= $ntop - 1e-6}]
             }
             if {[dict exists $column p] && $y > $pad_y} {
                 lassign [span p [lindex [dict get $column p] 2]] pbottom
-                set fits [expr {$y + $keep <= $pbottom}]
+                set fits [expr {$y + $keep <= $pbottom + 1e-6}]
             }
             if {$fits} {
                 lappend rows $y

@@ -609,6 +609,20 @@ proc split_column {n p} {
         [lmap shape [on_layer $vusa::draw::shapes poly] {list [lindex $shape 2] [lindex $shape 4] [lindex $shape 5]}]
 }
 
+proc pad_rows {n p} {
+    vusa::draw::reset
+    set columns [vusa::columns::expand vusa_t [list [dict create gate A n [list Y VSS $n] p [list Y VDD $p]]]]
+    lindex [dict get [vusa::columns::place $columns] pads] 0 2
+}
+
+test layout-13.8 {a plain column at n 0.59 and p 1.02 offers all three pad rows} -body {
+    pad_rows 0.59 1.02
+} -result {1.29 1.675 2.06}
+
+test layout-13.9 {a plain column at n 0.595 and p 1.025 offers the middle row only} -body {
+    pad_rows 0.595 1.025
+} -result 1.675
+
 test layout-13.4 {split column: two poly pieces apart, a pad each on its own row} -body {
     split_column 0.42 0.60
 } -result {{{B 0.670 1.29} {XN 0.670 2.06}} {{0.300 1.440 B} {1.910 3.480 XN}}}

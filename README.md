@@ -20,6 +20,7 @@ the cells still to come, is kept as open rows in `signoff/pending`.
 | `vusa_tap_1`    | ntap under VDD, ptap under VSS, rails only                    | 3 sites |
 | `vusa_fa_dpl_1` | full adder, DPL XOR/XNOR, pass-transistor NAND/NOR, buffered  | 48 sites |
 | `vusa_fa_srcpl_1` | full adder, SR-CPL XOR/XNOR, pass-transistor NAND/NOR, buffered | 43 sites |
+| `vusa_fa_mirror_1` | static 28-transistor mirror full adder, buffered            | 27 sites |
 
 Slices sit in the rows of the kit's CoreSite (0.48 x 3.78 um) and abut the
 kit's own cells. They carry no well ties, so every row of slices needs a

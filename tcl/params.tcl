@@ -84,6 +84,10 @@ proc vusa::params::complete {name raw} {
         fail $name cell $type "unknown slice type, legal: $types"
     }
 
+    if {[dict exists $raw keeper] && $type ne "latch"} {
+        fail $name keeper [dict get $raw keeper] "only a latch has a keeper, not slice type $type"
+    }
+
     set d [dict create cell $type style dpl buffered 1 drive 1 inputs single bits 8 keeper 1]
     set d [dict merge $d $raw]
 

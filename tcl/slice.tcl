@@ -210,12 +210,25 @@ proc vusa::slice::route_rows {width signals pads pins gaps gap_rows} {
 
     foreach net $pins {
         if {[dict exists $gap_pins $net]} continue
+        # A pin keeps off the nodes that its own net's contacts and pads may
+        # take, because reaching such a node ends both terminals and only
+        # one of them is drawn
+        set own [dict create]
+        dict for {key list} $terminals {
+            if {[lindex [split $key @] 0] ne $net} continue
+            foreach terminal $list {
+                foreach candidate $terminal {
+                    dict set own [lindex $candidate 0] 1
+                }
+            }
+        }
         set candidates {}
         foreach part [lsort -integer -decreasing [lmap key [dict keys $terminals] {
                 expr {[lindex [split $key @] 0] eq $net ? [lindex [split $key @] 1] : [continue]}}]] {
             lassign [lindex $ranges $part] lo hi
             set candidates [lmap node $pin_nodes {
-                expr {[lindex $node 1] >= $lo && [lindex $node 1] <= $hi ? [list $node pn] : [continue]}
+                expr {[lindex $node 1] >= $lo && [lindex $node 1] <= $hi
+                      && ![dict exists $own $node] ? [list $node pn] : [continue]}
             }]
             if {[llength $candidates]} {
                 dict lappend terminals $net@$part $candidates

@@ -13,6 +13,13 @@ namespace eval vusa::views {
              body {
     assign S  = A ^ B ^ CI;
     assign CO = (A & B) | (CI & (A | B));}}
+        latch {ports {QN D CLK} inputs {D CLK} outputs {QN}
+             body {
+    reg QN;
+
+    always @(CLK or D)
+        if (CLK)
+            QN = !D;}}
     }
 }
 

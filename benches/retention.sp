@@ -1,4 +1,7 @@
-* Latch retention: each level stored with CLK high, then CLK low for 10 us
+Latch retention with CLK held low for 10 us
+* ----------------------------------------------------------------------------
+* retention.sp   Worst QN level of the latch over a clock-low hold
+* ----------------------------------------------------------------------------
 
 * The corner's vdd replaces this default under signoff
 .param vdd=1.2

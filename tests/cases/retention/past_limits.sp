@@ -1,0 +1,13 @@
+* ----------------------------------------------------------------------------
+* past_limits.sp   Stand-in latch that ends a 10 us hold just past both limits
+* ----------------------------------------------------------------------------
+
+* As leaky.sp with 88 Mohm to each rail (tau = 44 us): 89.84 % and 10.16 %
+.subckt vusa_latch_c2mos_1 D CLK QN VDD VSS
+edrive drive VSS VDD D 1
+sclock QN drive CLK VSS pass
+.model pass sw vt=0.6 vh=0 ron=1 roff=1e15
+chold  QN VSS 1p
+rup    QN VDD 88meg
+rdown  QN VSS 88meg
+.ends

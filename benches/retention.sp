@@ -24,8 +24,8 @@ xlatch d clk qn vdd 0 vusa_latch_c2mos_1
 * Holds
 * ----------------------------------------------------------------------------
 
-* The maximum step of 50 ns keeps the run short; the leakage drift over a
-* hold is slow, and the edges are set by the source breakpoints.
+* A maximum step of 50 ns keeps the run short. The leakage drift over a
+* hold is slow, and the source breakpoints keep the edges fine.
 .tran 0.1n 20.0103u 0 50n
 
 .meas tran qn_high_pct min par('100*v(qn)/vdd') from=6.1n     to=10.0051u

@@ -234,7 +234,7 @@ nets are routed on Metal1 and Metal2.
 ~~~~~~~~
 
 The slice is 17 sites (8.16 um) wide and 30.84 um2 in area, the figure
-vusa_latch_c2mos_1.area_um2 of the run ``signoff run build/h/latch.toml -j 2
+vusa_latch_c2mos_1.area_um2 of the run ``signoff run build/h/latch.toml -j 1
 --only drc,lvs,pex,lef,original,abutment,logic,spec`` on 2026-12-20, in a
 configuration that holds vusa_tap_1, this cell and the retention bench.
 The kit's sg13g2_dlhq_1 latch is also 17 sites wide.

@@ -11,8 +11,8 @@ namespace eval vusa::latch {
     variable output  {0.74 1.12}
 }
 
-# One column: gate net, nMOS {left right width}, pMOS {left right width},
-# either side may be empty
+# One column of a gate net with an nMOS and a pMOS, each {left right
+# width} or empty
 proc vusa::latch::group {gate n p} {
     set group [dict create gate $gate key ""]
     if {[llength $n]} { dict set group n $n }
@@ -55,8 +55,8 @@ proc vusa::latch::static {d} {
 }
 
 # The paper's dynamic latch, QN storing. The clock inverter is a part of
-# its own, so that the CLK pin sits in the gap; in one part of 8 sites the
-# three pins found no free track crossings.
+# its own, so that the CLK pin sits in the gap. Drawn as one part of 8
+# sites, the three pins found no free track crossings.
 proc vusa::latch::dynamic {d} {
     variable clock
     variable input

@@ -28,8 +28,8 @@ proc vusa::latch::netlist {d} {
     # Clock inverter
     vusa::netlist::inverter CLK CLKN $clock
 
-    # C2MOS input stage, clocked devices next to the storage node; without
-    # the keeper, QN itself stores the level
+    # C2MOS input stage, clocked devices next to the storage node. Without
+    # the keeper, QN itself stores the level.
     set node [expr {[dict get $d keeper] ? "X" : "QN"}]
     vusa::netlist::mos p DP    D    VDD $ip
     vusa::netlist::mos p $node CLKN DP  $ip

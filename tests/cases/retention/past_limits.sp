@@ -2,7 +2,7 @@
 * past_limits.sp   Stand-in latch that ends a 10 us hold just past both limits
 * ----------------------------------------------------------------------------
 
-* As leaky.sp with 88 Mohm to each rail (tau = 44 us): 89.84 % and 10.16 %
+* As leaky.sp with 88 Mohm to each rail (tau = 44 us), ending at 89.84 % and 10.16 %
 .subckt vusa_latch_c2mos_1 D CLK QN VDD VSS
 edrive drive VSS VDD D 1
 sclock QN drive CLK VSS pass

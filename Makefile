@@ -8,7 +8,7 @@ PYTHON_EXE ?= /opt/eda/bin/python
 MAGIC      ?= magic
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-CELLS      := vusa_tap_1 vusa_fa_dpl_1 vusa_fa_srcpl_1 vusa_fa_mirror_1
+CELLS      := vusa_tap_1 vusa_fa_dpl_1 vusa_fa_srcpl_1 vusa_fa_mirror_1 vusa_latch_c2mos_1
 BUILD      := build
 GENERATORS := $(wildcard tcl/*.tcl tcl/layout/*.tcl) scripts/gds_finish.py
 NETLISTERS := tcl/params.tcl tcl/template.tcl tcl/netlist.tcl $(wildcard tcl/netlist/*.tcl)

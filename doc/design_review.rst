@@ -124,7 +124,10 @@ stage.
      - The library's latch is static, with a clocked keeper. The dynamic form
        (``keeper = 0``) carries a longest clock-low time taken from a
        retention bench at both corners (Vusa Architecture, Section 1).
-     - Stage 2 for the keeper, stage 3 for the retention bench.
+     - The retention testbench and its spec rows latch_hold_high and
+       latch_hold_low, which hold CLK low for 10 us on the extracted
+       vusa_latch_c2mos_1 at both corners. The keeper = 0 latch has no
+       stated clock-low time yet (``plan:case:dynamic_latch_clock_low``).
    * - R11
      - M
      - Names built from cell, style and drive give a ``buffered = 0`` or

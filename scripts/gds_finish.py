@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# gds_finish.py   pSD band and nBuLay clean-up of a slice GDS
+# gds_finish.py   pSD band, VSS strip and nBuLay clean-up of a slice GDS
 # ----------------------------------------------------------------------------
 
 import sys
@@ -9,6 +9,7 @@ import klayout.db as db
 PSD = (14, 0)
 NBULAY = (32, 0)
 BAND_Y = (1.76, 3.60)
+STRIP_Y = (-0.18, 0.18)
 OVERHANG = 0.07
 
 
@@ -28,9 +29,14 @@ def finish(source, target):
     if nbulay is not None:
         top.shapes(nbulay).clear()
 
+    # Every kit cell carries a pSD strip along VSS. A kit fill_1 between two
+    # slices would leave its own strip alone and under pSD.k, so each slice
+    # draws the same strip to merge with it.
     psd = layout.layer(*PSD)
-    band = db.DBox(-OVERHANG, BAND_Y[0], width + OVERHANG, BAND_Y[1])
-    region = db.Region(top.shapes(psd)) + db.Region(band.to_itype(layout.dbu))
+    region = db.Region(top.shapes(psd))
+    for low, high in (BAND_Y, STRIP_Y):
+        box = db.DBox(-OVERHANG, low, width + OVERHANG, high)
+        region += db.Region(box.to_itype(layout.dbu))
     top.shapes(psd).clear()
     top.shapes(psd).insert(region.merged())
     layout.write(target)

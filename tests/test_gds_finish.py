@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_gds_finish.py   pSD band and nBuLay clean-up tests
+# test_gds_finish.py   pSD band, VSS strip and nBuLay clean-up tests
 # ----------------------------------------------------------------------------
 
 import os
@@ -24,6 +24,7 @@ OUTLINE    = (0.00, 0.00, 1.44, 3.78)
 WELL       = (-0.10, 1.50, 1.54, 3.90)
 BURIED     = (-0.30, 1.20, 1.74, 4.20)
 BAND       = (-0.07, 1.76, 1.51, 3.60)
+STRIP      = (-0.07, -0.18, 1.51, 0.18)
 
 # Sticks out over the top of the band, so the two merge into one polygon
 IMPLANT    = (0.30, 3.50, 0.60, 3.70)
@@ -115,13 +116,26 @@ class GdsFinish(unittest.TestCase):
         psd = finished.region(PSD)
         self.assertTrue((region(BAND) - psd).is_empty())
 
+    def test_psd_covers_vss_strip(self):
+        finished = self.finish_slice()
+        psd = finished.region(PSD)
+        self.assertTrue((region(STRIP) - psd).is_empty())
+
     def test_psd_keeps_small_box_merged(self):
         finished = self.finish_slice()
         psd = finished.region(PSD)
-        expected = (region(BAND) + region(IMPLANT)).merged()
+        expected = (region(BAND) + region(IMPLANT) + region(STRIP)).merged()
         self.assertTrue((region(IMPLANT) - psd).is_empty())
         self.assertTrue((psd ^ expected).is_empty())
-        self.assertEqual(psd.count(), 1)
+        self.assertEqual(psd.count(), 2)
+
+    # The strip stops 0.30 below the nMOS gates at y = 0.48 (pSD.j)
+    def test_psd_strip_clear_of_nmos_band(self):
+        finished = self.finish_slice()
+        psd = finished.region(PSD)
+        gates = region((0.00, 0.48, 1.44, 1.44))
+        self.assertTrue(psd.separation_check(gates, int(round(0.30 / DBU))).is_empty())
+        self.assertFalse(psd.separation_check(gates, int(round(0.305 / DBU))).is_empty())
 
     def test_other_layers_unchanged(self):
         finished = self.finish_slice()

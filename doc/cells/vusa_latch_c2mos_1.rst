@@ -234,10 +234,12 @@ nets are routed on Metal1 and Metal2.
 ~~~~~~~~
 
 The slice is 17 sites (8.16 um) wide and 30.84 um2 in area, the figure
-vusa_latch_c2mos_1.area_um2 of the run ``signoff run build/h/latch.toml -j 1
---only drc,lvs,pex,lef,original,abutment,logic,spec`` on 2026-12-20, in a
-configuration that holds vusa_tap_1, this cell and the retention bench.
-The kit's sg13g2_dlhq_1 latch is also 17 sites wide.
+vusa_latch_c2mos_1.area_um2 of the run ``signoff run signoff/vusa.toml`` on
+2026-12-20. The kit's sg13g2_dlhq_1 latch is also 17 sites wide, so the
+slice misses its area goal of 14 sites (25.41 um2). Its nMOS and pMOS
+diffusion graphs each have four nodes of odd degree, so one diffusion
+break remains in any column order, and at the stage 1 gate pitch that break
+alone costs about two sites.
 
 6. Retention
 ------------
@@ -257,14 +259,14 @@ listed below.
      - Stored 1, lowest QN (%)
      - Stored 0, highest QN (%)
    * - tt, 1.20 V, 25 C
-     - 99.969
-     - 0.037
+     - 99.966
+     - 0.015
    * - ss, 1.08 V, 125 C
-     - 99.971
-     - 0.011
+     - 99.968
+     - 0.025
 
-These figures come from ``signoff sim build/h/latch.toml retention`` on
-2026-12-20.
+These figures come from the spec rows latch_hold_high and latch_hold_low of
+the run ``signoff run signoff/vusa.toml`` on 2026-12-20.
 
 7. Dynamic Variant
 ------------------
@@ -273,10 +275,9 @@ With the dict key keeper = 0 the generators draw the paper's dynamic latch,
 which is not a library cell. It consists of the clock inverter and the
 input stage only (XM1 to XM6 of the device table), and QN itself is the
 storage node in place of X. Its layout places the clock inverter as a part
-of its own beside the input stage, 12 sites (5.76 um) wide. The checks drc,
-lvs, lef and abutment of ``signoff run`` pass on this layout (run of
-2026-12-20 with ``--only drc,lvs,lef,abutment``, in a configuration whose
-views are those of the keeper = 0 dict).
+of its own beside the input stage, 12 sites (5.76 um) wide. Its dict is
+the width test set latch_dynamic, which every CI run draws and judges in
+drc, lvs and abutment.
 
 The dynamic latch does not retain its level. Its schematic gives the
 retention figures below with QN unloaded.

@@ -15,12 +15,13 @@ through a second between AND and OR.
 The cells built so far are listed below. The full plan of the library, with
 the cells still to come, is kept as open rows in `signoff/pending`.
 
-| Cell            | Function                                                      | Width   |
-|-----------------|---------------------------------------------------------------|---------|
-| `vusa_tap_1`    | ntap under VDD, ptap under VSS, rails only                    | 3 sites |
-| `vusa_fa_dpl_1` | full adder, DPL XOR/XNOR, pass-transistor NAND/NOR, buffered  | 48 sites |
-| `vusa_fa_srcpl_1` | full adder, SR-CPL XOR/XNOR, pass-transistor NAND/NOR, buffered | 43 sites |
-| `vusa_fa_mirror_1` | static 28-transistor mirror full adder, buffered            | 27 sites |
+| Cell                 | Function                                                            | Width    |
+|----------------------|---------------------------------------------------------------------|----------|
+| `vusa_tap_1`         | ntap under VDD, ptap under VSS, rails only                          | 3 sites  |
+| `vusa_fa_dpl_1`      | full adder, DPL XOR/XNOR, pass-transistor NAND/NOR, buffered        | 48 sites |
+| `vusa_fa_srcpl_1`    | full adder, SR-CPL XOR/XNOR, pass-transistor NAND/NOR, buffered     | 43 sites |
+| `vusa_fa_mirror_1`   | static 28-transistor mirror full adder, buffered                    | 27 sites |
+| `vusa_latch_c2mos_1` | C2MOS latch, QN = !D while CLK is high, clocked keeper, QN buffered | 17 sites |
 
 Slices sit in the rows of the kit's CoreSite (0.48 x 3.78 um) and abut the
 kit's own cells. They carry no well ties, so every row of slices needs a

@@ -10,9 +10,9 @@ whole of CI must stay within 100 core-minutes.
 ------------------
 
 Each stage below was timed with ``/usr/bin/time`` around its make target
-(``make -j8``) in a fresh clone of the repository on an 8-core machine, on
-2026-12-20, one stage after the other. The core-minutes are user plus
-system time.
+(``make -j8``) in a fresh clone of the repository at commit 6280863 on an
+8-core machine, on 2026-12-20, one stage after the other. The core-minutes
+are user plus system time.
 
 .. list-table::
    :header-rows: 1
@@ -25,35 +25,38 @@ system time.
      - Budget
    * - Unit tests (Tcl and Python)
      - ``make unit``
-     - 62.6
-     - 1.03
+     - 72.3
+     - 1.19
      - 2
    * - Layout, schematic, LEF and Verilog of every cell
      - ``make views``
-     - 56.5
-     - 0.96
+     - 65.6
+     - 2.58
      - 4
    * - Width test dicts, drc, lvs and abutment
      - ``make extremes``
-     - 307.5
-     - 20.2
+     - 524.3
+     - 39.4
      - 8
    * - Sign-off run with its faults
      - ``make signoff``
-     - 69.1
-     - 3.04
+     - 124.3
+     - 7.56
      - 34
 
-The stages of characterisation, the routed block and the column are not
-built yet, so they have no figure. Most of the unit-test time is the layout
-test, which draws the full adder once in plain Tcl.
+The four stages sum to 50.7 core-minutes. The stages of characterisation,
+the routed block and the column are not built yet, so they have no figure.
+Most of the unit-test time is the layout test, which draws the DPL adder
+once in plain Tcl.
 
-The width test dicts take 2.5 times their share. Seven sets are drawn and
-each is judged by a sign-off run of its own, and those runs (drc, lvs and
-abutment, about a minute of one core each) take about as much as the
-share alone. Most of the rest is the routing of two sets, the largest
-widths that fit at drive 4 (3,035 nets routed) and the third drawn set
-(1,455). The refused set review1 costs only its placement.
+The width test dicts take 4.9 times their share. Fifteen sets are drawn
+(seven of the DPL adder, four of the SR-CPL adder, one of the mirror adder
+and two of the latch, and the refused set review1), and each is judged by
+a sign-off run of its own. Those runs (drc, lvs and abutment) take about
+100 core-seconds each, about 23 core-minutes in all, which is three times
+the share alone. Most of the rest is routing, above all of the DPL set at
+the largest widths that fit at drive 4 and of the third drawn DPL set. The
+refused set review1 costs only its placement.
 
 2. Whole CI Run
 ---------------

@@ -35,9 +35,10 @@ stage.
        1.24 um (p). Activ is kept at least 0.11 um inside both side edges
        (Vusa Architecture, Sections 2 and 3).
      - ``signoff/extremes.toml``, which runs drc, lvs and abutment beside
-       kit cells on the DPL slice drawn from the test dicts of
-       ``tests/cases/extremes``, among them the smallest legal widths and
-       the largest widths that fit a row at drive 4. The largest legal
+       kit cells on the slices drawn from the test dicts of
+       ``tests/cases/extremes``, among them the smallest legal widths of
+       both alternative-structure adders and the largest that fit a row at
+       drive 4 of every slice type. The largest legal
        widths at drive 4 give a slice of 135 sites, which the generator
        refuses (C5).
    * - R2
@@ -260,7 +261,7 @@ the routing layers or the complements of the adder.
      - A budget line for test dicts (8 core-minutes), and orders scored
        without routing.
      - The budget line is in the build budget document, with the timed run
-       of the test dicts, which take 20.2 core-minutes against 8
+       of the test dicts, which take 39.4 core-minutes against 8
        (``plan:budget:test_dicts``). The order search is open
        (``plan:stage1b:order``).
    * - C4
@@ -269,9 +270,12 @@ the routing layers or the complements of the adder.
        fail it in drc and abutment.
      - Routing rows 0.42 um apart, and a fixed list of width dicts drawn
        once with a stated seed, judged by drc, lvs and abutment in CI.
-     - The width dicts are in ``tests/cases/extremes`` (the two sets found
-       at review and four drawn with seed 4021). Those that fail are
-       listed misses with their reasons. The 0.42 um rows are open
+     - The width dicts are in ``tests/cases/extremes`` (the two DPL sets
+       found at review, four DPL and two SR-CPL sets drawn with seed 4021,
+       and the smallest and largest sets of each slice type). The mirror
+       adder and the latch have no width keys, so their only sets are
+       drive 4 and, for the latch, keeper = 0. Those that fail are listed
+       misses with their reasons. The 0.42 um rows are open
        (``plan:stage1b:router``).
    * - C5
      - M

@@ -93,7 +93,7 @@ proc retention {standin {log_name ""}} {
     set fh [open $path w]
     puts -nonewline $fh $deck
     close $fh
-    catch {exec ngspice -b $path 2>@1} log
+    catch {exec env OMP_NUM_THREADS=1 ngspice -b $path 2>@1} log
     set figures {}
     foreach {-> name value} [regexp -all -inline -line {^(qn_\w+_pct)\s*=\s*(\S+)} $log] {
         dict set figures $name $value

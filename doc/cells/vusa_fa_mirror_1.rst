@@ -24,7 +24,7 @@ track crossing that each signal pin covers in the generated LEF.
    * - A
      - input
      - operand
-     - 1.92, 1.26
+     - 1.92, 1.68
    * - B
      - input
      - operand
@@ -50,9 +50,8 @@ track crossing that each signal pin covers in the generated LEF.
      - Metal1 rail, y = -0.22 to 0.22 um
      -
 
-The track crossings are those of the layout built by ``make
-build/gds/vusa_fa_mirror_1.gds build/lef/vusa_fa_mirror_1.lef`` on
-2026-12-20.
+The track crossings are those of the layout built by ``make views`` at
+commit 6280863 on 2026-12-20.
 
 2. Function
 -----------
@@ -300,9 +299,9 @@ The shared diffusion of N1 and P1 (columns 4 and 5), N3 and P3 (columns 8
 and 9) and N4 and P4 (columns 9 and 10) joins two gates of a series stack
 and nothing else, so it carries no contact. Every other diffusion region is
 contacted. The supply contacts are strapped to the rails, and the signal
-nets are routed on Metal1 and Metal2. The build drew 8.00 um2 of Metal2 and
-needed 698 net routings (``make build/gds/vusa_fa_mirror_1.gds`` on
-2026-12-20, from its Magic log).
+nets are routed on Metal1 and Metal2. The build drew 6.39 um2 of Metal2 and
+needed 426 net routings (``make views`` at commit 6280863 on 2026-12-20,
+from its Magic log).
 
 5.3 Area
 ~~~~~~~~
@@ -332,12 +331,12 @@ sg13g2_a22oi_1 and one sg13g2_inv_1).
      - 25
      - 45.36
 
-The area of vusa_fa_mirror_1 is the figure vusa_fa_mirror_1.area_um2 of
-the sign-off lvs check, from ``signoff run CONFIG --only
-drc,lvs,pex,lef,original,abutment,logic`` on 2026-12-20, where CONFIG
-lists vusa_tap_1 and vusa_fa_mirror_1 only. The DPL figure is that of its
-own datasheet, and the shipped-gate area is the sum of the kit cells' LEF
-sizes. The mirror adder is 1.08 times the area of the shipped-gate adder.
+The areas of the slices are the figures CELL.area_um2 of the sign-off lvs
+check in the run ``signoff run signoff/vusa.toml`` on 2026-12-20, and the
+shipped-gate area is the sum of the kit cells' LEF sizes. The mirror adder
+is 1.08 times the area of the shipped-gate adder and misses its area goal
+of 20 sites (36.29 um2), because its series stacks stand at the stage 1
+gate pitch of 0.82 um and not at the kit's 0.51 um.
 
 6. Timing and Power
 -------------------

@@ -26,11 +26,11 @@ pin covers in the generated LEF.
    * - D
      - input
      - data
-     - 1.92, 1.68
+     - 4.80, 1.26
    * - CLK
      - input
      - clock, transparent while high
-     - 4.80, 1.26
+     - 1.92, 1.68
    * - QN
      - output
      - complement of the stored data

@@ -61,10 +61,10 @@ refused set review1 costs only its placement.
 2. Whole CI Run
 ---------------
 
-``bash .ci/run`` on a fresh clone of main at commit 3e56b46 with an empty HOME, on
-2026-12-20, took 363 s of wall time and 18.9 core-minutes (1,106 s user,
-30 s system). An earlier run of the same generator on the same day, made
-while other jobs loaded the machine, took 659 s and 31.6 core-minutes, so
-the figures vary by more than a half with the load. No run was made on a
-2-core machine. The larger figure puts such a run at about 16 minutes,
-inside the 60 minutes that CI allows.
+``bash .ci/run`` on a fresh clone of main at commit 4adbead with an empty
+HOME, on 2026-12-20, took 744 s of wall time and 47.1 core-minutes (2,753 s
+user, 74 s system). Four single-thread routing runs of other work loaded
+the machine during about four minutes of it. No run was made on a 2-core
+machine. At two cores the same work would take about 24 minutes, inside
+the 60 minutes that CI allows, and the width test dicts are about four
+fifths of it.

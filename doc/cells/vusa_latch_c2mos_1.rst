@@ -99,9 +99,10 @@ at the falling edge.
 
 QN is buffered from the storage node. A load on QN is driven by the output
 inverter and never sits on X, so setup time and minimum pulse width do not
-depend on it. This is the project's answer to a heavy QN load. Its cost is
-the storage inverter and the output inverter, which add four transistors
-and one inverter delay from D to QN.
+depend on it. This is the project's answer to a heavy QN load. Against a
+latch that stores on QN and feeds its keeper from QN through an inverter,
+it costs the output inverter, two transistors and one inverter delay from
+D to QN.
 
 3.3 Transistor Widths
 ~~~~~~~~~~~~~~~~~~~~~

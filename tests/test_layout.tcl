@@ -640,6 +640,25 @@ test layout-13.7 {split column without its pMOS fails} -body {
 } -returnCodes error -result {vusa: vusa_t: split gate B/XN needs one finger of nMOS and one of pMOS}
 
 # ----------------------------------------------------------------------------
+# Contacts left off
+# ----------------------------------------------------------------------------
+
+# Signal terminals are {net band x ylo yhi}, pads {net x rows}
+set stack_signals {{N1 n 1.08 0.48 1.04} {Y n 0.26 0.48 1.04} {Y n 1.90 0.48 1.04} {A n 2.72 0.48 1.04}}
+
+test layout-14.1 {a node met once and in no pad or pin gets no contact} -body {
+    lmap signal [vusa::slice::inner_off $stack_signals {{A 0.67 1.675}} {Y}] {lindex $signal 0}
+} -result {Y Y A}
+
+test layout-14.2 {a node met once that is a pin keeps its contact} -body {
+    lmap signal [vusa::slice::inner_off $stack_signals {} {N1 Y}] {lindex $signal 0}
+} -result {N1 Y Y}
+
+test layout-14.3 {a node met once in diffusion and once as a gate keeps its contact} -body {
+    lmap signal [vusa::slice::inner_off $stack_signals {{N1 2.31 1.675}} {}] {lindex $signal 0}
+} -result {N1 Y Y}
+
+# ----------------------------------------------------------------------------
 # Widest row slice
 # ----------------------------------------------------------------------------
 

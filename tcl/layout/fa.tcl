@@ -19,7 +19,7 @@ proc vusa::fa::group {gate n p {key ""}} {
 }
 
 # A column whose nMOS and pMOS take different gate nets
-proc vusa::fa::split {ngate n pgate p key} {
+proc vusa::fa::split_gate {ngate n pgate p key} {
     return [dict create gate $ngate pgate $pgate key $key n $n p $p]
 }
 
@@ -123,8 +123,8 @@ proc vusa::fa::srcpl {d} {
     lassign [vusa::params::split $d w_xor p] pfingers
     if {$nfingers == 1 && $pfingers == 1 && [vusa::columns::split_fits $xn $xp]} {
         set xor [list \
-            [split B   [list XN    A     $xn] XN [list X     VDD   $xp] w_xor] \
-            [split B_N [list A     X     $xn] X  [list VDD   XN    $xp] w_xor] \
+            [split_gate B   [list XN A $xn] XN [list X   VDD $xp] w_xor] \
+            [split_gate B_N [list A  X $xn] X  [list VDD XN  $xp] w_xor] \
             [group B     [list X     A_N   $xn] {} w_xor] \
             [group B_N   [list A_N   XN    $xn] {} w_xor]]
     } else {

@@ -13,10 +13,14 @@ BUILD      := build
 GENERATORS := $(wildcard tcl/*.tcl tcl/layout/*.tcl) scripts/gds_finish.py
 NETLISTERS := tcl/params.tcl tcl/template.tcl tcl/netlist.tcl $(wildcard tcl/netlist/*.tcl)
 
+CORNERS    := typ_1p20V_25C slow_1p08V_125C
+CHAR       := $(wildcard char/*.tcl) tcl/params.tcl tcl/template.tcl signoff/vusa.limits.toml
+
 GDS        := $(CELLS:%=$(BUILD)/gds/%.gds)
 LEF        := $(CELLS:%=$(BUILD)/lef/%.lef)
 SPICE      := $(CELLS:%=$(BUILD)/spice/%.spice)
 VERILOG    := $(CELLS:%=$(BUILD)/verilog/%.v)
+LIBS       := $(CORNERS:%=$(BUILD)/lib/vusa_%.lib)
 
 # Test dicts by set: each folder of tests/cases/extremes holds one dict,
 # drawn and judged in a folder of its own, since several share a cell name
@@ -25,7 +29,7 @@ SETS       := $(notdir $(patsubst %/,%,$(dir $(wildcard tests/cases/extremes/*/v
 set_cell    = $(basename $(notdir $(wildcard tests/cases/extremes/$(1)/vusa_*.tcl)))
 set_ports   = $(if $(filter vusa_latch%,$(call set_cell,$(1))),D CLK QN VDD VSS,A B CI S CO VDD VSS)
 
-.PHONY: all views signoff extremes test unit commit-views clean FORCE
+.PHONY: all views lib signoff extremes test unit commit-views clean FORCE
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -99,18 +103,41 @@ $(BUILD)/verilog/%.v: cells/%.tcl tcl/views.tcl tcl/params.tcl
 	@mkdir -p $(BUILD)/verilog
 	tclsh tcl/views.tcl $< $@
 
+# ----------------------------------------------------------------------------
+# Characterisation and Liberty
+# ----------------------------------------------------------------------------
+
+# The netlists that signoff simulates, so the characteriser measures the
+# very same ones
+$(BUILD)/extracted/stamp: $(GDS) $(SPICE) $(LEF)
+	@mkdir -p $(BUILD)/extracted
+	signoff extract signoff/vusa.toml $(CELLS)
+	touch $@
+
+# Two passes of ngspice runs, each pass a make file of its own whose
+# targets share the job slots of this make
+$(LIBS) &: $(BUILD)/extracted/stamp $(CHAR) $(CELLS:%=cells/%.tcl)
+	tclsh char/char.tcl plan probe $(CELLS)
+	$(MAKE) --no-print-directory -f $(BUILD)/char/probe.mk
+	tclsh char/char.tcl plan grid $(CELLS)
+	$(MAKE) --no-print-directory -f $(BUILD)/char/grid.mk
+	tclsh char/char.tcl lib $(CELLS)
+
+lib: $(LIBS)
+
 # Copies the built views over the committed ones
-commit-views: $(LEF) $(SPICE) $(VERILOG)
-	mkdir -p views/lef views/spice views/verilog
+commit-views: $(LEF) $(SPICE) $(VERILOG) $(LIBS)
+	mkdir -p views/lef views/spice views/verilog views/lib
 	cp $(LEF) views/lef/
 	cp $(SPICE) views/spice/
 	cp $(VERILOG) views/verilog/
+	cp $(LIBS) views/lib/
 
 # ----------------------------------------------------------------------------
 # Sign-off and tests
 # ----------------------------------------------------------------------------
 
-signoff: views
+signoff: views $(LIBS)
 	signoff run signoff/vusa.toml
 
 unit:

@@ -95,16 +95,30 @@ $(BUILD)/spice/%.spice: cells/%.tcl $(NETLISTERS)
 	@mkdir -p $(BUILD)/spice
 	tclsh tcl/netlist.tcl $< $@
 
-$(BUILD)/verilog/%.v: cells/%.tcl tcl/views.tcl tcl/params.tcl
+# Specify delays come from the committed typical Liberty, and datasheets
+# from both corners
+VERILOG_LIB    := views/lib/vusa_typ_1p20V_25C.lib
+DATASHEET_LIBS := views/lib/vusa_typ_1p20V_25C.lib views/lib/vusa_slow_1p08V_125C.lib
+VIEW_WRITERS   := tcl/views.tcl tcl/params.tcl tcl/template.tcl
+DATASHEETS     := $(CELLS:%=$(BUILD)/datasheets/%.rst)
+
+views: $(DATASHEETS)
+
+$(BUILD)/verilog/%.v: cells/%.tcl $(VERILOG_LIB) $(VIEW_WRITERS)
 	@mkdir -p $(BUILD)/verilog
-	tclsh tcl/views.tcl $< $@
+	tclsh tcl/views.tcl $< $@ $(VERILOG_LIB)
+
+$(BUILD)/datasheets/%.rst: cells/%.tcl $(DATASHEET_LIBS) $(VIEW_WRITERS)
+	@mkdir -p $(BUILD)/datasheets
+	tclsh tcl/views.tcl $< $@ $(DATASHEET_LIBS)
 
 # Copies the built views over the committed ones
-commit-views: $(LEF) $(SPICE) $(VERILOG)
-	mkdir -p views/lef views/spice views/verilog
+commit-views: $(LEF) $(SPICE) $(VERILOG) $(DATASHEETS)
+	mkdir -p views/lef views/spice views/verilog doc/datasheets
 	cp $(LEF) views/lef/
 	cp $(SPICE) views/spice/
 	cp $(VERILOG) views/verilog/
+	cp $(DATASHEETS) doc/datasheets/
 
 # ----------------------------------------------------------------------------
 # Sign-off and tests

@@ -47,6 +47,12 @@ to a fresh build; `make commit-views` refreshes them after a change.
 | LEF       | `build/lef/NAME.lef`            | `views/lef/NAME.lef`      |
 | Schematic | `build/spice/NAME.spice`        | `views/spice/NAME.spice`  |
 | Verilog   | `build/verilog/NAME.v`          | `views/verilog/NAME.v`    |
+| Datasheet | `build/datasheets/NAME.rst`     | `doc/datasheets/NAME.rst` |
+
+The Verilog models take their specify delays and timing checks from the
+committed typical Liberty (`views/lib/vusa_typ_1p20V_25C.lib`), and the
+datasheets are written from each cell's dict and both committed Liberty
+files, so both are rebuilt whenever a Liberty file changes.
 
 ## Tools
 

@@ -40,8 +40,8 @@ proc setup_times {path cell} {
     set text [string range $text $group end]
     set times {}
     foreach edge {rise fall} {
-        if {![regexp "${edge}_constraint \\(\\w+\\) \\{.*?values \\( \\\\\\s*\"(\[^,\"\]+)" \
-                $text -> first]} {
+        set pattern [format {%s_constraint \(\w+\) \{.*?values \( \\\s*"([^,"]+)} $edge]
+        if {![regexp $pattern $text -> first]} {
             error "setup_load: no ${edge}_constraint values in the setup_falling group of $cell"
         }
         if {![string is double -strict [string trim $first]]} {

@@ -465,10 +465,6 @@ proc vusa::views::specify {delays checks} {
     foreach {path delay} $paths {
         lappend lines [format "        %-*s = %s;" $width $path $delay]
     }
-    # Icarus enforces no timing check and warns on every one under -gspecify
-    if {[llength $checks] > 0} {
-        lappend lines "`ifndef __ICARUS__"
-    }
     foreach check $checks {
         lassign $check kind pin related edge first second
         if {$kind eq "setuphold"} {
@@ -476,9 +472,6 @@ proc vusa::views::specify {delays checks} {
         } else {
             lappend lines [format "        \$width(%s %s, %.3f);" $edge $pin $first]
         }
-    }
-    if {[llength $checks] > 0} {
-        lappend lines "`endif"
     }
     lappend lines "    endspecify"
     return [join $lines \n]

@@ -112,6 +112,7 @@ proc simulate {bench model pattern} {
     close $fh
     set image [file join $scratch timing.vvp]
     set output [compile $image -gspecify $path $model]
+    set output [string trim [regsub -all -line {^.*: warning: Timing checks are not supported\.\s*$} $output ""]]
     if {$output ne ""} {
         return $output
     }
@@ -283,12 +284,12 @@ test views-4.3 {each adder reads its own cell} -body {
 # Setup 411.2 (fall) over 411.1 (rise), hold 412.1 (rise) over -412.2 (fall)
 test views-4.4 {latch arcs and checks} -body {
     specify [model $latch]
-} -result {{(D => QN)                 = (401.111, 401.311);} {(posedge CLK => (QN : D)) = (402.111, 402.311);} {`ifndef __ICARUS__} {$setuphold(negedge CLK, D, 411.200, 412.100);} {$width(posedge CLK, 413.100);} `endif}
+} -result {{(D => QN)                 = (401.111, 401.311);} {(posedge CLK => (QN : D)) = (402.111, 402.311);} {$setuphold(negedge CLK, D, 411.200, 412.100);} {$width(posedge CLK, 413.100);}}
 
 test views-4.5 {setup and hold take the larger constraint the other way round} -body {
     set library [edited $typical swapped.lib {"411\.200, } {"411.050, }]
     set library [edited $library swapped.lib {"412\.100, } {"-412.300, }]
-    lindex [specify [view $latch vusa_latch_c2mos_1.v $library]] 3
+    lindex [specify [view $latch vusa_latch_c2mos_1.v $library]] 2
 } -result {$setuphold(negedge CLK, D, 411.100, -412.200);}
 
 test views-4.6 {the point is found by its value in the table's own index} -body {
@@ -348,13 +349,17 @@ endmodule
 } [file join $scratch vusa_latch_c2mos_1.v] {^(?:data|clock) .*$}
 } -result {{data before QN=1} {data after QN=0} {clock before QN=0} {clock after QN=1}}
 
-test views-4.9 {every model compiles with -gspecify and without a warning} -body {
+# Icarus does not model timing checks and says so once for each, which
+# is the only warning a model may give
+test views-4.9 {every model compiles with -gspecify, warning only of timing checks} -body {
     lmap path $cells {
         set name [file rootname [file tail $path]]
         view $path $name.v $typical
-        list $name [compile [file join $scratch $name.vvp] -gspecify [file join $scratch $name.v]]
+        set output [compile [file join $scratch $name.vvp] -gspecify [file join $scratch $name.v]]
+        list $name [regsub -all -line {^.*: warning: Timing checks are not supported\.\s*$} $output "check"]
     }
-} -result {{vusa_fa_dpl_1 {}} {vusa_fa_mirror_1 {}} {vusa_fa_srcpl_1 {}} {vusa_latch_c2mos_1 {}} {vusa_tap_1 {}}}
+} -result {{vusa_fa_dpl_1 {}} {vusa_fa_mirror_1 {}} {vusa_fa_srcpl_1 {}} {vusa_latch_c2mos_1 {check
+check}} {vusa_tap_1 {}}}
 
 # ----------------------------------------------------------------------------
 # Faulty Liberty

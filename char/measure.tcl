@@ -4,6 +4,11 @@
 
 namespace eval vusa::char {}
 
+# A finite decimal number; Tcl's own test also takes nan and inf
+proc vusa::char::is_number {value} {
+    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]
+}
+
 # Values of one run's log: every line "vusa KEY... name=value ..." becomes
 # an entry of a dict keyed by the words before the first name=value pair.
 # Each key in expected must be present with every name of names, each a
@@ -26,7 +31,7 @@ proc vusa::char::read_run {path expected names} {
         set values {}
         foreach word $words {
             if {[regexp {^(\w+)=(.*)$} $word -> name value]} {
-                if {![string is double -strict $value]} {
+                if {![is_number $value]} {
                     return -code error "char: $path: $name of [list $key] is not a number ($value)"
                 }
                 dict set values $name $value

@@ -12,9 +12,8 @@ breaks a requirement.
 1. Findings
 -----------
 
-The findings are listed below. The project is at the start of stage 1, and
-the rows that name a test or run (R1, R2, R11 and R12) name those of that
-stage.
+The findings are listed below. Where a row names a test or run, that test
+or run exists and is part of CI; a row that names a stage is still open.
 
 .. list-table::
    :header-rows: 1
@@ -53,7 +52,8 @@ stage.
        (``carry_select_layout`` and ``xnor_cut_layout``) each rebuild only
        the GDS of the patched cell and name that cell's lvs item, and the
        core-minutes are recorded per stage (Vusa Architecture, Section 10). The
-       design faults follow in stage 3.
+       design faults (``carry_select_design`` and ``xnor_cut_design``) rebuild
+       the patched cell's GDS and schematic and name its logic item.
    * - R3
      - H
      - Because the stock ihp-sg13g2 PDN has no macro grid and ``tapcell``
@@ -88,14 +88,17 @@ stage.
      - Every Vusa instance is set dont_touch, every Vusa cell is in
        DONT_USE_CELLS, and every cell has a distinct cell_footprint in the
        Liberty (Vusa Architecture, Section 6).
-     - Stage 4, and stage 6 for ``vusa_cbuf_1`` itself.
+     - Each cell's Liberty carries its own name as its cell_footprint. The
+       dont_touch and DONT_USE_CELLS settings come with the routed block in
+       stage 4, and ``vusa_cbuf_1`` itself in stage 6.
    * - R7
      - M
      - QN follows D while CLK is high, but without a D-to-QN arc the liberty
        check fails and the Verilog specify block lacks the path.
      - The latch gets a negative-unate combinational D-to-QN arc, taken with
        CLK held high, and a matching specify path (Vusa Architecture, Section 5).
-     - Stage 3.
+     - signoff liberty and arcs on vusa_latch_c2mos_1 at both corners, which
+       judge the D-to-QN arc and the ``(D => QN)`` path of its Verilog.
    * - R8
      - M
      - Datasheets built from sign-off figures depend on a run that comes
@@ -105,7 +108,9 @@ stage.
        figures go to the study, which is written from the run's report.json
        and compared by CI with the committed copy within 1 % (Vusa
        Architecture, Section 4).
-     - Stage 3 for the datasheets, stage 5 for the study comparison.
+     - The datasheets under ``doc/datasheets`` are written from the dict and
+       the committed Liberty, and signoff rebuilt holds them equal to a fresh
+       build. The study comparison comes in stage 5.
    * - R9
      - H
      - Every side state of every arc on the full 7 x 7 grid comes to about
@@ -116,7 +121,8 @@ stage.
        slowest state of each sense. One ngspice session runs one state at one
        corner, and the run list is counted and timed before a cell is added
        (Vusa Architecture, Sections 5 and 10).
-     - Stage 3.
+     - ``make lib`` prints the count of ngspice runs and their core-minutes,
+       and the build budget records them.
    * - R10
      - M
      - A bare C2MOS storage node at 125 C drifts by 10 % of VDD in about
@@ -146,15 +152,16 @@ stage.
        core-minutes sized for 2 cores, and junctions past the cap are listed
        in ``signoff/pending`` (Vusa Architecture, Sections 9 and 10).
      - The faults check on every landing, with its core-minutes recorded per
-       stage. Stage 3 for the design faults, stage 6 for the junction cap.
+       stage, the design faults included. The junction cap comes with the
+       cells of stage 6.
 
 2. Cases from the second review
 -------------------------------
 
 The three cases below concern what Liberty can describe. They are not in the
-review's list of findings, and the parts they affect are not built yet. Each
-stands as an open row of the pending list (``plan:case:latch_setup_load``,
-``plan:case:unbuffered_inputs`` and ``plan:case:fastest_arcs``).
+review's list of findings. S2 stands as the open row
+``plan:case:unbuffered_inputs`` of the pending list until the unbuffered
+adders exist.
 
 .. list-table::
    :header-rows: 1
@@ -170,7 +177,10 @@ stands as an open row of the pending list (``plan:case:latch_setup_load``,
      - A buffer is placed between the storage node and QN, with the keeper
        fed from the storage node, or the search is run at the largest QN
        load.
-     - Stage 2 for the circuit, stage 3 for the search.
+     - QN is buffered from the storage node. The setup_load bench of the
+       sign-off stores each level over the opposite one with QN at 0.3 pF and
+       D moving a picosecond earlier than the Liberty setup time, at both
+       corners (spec rows latch_setup_load_low and latch_setup_load_high).
    * - S2
      - In an unbuffered adder an input pin conducts through the pass network
        to an output, which makes the input load depend on the output load,
@@ -183,7 +193,9 @@ stands as an open row of the pending list (``plan:case:latch_setup_load``,
        analysis works with a delay that is too long.
      - The fastest side state of each sense is characterised as well and
        written as an arc with its own ``when``.
-     - Stage 3.
+     - The characteriser writes every state that is slowest or fastest at a
+       probe point as an arc with its own ``when``, beside the default arc,
+       and signoff arcs simulates each such arc in its own state.
 
 3. Review of the Placement Change
 ---------------------------------

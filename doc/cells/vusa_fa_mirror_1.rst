@@ -341,6 +341,7 @@ gate pitch of 0.82 um and not at the kit's 0.51 um.
 6. Timing and Power
 -------------------
 
-Timing and power are not characterised yet. The Liberty views and the bench
-figures of the study follow in later build stages (Vusa Architecture,
-Section 11).
+Timing, capacitance, leakage and internal energy at both corners are in
+the library's Liberty files, and a one-page summary at a stated operating
+point is in the datasheet of vusa_fa_mirror_1. The bench figures of the study follow
+in a later build stage (Vusa Architecture, Section 11).

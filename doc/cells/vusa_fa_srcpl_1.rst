@@ -269,6 +269,7 @@ the area of the shipped-gate adder and misses its area goal of 28 sites
 5. Timing and Power
 -------------------
 
-Timing and power are not characterised yet. The Liberty views and the bench
-figures of the study follow in later build stages (Vusa Architecture,
-Section 11).
+Timing, capacitance, leakage and internal energy at both corners are in
+the library's Liberty files, and a one-page summary at a stated operating
+point is in the datasheet of vusa_fa_srcpl_1. The bench figures of the study follow
+in a later build stage (Vusa Architecture, Section 11).

@@ -309,6 +309,12 @@ no usable clock-low time without a load on QN.
 8. Timing and Power
 -------------------
 
-Timing and power are not characterised yet. The latch's Liberty view, with
-setup, hold, pulse width and the D-to-QN arc taken with CLK high, follows
-with the characteriser (Vusa Architecture, Section 5).
+The latch's Liberty gives the D-to-QN arc taken with CLK high, the
+CLK-to-QN arc of the opening edge, setup and hold of D against the falling
+CLK and the least high pulse of CLK, at both corners. Setup, hold and pulse
+width are found by bisection, 14 steps over a fixed range, with QN at
+0.001 pF, and each is stated 5 ps plus 3 % beyond the boundary found.
+QN is buffered from the storage node, and the setup_load bench of the
+sign-off checks that each level is still stored with D moving just past the
+stated setup time and QN at 0.3 pF. The datasheet of
+vusa_latch_c2mos_1 gives these figures at a stated operating point.

@@ -36,6 +36,7 @@ Two commands serve a new user, run from the top of the repository:
 
     make          # build every view and run the sign-off
     make test     # unit tests, the width test dicts, then the sign-off
+    make lib      # extraction and characterisation alone
 
 Views land as follows. Built files go to `build/` and are never committed.
 The committed views under `views/` are copies that the sign-off holds equal
@@ -46,18 +47,30 @@ to a fresh build; `make commit-views` refreshes them after a change.
 | Layout    | `build/gds/NAME.gds`            | no                        |
 | LEF       | `build/lef/NAME.lef`            | `views/lef/NAME.lef`      |
 | Schematic | `build/spice/NAME.spice`        | `views/spice/NAME.spice`  |
+| Extracted | `build/extracted/NAME.spice`   | no                        |
+| Liberty   | `build/lib/vusa_CORNER.lib`     | `views/lib/vusa_CORNER.lib` |
 | Verilog   | `build/verilog/NAME.v`          | `views/verilog/NAME.v`    |
 | Datasheet | `build/datasheets/NAME.rst`     | `doc/datasheets/NAME.rst` |
+
+The Liberty files hold every cell at the two corners of the specification,
+`typ_1p20V_25C` (tt, 1.20 V, 25 C) and `slow_1p08V_125C` (ss, 1.08 V,
+125 C). The characteriser under `char/` writes ngspice decks around the
+netlists that `signoff extract` gives, runs each deck once in a folder of
+its own under `build/char/` (make spreads the runs over the job slots, one
+ngspice thread each), and writes the tables from what the runs print. Its
+last line gives the count of runs and their core-minutes.
 
 The Verilog models take their specify delays and timing checks from the
 committed typical Liberty (`views/lib/vusa_typ_1p20V_25C.lib`), and the
 datasheets are written from each cell's dict and both committed Liberty
-files, so both are rebuilt whenever a Liberty file changes.
+files, so both are rebuilt whenever a Liberty file changes. The sign-off
+holds the committed Liberty within 1 % of the one just characterised.
 
 ## Tools
 
 The build needs Magic 8.3, KLayout with its Python module (`$PYTHON_EXE`),
-ngspice, Icarus Verilog, Tcl 8.6 and GNU make, with the IHP SG13G2 kit in
+ngspice, Icarus Verilog, OpenSTA (`sta`), Yosys, GNU time, Tcl 8.6 and
+GNU make, with the IHP SG13G2 kit in
 `$PDK_ROOT`. Sign-off is the machine's `signoff` command, configured by
 `signoff/vusa.toml` and `signoff/extremes.toml`. Only a last line of
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that

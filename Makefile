@@ -4,6 +4,7 @@
 
 SHELL      := /bin/bash
 PDK_ROOT   ?= /opt/pdk
+export PDK_ROOT
 PYTHON_EXE ?= /opt/eda/bin/python
 MAGIC      ?= magic
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

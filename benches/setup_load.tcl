@@ -40,8 +40,10 @@ proc setup_times {path cell} {
     set text [string range $text $group end]
     set times {}
     foreach edge {rise fall} {
-        set pattern [format {%s_constraint \(\w+\) \{.*?values \( \\\s*"([^,"]+)} $edge]
-        if {![regexp $pattern $text -> first]} {
+        set table [string first "${edge}_constraint (" $text]
+        set values [string first "values (" $text $table]
+        if {$table < 0 || $values < 0
+                || ![regexp -start $values {\A[^"]*"([^,"]+)} $text -> first]} {
             error "setup_load: no ${edge}_constraint values in the setup_falling group of $cell"
         }
         if {![string is double -strict [string trim $first]]} {
@@ -83,6 +85,10 @@ proc deck {vdd header netlist cell setup edge} {
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
+
+if {![info exists argv0] || [file normalize $argv0] ne [file normalize [info script]]} {
+    return
+}
 
 foreach name {SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
     if {![info exists env($name)]} {

@@ -510,6 +510,27 @@ test char-6.3 {Liberty of a made-up cell reads into sta without a warning} -body
         [lmap line [regexp -all -inline -line {^ *(?:[AB] -> Y|when .*)$} $output] {string trim $line}]
 } -result {{} {{A -> Y} {A -> Y} {when !B} {A -> Y} {when B} {B -> Y} {B -> Y} {when !A} {B -> Y} {when A}}}
 
+# The library's committed Liberty must read into both tools cleanly, and
+# OpenSTA must find every cell of the library in it
+foreach corner {typ_1p20V_25C slow_1p08V_125C} {
+    set committed [file join [file dirname [file dirname [file normalize [info script]]]] \
+        views lib vusa_$corner.lib]
+
+    test char-6.4.$corner "committed $corner Liberty reads into sta without a warning" -body {
+        set script [file join $scratch read_$corner.tcl]
+        write_text $script "read_liberty $committed\nreport_lib_cell vusa_$corner/vusa_latch_c2mos_1\n"
+        catch {exec sta -no_init -no_splash -exit $script 2>@1} output
+        list [regexp -all -inline -line {^.*(?:Warning|Error).*$} $output] \
+            [regexp -line {^Cell vusa_latch_c2mos_1$} $output]
+    } -result {{} 1}
+
+    test char-6.5.$corner "committed $corner Liberty reads into yosys without a warning" -body {
+        catch {exec yosys -p "read_liberty -lib $committed" 2>@1} output
+        list [regexp -all -inline -line {^.*(?:Warning|ERROR).*$} $output] \
+            [regexp -inline -line {Imported \d+ cell types} $output]
+    } -result {{} {{Imported 5 cell types}}}
+}
+
 # ----------------------------------------------------------------------------
 
 file delete -force $scratch

@@ -10,9 +10,9 @@ whole of CI must stay within 100 core-minutes.
 ------------------
 
 Each stage below was timed with ``/usr/bin/time`` around its make target
-(``make -j8``) in a fresh clone of the repository at commit 6280863 on an
-8-core machine, on 2026-12-20, one stage after the other. The core-minutes
-are user plus system time.
+(``make -j6``, pinned to six of the eight cores) in a fresh clone of the
+repository at commit 45fa9ad, on 2026-12-20, one stage after the other.
+The core-minutes are user plus system time.
 
 .. list-table::
    :header-rows: 1
@@ -25,38 +25,47 @@ are user plus system time.
      - Budget
    * - Unit tests (Tcl and Python)
      - ``make unit``
-     - 72.3
-     - 1.19
+     - 27.3
+     - 0.46
      - 2
-   * - Layout, schematic, LEF and Verilog of every cell
+   * - Layout, schematic, LEF, Verilog and datasheets of every cell
      - ``make views``
-     - 65.6
-     - 2.58
+     - 19.7
+     - 0.81
      - 4
    * - Width test dicts, drc, lvs and abutment
      - ``make extremes``
-     - 524.3
-     - 39.4
+     - 175.0
+     - 11.8
      - 8
+   * - Extraction and characterisation, two corners
+     - ``make lib``
+     - 132.6
+     - 12.8
+     - 37
    * - Sign-off run with its faults
      - ``make signoff``
-     - 124.3
-     - 7.56
+     - 68.4
+     - 4.75
      - 34
 
-The four stages sum to 50.7 core-minutes. The stages of characterisation,
-the routed block and the column are not built yet, so they have no figure.
-Most of the unit-test time is the layout test, which draws the DPL adder
-once in plain Tcl.
+The five stages sum to 30.6 core-minutes. The stages of the routed block
+and the column are not built yet, so they have no figure. The budget of
+extraction (2) and of characterisation (35) are given together, because
+one make target runs both.
 
-The width test dicts take 4.9 times their share. Fifteen sets are drawn
-(seven of the DPL adder, four of the SR-CPL adder, one of the mirror adder
-and two of the latch, and the refused set review1), and each is judged by
-a sign-off run of its own. Those runs (drc, lvs and abutment) take about
-100 core-seconds each, about 23 core-minutes in all, which is three times
-the share alone. Most of the rest is routing, above all of the DPL set at
-the largest widths that fit at drive 4 and of the third drawn DPL set. The
-refused set review1 costs only its placement.
+The characteriser made 170 ngspice runs in that stage, 82 in the probe
+pass and 88 in the grid pass, and summed them to 12.65 core-minutes. That
+is well under half of the characterisation's share of 35, which leaves
+room for the cells still to come. The three adders account for most of
+it: every pin has two side states of each sense, so the slowest and the
+fastest state of each sense together are all of them, and every state
+runs the full 7 x 7 grid. The latch's setup, hold and pulse width
+searches run 14 bisection steps at each of their 16 or 8 points.
+
+The width test dicts still take 1.5 times their share in this run. The
+same stage was measured at 39.4 core-minutes at commit 6280863, with the
+same fifteen sets; the cause of the difference was not looked into.
 
 2. Whole CI Run
 ---------------

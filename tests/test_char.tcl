@@ -524,6 +524,16 @@ foreach corner {typ_1p20V_25C slow_1p08V_125C} {
             [regexp -line {^Cell vusa_latch_c2mos_1$} $output]
     } -result {{} 1}
 
+    test char-6.6.$corner "every output of the committed $corner Liberty takes the largest load index as max_capacitance" -body {
+        set fh [open $committed r]
+        set text [read $fh]
+        close $fh
+        list [lsort -unique [regexp -all -inline {max_capacitance : [^;]+;} $text]] \
+            [llength [regexp -all -inline {direction : output;} $text]] \
+            [llength [regexp -all -inline {max_capacitance : } $text]] \
+            [lindex $vusa::char::loads end]
+    } -result {{{max_capacitance : 0.3;}} 7 7 0.3}
+
     test char-6.5.$corner "committed $corner Liberty reads into yosys without a warning" -body {
         catch {exec yosys -p "read_liberty -lib $committed" 2>@1} output
         list [regexp -all -inline -line {^.*(?:Warning|ERROR).*$} $output] \

@@ -530,7 +530,7 @@ foreach corner {typ_1p20V_25C slow_1p08V_125C} {
         close $fh
         list [lsort -unique [regexp -all -inline {max_capacitance : [^;]+;} $text]] \
             [llength [regexp -all -inline {direction : output;} $text]] \
-            [llength [regexp -all -inline {max_capacitance : } $text]] \
+            [llength [regexp -all -inline {\n\s+max_capacitance : } $text]] \
             [lindex $vusa::char::loads end]
     } -result {{{max_capacitance : 0.3;}} 7 7 0.3}
 

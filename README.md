@@ -53,12 +53,13 @@ to a fresh build; `make commit-views` refreshes them after a change.
 | Datasheet | `build/datasheets/NAME.rst`     | `doc/datasheets/NAME.rst` |
 
 The Liberty files hold every cell at the two corners of the specification,
-`typ_1p20V_25C` (tt, 1.20 V, 25 C) and `slow_1p08V_125C` (ss, 1.08 V,
-125 C). The characteriser under `char/` (described in `doc/characterisation.rst`) writes ngspice decks around the
-netlists that `signoff extract` gives, runs each deck once in a folder of
-its own under `build/char/` (make spreads the runs over the job slots, one
-ngspice thread each), and writes the tables from what the runs print. Its
-last line gives the count of runs and their core-minutes.
+`typ_1p20V_25C` (tt, 1.20 V, 25 C) and `slow_1p08V_125C` (ss, 1.08 V, 125
+C). The characteriser under `char/` (described in
+`doc/characterisation.rst`) writes ngspice decks around the netlists that
+`signoff extract` gives, runs each deck once in a folder of its own under
+`build/char/` (make spreads the runs over the job slots, one ngspice thread
+each), and writes the tables from what the runs print. Its last line gives
+the count of runs and their core-minutes.
 
 The Verilog models take their specify delays and timing checks from the
 committed typical Liberty (`views/lib/vusa_typ_1p20V_25C.lib`), and the

@@ -70,10 +70,9 @@ same fifteen sets; the cause of the difference was not looked into.
 2. Whole CI Run
 ---------------
 
-``bash .ci/run`` on a fresh clone of main at commit 4adbead with an empty
-HOME, on 2026-12-20, took 744 s of wall time and 47.1 core-minutes (2,753 s
-user, 74 s system). Four single-thread routing runs of other work loaded
-the machine during about four minutes of it. No run was made on a 2-core
-machine. At two cores the same work would take about 24 minutes, inside
-the 60 minutes that CI allows, and the width test dicts are about four
-fifths of it.
+``bash .ci/run`` on a fresh clone of main at commit 45fa9ad with an empty
+HOME, pinned to two cores (``taskset -c 0,1``), on 2026-12-20, took
+1,008 s of wall time (16.8 minutes) and 32.5 core-minutes (1,915 s user,
+32 s system). It ended with SIGNOFF OPEN, inside the 60 minutes that CI
+allows on a 2-core machine. Other work ran on the remaining six cores of
+the machine during it.

@@ -52,6 +52,14 @@ proc vusa::char::verdict {test} {
     return [list "if $test" "set ok = 1" "else" "set ok = 0" "end" "destroy all"]
 }
 
+# Last lines of a trial: the transient up to stop (ns), QN at its end,
+# and the verdict of test on that level
+proc vusa::char::trial_end {stop test} {
+    return [list [format "tran 10p %.6gn 0 1n" $stop] \
+        [format "meas tran qn_end find v(qn) at=%.6gn" [expr {$stop - 0.01}]] \
+        {*}[verdict $test]]
+}
+
 # Boundary of a bisection point in ns, refused where the search did not
 # bracket it
 proc vusa::char::boundary {path key values} {
@@ -90,7 +98,6 @@ proc vusa::char::constraint_deck {title corner cell kind edge} {
     variable search_low
     variable search_high
     variable search_steps
-    variable quick
     set vdd [dict get $corner vdd]
     set old [expr {$edge eq "rise" ? 0 : $vdd}]
     set new [expr {$edge eq "rise" ? $vdd : 0}]
@@ -116,9 +123,7 @@ proc vusa::char::constraint_deck {title corner cell kind edge} {
                 "alter @vd\[pwl\] = \[ 0 $old \$&d_start $old \$&d_end $new [format %.6gn $stop] $new \]" \
                 "alter @vclk\[pwl\] = \[ 0 $vdd [format %.6gn [expr {$clock - $rc / 2.0}]] $vdd\
                     [format %.6gn [expr {$clock + $rc / 2.0}]] 0 [format %.6gn $stop] 0 \]" \
-                [format "tran 10p %.6gn 0 1n" $stop] \
-                [format "meas tran qn_end find v(qn) at=%.6gn" [expr {$stop - 0.01}]] \
-                {*}[verdict $test]]
+                {*}[trial_end $stop $test]]
             lappend lines {*}[bisection "$i $k" [format %.6g [expr {$search_low * 1e-9}]] \
                 [format %.6g [expr {$search_high * 1e-9}]] $search_steps $trial]
         }
@@ -164,9 +169,7 @@ proc vusa::char::pulse_deck {title corner cell} {
                     [format %.6gn [expr {$data + $quick}]] $second [format %.6gn $stop] $second \]" \
                 "alter @vclk\[pwl\] = \[ 0 $vdd [format %.6gn 0.5] $vdd [format %.6gn $closed] 0\
                     $t0 0 \$&p1 \$&peak \$&p2 \$&peak \$&p3 0 [format %.6gn $stop] 0 \]" \
-                [format "tran 10p %.6gn 0 1n" $stop] \
-                [format "meas tran qn_end find v(qn) at=%.6gn" [expr {$stop - 0.01}]] \
-                {*}[verdict $qn_end]]
+                {*}[trial_end $stop $qn_end]]
             lappend lines {*}[bisection "$k $level" [format %.6g [expr {$pulse_low * 1e-9}]] \
                 [format %.6g [expr {$pulse_high * 1e-9}]] $search_steps $trial]
         }

@@ -61,7 +61,10 @@ room for the cells still to come. The three adders account for most of
 it: every pin has two side states of each sense, so the slowest and the
 fastest state of each sense together are all of them, and every state
 runs the full 7 x 7 grid. The latch's setup, hold and pulse width
-searches run 14 bisection steps at each of their 16 or 8 points.
+searches run 14 bisection steps at each of their 16 or 8 points. In whole
+CI runs the same 170 runs summed to 12.91 core-minutes pinned to two cores
+(commit 45fa9ad) and to 17.03 core-minutes on all eight cores (commit
+118da07), so the figure was higher when every core of the machine ran.
 
 The width test dicts still take 1.5 times their share in this run. The
 same stage was measured at 39.4 core-minutes at commit 6280863, with the

@@ -50,9 +50,10 @@ proc vusa::char::comb_grid_runs {cell type corner} {
     variable probes
     set grid [grid_points]
     set runs {}
+    set probe_runs [comb_probe_runs $cell $type $corner]
     foreach pin [dict get [function $type] inputs] {
         set probed {}
-        foreach run [comb_probe_runs $cell $type $corner] {
+        foreach run $probe_runs {
             if {[dict get $run pin] eq $pin} {
                 lappend probed $run
             }

@@ -26,10 +26,10 @@ set kit_v    [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell verilo
 set dont_use {sg13g2_lgcp_1 sg13g2_sighold sg13g2_slgcp_1 sg13g2_dfrbp_2}
 
 # Operation arguments of synth, as the flow passes them when
-# SYNTH_OPERATIONS_ARGS is unset, and with the Kogge-Stone map left out
+# SYNTH_OPERATIONS_ARGS is unset, and as the demo block sets them
 set operations [dict create \
     default [list -extra-map [file join $env(FLOW_HOME) platforms common lcu_kogge_stone.v]] \
-    plain   {}]
+    block   [list -extra-map [file join $root blocks demo lcu_ripple.v]]]
 
 # Port widths of each case, inputs in the order they fill the test vector
 set designs {
@@ -301,7 +301,7 @@ test adder-1.2 {swapped map fails the same proof} -body {
 # ----------------------------------------------------------------------------
 
 foreach {top bits vectors} {add4 4 512 add8 8 131072} {
-    foreach setting {default plain} {
+    foreach setting {default block} {
         set run $top.$setting
         set netlists($run) ""
 
@@ -323,7 +323,7 @@ foreach {top bits vectors} {add4 4 512 add8 8 131072} {
 # ----------------------------------------------------------------------------
 
 foreach {top vectors} {sub8 65536 add5x3 256 add6t 4096} {
-    foreach setting {default plain} {
+    foreach setting {default block} {
         set run $top.$setting
         test adder-3.$top.$setting "$top, $setting: equal to the RTL over every input" -body {
             compare $run [file join $cases $top.v] $top [mapped $run $top $setting]

@@ -1,0 +1,1 @@
+create_clock -name core_clock -period [get_ports clk

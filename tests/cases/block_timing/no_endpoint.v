@@ -1,0 +1,5 @@
+module pair (clk, d, q);
+ input clk;
+ input d;
+ output q;
+endmodule

@@ -272,9 +272,9 @@ the routing layers or the complements of the adder.
        by routing each would cost minutes per order.
      - A budget line for test dicts (8 core-minutes), and orders scored
        without routing.
-     - The budget line is in the build budget document, with the timed run
-       of the test dicts, which take 39.4 core-minutes against 8
-       (``plan:budget:test_dicts``). The order search is open
+     - The budget line is in the build budget document, with the timed runs
+       of the test dicts, which took 39.4 core-minutes against 8 at commit
+       6280863 and 11.8 at commit 45fa9ad (``plan:budget:test_dicts``). The order search is open
        (``plan:stage1b:order``).
    * - C4
      - M
@@ -298,3 +298,46 @@ the routing layers or the complements of the adder.
      - Layout tests just inside and just past 72 sites, and the refusal of
        the drive 4 dict at the largest legal widths
        (``tests/cases/dicts/too_wide``).
+
+4. Findings of the Third Review
+-------------------------------
+
+The third review concerned the budget and the placement plan of stage 4b.
+Its rows D1 and D3 are covered from stage 4 on, and D2, D4 and D5 come
+with stage 4b.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 5 30 32 28
+
+   * - ID
+     - Sev
+     - Failing case
+     - Fix
+     - Covered by
+   * - D1
+     - H
+     - The width test dicts took 39.4 core-minutes against their share of
+       8, so the budget summed to 131 core-minutes, at least 66 minutes on
+       two cores. A whole CI run on eight cores sped up by 3.9, not the 6.7
+       that the budget assumed.
+     - The whole CI is also timed pinned to two cores at every stage. The
+       test dicts keep every check and every set, and the router of stage
+       4b must bring their cost to their share.
+     - The two-core run of the build budget document (its Section 2), taken
+       again at this stage with the blocks in CI. The test dicts and the
+       blocks stand over their shares as the rows
+       ``plan:budget:test_dicts`` and ``plan:budget:block``.
+   * - D3
+     - H
+     - ``tapcell`` lays taps in a checkerboard and none at row ends without
+       an end-cap master, so with ``-distance 36`` a slice at a row end
+       can be 36 um from a tie, against the 20 um of LU.a and LU.b, and the
+       kit's fill cells hide it.
+     - ``tapcell -distance 18 -tapcell_master vusa_tap_1 -endcap_master
+       vusa_tap_1``, which gives a tap every 36 um in every row and one at
+       each end.
+     - signoff ``routed`` drc (the kit deck's LU.a and LU.b) on the demo
+       block and on the test block ``dense``, whose slices abut with no
+       fill beside them. The dense block run once with the weaker command
+       failed LU.a at four places (Demo Block, Section 6).

@@ -35,8 +35,12 @@ and each slice in `doc/cells/NAME.rst`.
 Two commands serve a new user, run from the top of the repository:
 
     make          # build every view and run the sign-off
-    make test     # unit tests, the width test dicts, then the sign-off
+    make test     # unit tests, width test dicts, blocks, shuttle checks, sign-off
     make lib      # extraction and characterisation alone
+    make block    # the demo block through OpenROAD-flow-scripts, with its checks
+    make blocks   # the demo block and the three test blocks, each judged
+    make shuttle  # kit fill, density and antenna decks on the demo block
+    make block-kit  # the demo RTL with the platform's own adder mapping
 
 Views land as follows. Built files go to `build/` and are never committed.
 The committed views under `views/` are copies that the sign-off holds equal
@@ -67,12 +71,27 @@ datasheets are written from each cell's dict and both committed Liberty
 files, so both are rebuilt whenever a Liberty file changes. The sign-off
 holds the committed Liberty within 1 % of the one just characterised.
 
+## Blocks
+
+`blocks/demo` is an OpenROAD-flow-scripts design on the machine's
+ihp-sg13g2 platform (`$FLOW_HOME`) that places every row cell. Its
+behavioural 8-bit adder lands on `vusa_fa_mirror_1` slices through the
+adder map `blocks/demo/adder_map.v`, and `vusa_tap_1` is placed by
+`tapcell`. Each block runs in its own folder under `build/block/`, whose
+flow log is kept there. Beside the demo block, CI routes the same design
+with its slices packed side by side (`tests/cases/block-dense`) and the
+block probe of `tests/fixtures/block-probe` at both tap distances, and
+signoff's `routed` item judges all four. `make shuttle` runs the kit's
+filler, density and antenna decks on the demo block. The block, its flow
+settings and its figures beside the kit-gate variant are described in
+`doc/block.rst`.
+
 ## Tools
 
 The build needs Magic 8.3, KLayout with its Python module (`$PYTHON_EXE`),
-ngspice, Icarus Verilog, OpenSTA (`sta`), Yosys, GNU time, Tcl 8.6 and
-GNU make, with the IHP SG13G2 kit in
-`$PDK_ROOT`. Sign-off is the machine's `signoff` command, configured by
+ngspice, Icarus Verilog, OpenSTA (`sta`), Yosys, OpenROAD with
+OpenROAD-flow-scripts (`$FLOW_HOME`), GNU time, Tcl 8.6 and GNU make,
+with the IHP SG13G2 kit in `$PDK_ROOT`. Sign-off is the machine's `signoff` command, configured by
 `signoff/vusa.toml` and `signoff/extremes.toml`. Only a last line of
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that
 failed is an open row of `signoff/pending`, each with its reason.

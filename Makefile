@@ -30,7 +30,7 @@ SETS       := $(notdir $(patsubst %/,%,$(dir $(wildcard tests/cases/extremes/*/v
 set_cell    = $(basename $(notdir $(wildcard tests/cases/extremes/$(1)/vusa_*.tcl)))
 set_ports   = $(if $(filter vusa_latch%,$(call set_cell,$(1))),D CLK QN VDD VSS,A B CI S CO VDD VSS)
 
-.PHONY: all views lib signoff extremes test unit commit-views block block-kit blocks shuttle clean FORCE
+.PHONY: all views lib signoff extremes test unit commit-views lef-cuts block block-kit blocks shuttle clean FORCE
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -93,6 +93,10 @@ extreme-%: FORCE $(BUILD)/gds/vusa_tap_1.gds $(BUILD)/lef/vusa_tap_1.lef $(BUILD
 extremes: $(SETS:%=extreme-%)
 
 FORCE:
+
+# Every Via1 of each slice lies under a Via1 rectangle of its LEF
+lef-cuts: $(GDS) $(LEF)
+	$(PYTHON_EXE) scripts/lef_finish.py check $(foreach cell,$(CELLS),$(BUILD)/gds/$(cell).gds $(BUILD)/lef/$(cell).lef)
 
 # ----------------------------------------------------------------------------
 # Schematics and Verilog
@@ -272,7 +276,7 @@ unit:
 	$(PYTHON_EXE) -m unittest discover -s tests -p 'test_*.py'
 
 test: unit
-	$(MAKE) extremes blocks shuttle
+	$(MAKE) lef-cuts extremes blocks shuttle
 	$(MAKE) signoff
 
 clean:

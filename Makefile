@@ -226,14 +226,12 @@ $(BLOCK)/%/checked: $(BLOCK)/%/6_final.gds scripts/block_check.py $$(block_cells
 
 # Worst slack at both corners on the flow's own parasitics
 $(BLOCK)/%/timing: $(BLOCK)/%/6_final.gds scripts/block_timing.tcl $(LIBS)
-	for corner in $(CORNERS); do \
-	    TIMING_CORNER=$$corner TIMING_TOP=$(block_top_$*) \
-	    TIMING_LIBS="$$(case $$corner in typ*) echo $(timing_libs_typ_1p20V_25C);; \
-	                  slow*) echo $(timing_libs_slow_1p08V_125C);; esac)" \
+	rm -f $@.tmp
+	$(foreach corner,$(CORNERS),\
+	    TIMING_CORNER=$(corner) TIMING_LIBS="$(timing_libs_$(corner))" TIMING_TOP=$(block_top_$*) \
 	    TIMING_NETLIST=$(BLOCK)/$*/6_final.v TIMING_SDC=$(BLOCK)/$*/6_final.sdc \
 	    TIMING_SPEF=$(BLOCK)/$*/6_final.spef \
-	    sta -no_init -no_splash -exit scripts/block_timing.tcl || exit 1; \
-	done > $@.tmp
+	    sta -no_init -no_splash -exit scripts/block_timing.tcl >> $@.tmp &&) true
 	mv $@.tmp $@
 	cat $@
 

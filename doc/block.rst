@@ -175,7 +175,7 @@ flow log stays in ``build/block/NAME/flow.log``.
 ----------
 
 The figures below come from ``make block`` and ``make block-kit`` on the
-cells and sources of commit 1d7fd0e, on 2026-12-21. The kit-gate block is
+cells and sources of commit aea5ed4, on 2026-12-21. The kit-gate block is
 the same RTL with the platform's own synthesis (no adder map and the
 default Kogge-Stone carry map), so its explicit slices and latches stay.
 Area and instance count are the flow's standard-cell figures, taps
@@ -288,8 +288,9 @@ count is checked against its RTL.
 
 The dense block was also run once with the tap command of the early
 trials (``tapcell -distance 36 -tapcell_master vusa_tap_1``, no end caps)
-on the cells of commit 1d7fd0e. It placed 22 taps, and routed drc failed
-LU.a at four places near the left end of the packed rows, so the dense
+on the cells of commit aea5ed4. It placed 22 taps, and routed drc failed
+LU.a at four places near the left end of the packed rows (x = 20.5 to 23.6 um,
+where the core starts at 17.76 um and no end cap stands), so the dense
 block does catch a tap command that leaves slices too far from a tie.
 
 7. Shuttle Checks

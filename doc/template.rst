@@ -136,6 +136,16 @@ The carry and operand tracks are used by the column of a later build stage
 (Vusa Architecture, Section 7), which runs its operands on Metal3 over the slices.
 A slice therefore draws nothing above Metal2.
 
+The LEF abstract is written by Magic and finished by
+``scripts/lef_finish.py``. Each signal pin lists every Metal1, Metal2 and
+GatPoly shape of its net, and the rest of the slice is obstruction. Magic
+writes no cut layer, so the finishing step adds every Via1 of the layout,
+to a pin's port where that pin's Metal1 and Metal2 both hold the cut and
+to the obstruction otherwise. Without them the router once placed its own
+Via1 0.05 um beside a slice's Via1 under a pin strap (V1.a and M2.c1). It
+also drops Magic's NOWIREEXTENSIONATPIN statement, which LEF 5.6 and later
+no longer have.
+
 5. Taps
 -------
 
@@ -146,7 +156,11 @@ cell vusa_tap_1 under the following policy:
 * taps stand at most 36 um apart.
 
 This keeps every device within 18 um of a tie, against the 20 um that LU.a
-and LU.b allow. Because ``tapcell`` fixes the taps before placement, a row
+and LU.b allow. In an OpenROAD block the policy is placed by ``cut_rows``
+followed by ``tapcell -distance 18 -tapcell_master vusa_tap_1
+-endcap_master vusa_tap_1``, because ``tapcell`` lays taps in a
+checkerboard twice the distance apart and puts none at a row end without
+an end-cap master. Because ``tapcell`` fixes the taps before placement, a row
 slice can be at most 72 sites (34.56 um) wide, the free span between two
 taps. The generator places the columns of a dict first and refuses a slice
 that would be wider, with one line that gives the width reached and the

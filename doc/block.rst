@@ -302,10 +302,10 @@ rule decks, and prints the count of every rule. The kit's fill macros
 fill only inside a seal ring, so the script draws a temporary EdgeSeal
 frame around the block and removes it before the decks run.
 
-On the demo block of Section 5 all 31 antenna rules and all local density
-rules give zero. The global minimum metal densities are missed, as
-listed below, because a lone block of this size holds too little metal
-even after fill. Each stands as a ``plan:shuttle:`` row of the pending
+In the whole CI run pinned to two cores at commit aea5ed4, all 31
+antenna rules and 32 of the 37 density rules give zero on the demo block.
+The global minimum metal densities of Metal1 to Metal5 are missed even
+after the kit's fill, as listed below. Each stands as a ``plan:shuttle:`` row of the pending
 list, which ``make shuttle`` reads as its list of allowed violations.
 
 .. list-table::

@@ -14,10 +14,11 @@ behavioural 9-bit sum ``a + b + ci`` of the registered operands goes to
 output registers. Beside it, three explicit slices form a 3-bit ripple
 adder of their own operands (``vusa_fa_dpl_1`` on bit 0,
 ``vusa_fa_srcpl_1`` on bit 1 and ``vusa_fa_mirror_1`` on bit 2), and each
-of its sums is held by a ``vusa_latch_c2mos_1`` while the clock is low, as
-between the pipeline stages of the adder paper. The latch outputs (QN, so
-inverted sums) and the carry out are registered again. The ports are
-listed below.
+of its sums is held by a ``vusa_latch_c2mos_1`` while the clock is low,
+as the adder outputs of the pipelined multiplier in "New High-Performance
+Full Adders Using an Alternative Logic Structure" (Section 6) are latched
+by C2MOS inverting latches. The latch outputs (QN, so inverted sums) and
+the carry out are registered again. The ports are listed below.
 
 .. list-table::
    :header-rows: 1

@@ -27,8 +27,8 @@ Slices sit in the rows of the kit's CoreSite (0.48 x 3.78 um) and abut the
 kit's own cells. They carry no well ties, so every row of slices needs a
 `vusa_tap_1` at both ends and at most 36 um between taps. A slice is
 therefore at most 72 sites wide, and the generator refuses a dict whose
-slice would be wider. The template is described in `doc/template.rst`,
-and each slice in `doc/cells/NAME.rst`.
+slice would be wider. The template is described in the document Slice
+Template, and each slice in a design note of its own under `doc/cells/`.
 
 ## Use
 
@@ -59,7 +59,7 @@ to a fresh build; `make commit-views` refreshes them after a change.
 The Liberty files hold every cell at the two corners of the specification,
 `typ_1p20V_25C` (tt, 1.20 V, 25 C) and `slow_1p08V_125C` (ss, 1.08 V, 125
 C). The characteriser under `char/` (described in
-`doc/characterisation.rst`) writes ngspice decks around the netlists that
+the document Characterisation) writes ngspice decks around the netlists that
 `signoff extract` gives, runs each deck once in a folder of its own under
 `build/char/` (make spreads the runs over the job slots, one ngspice thread
 each), and writes the tables from what the runs print. Its last line gives
@@ -83,8 +83,8 @@ with its slices packed side by side (`tests/cases/block-dense`) and the
 block probe of `tests/fixtures/block-probe` at both tap distances, and
 signoff's `routed` item judges all four. `make shuttle` runs the kit's
 filler, density and antenna decks on the demo block. The block, its flow
-settings and its figures beside the kit-gate variant are described in
-`doc/block.rst`.
+settings and its figures beside the kit-gate variant are described in the
+Demo Block datasheet.
 
 ## Tools
 

@@ -190,8 +190,8 @@ block_sources_probe36 = $(PROBE)
 
 .SECONDEXPANSION:
 
-# Block results and their check stamps are kept, never removed as
-# intermediate files
+# No intermediate file is removed, so block results and their check
+# stamps stay
 .SECONDARY:
 $(BLOCK)/%/6_final.gds: $$(block_sources_$$*) $(GDS) $(LEF) $(LIBS)
 	rm -rf $(BLOCK)/$*

@@ -64,7 +64,11 @@ puts "block_timing: $corner $unannotated drivers without parasitics"
 set edge_slack ""
 foreach endpoint [concat [all_registers -edge_triggered -data_pins] [all_outputs]] {
     set slack [get_property $endpoint slack_max]
-    if {[string is double -strict $slack] && ($edge_slack eq "" || $slack < $edge_slack)} {
+    if {![string is double -strict $slack]} {
+        puts "block_timing: [get_full_name $endpoint] has no slack ($slack)"
+        exit 1
+    }
+    if {$edge_slack eq "" || $slack < $edge_slack} {
         set edge_slack $slack
     }
 }

@@ -3,16 +3,33 @@
 # ----------------------------------------------------------------------------
 
 namespace eval vusa::columns {
-    # Gate to contact centre, the pitch of two gates that share a contact,
-    # and of two gates across a diffusion break (Act.b needs 1.33 um), all
-    # on the routing lattice
-    variable half   0.41
-    variable shared 0.82
-    variable broken 1.64
-    # Gate centre to the Activ end beyond its outer contact
-    variable reach  0.56
-    variable pad_y  1.675
-    variable pad_rows {1.29 1.675 2.06}
+    variable pitch  0.51
+    variable half   0.255
+    variable reach  0.405
+    variable rows   {}
+    variable row_n  0.90
+    variable row_p  3.00
+    variable pad_y  1.74
+}
+
+# Gate pitch and the numbers that follow from it. Contacts stand half a
+# pitch from their gates, and every gate and contact lies on a lattice
+# column half a pitch apart.
+proc vusa::columns::configure {value} {
+    variable pitch
+    variable half
+    variable reach
+    variable rows
+    variable row_n
+    variable row_p
+    variable pad_y
+    set pitch [vusa::draw::snap $value]
+    set half  [vusa::draw::snap [expr {$value / 2.0}]]
+    set reach [expr {$half + [vusa::draw::r cont] / 2.0 + [vusa::draw::r cont_activ]}]
+    set rows  [vusa::template::get rows]
+    set row_n [lindex $rows [vusa::template::get row_n]]
+    set row_p [lindex $rows [vusa::template::get row_p]]
+    set pad_y [lindex $rows [vusa::template::get pad_row]]
 }
 
 # ----------------------------------------------------------------------------
@@ -62,60 +79,161 @@ proc vusa::columns::expand {name groups} {
 }
 
 # ----------------------------------------------------------------------------
+# Device rows
+# ----------------------------------------------------------------------------
+
+# Channel y range of a finger: as near its rail as it can stand while a
+# contact on the band's contact row still fits inside it, which leaves the
+# most room for gate pads beside the pad row. A finger too narrow for a
+# contact is centred on that row.
+proc vusa::columns::span {side finger} {
+    variable row_n
+    variable row_p
+    set keep [expr {[vusa::draw::r cont] / 2.0 + [vusa::draw::r cont_activ]}]
+    if {$side eq "n"} {
+        set y1 [expr {max([lindex [vusa::template::get ngate_y] 0], \
+            min($row_n - $finger / 2.0, $row_n + $keep - $finger))}]
+        return [list [vusa::draw::snap $y1] [vusa::draw::snap [expr {$y1 + $finger}]]]
+    }
+    set y2 [expr {min([lindex [vusa::template::get pgate_y] 1], \
+        max($row_p + $finger / 2.0, $row_p - $keep + $finger))}]
+    return [list [vusa::draw::snap [expr {$y2 - $finger}]] [vusa::draw::snap $y2]]
+}
+
+# Whether a contact half a pitch from a gate may sit on a dogbone, whose
+# Activ beside the gate must keep Gat.d
+proc vusa::columns::dogbone_ok {} {
+    variable half
+    set least [expr {[vusa::template::get gate_length] / 2.0 + [vusa::draw::r poly_activ] \
+        + [vusa::draw::r cont] / 2.0 + [vusa::draw::r cont_activ]}]
+    return [expr {$half >= $least - 1e-6}]
+}
+
+# Whether a dogbone may also reach the rows next to the pad row, where a
+# neighbouring gate's pad keeps Gat.d and Cnt.e to it
+proc vusa::columns::dogbone_by_pads {} {
+    variable half
+    set pad [expr {[vusa::draw::r cont] / 2.0 + [vusa::draw::r poly_cont]}]
+    set dog [expr {[vusa::draw::r cont] / 2.0 + [vusa::draw::r cont_activ]}]
+    set cut [expr {[vusa::draw::r cont] / 2.0 + [vusa::draw::r cont_gate]}]
+    return [expr {$half >= max($pad + $dog + [vusa::draw::r poly_activ], $cut + $dog) - 1e-6}]
+}
+
+# A finger narrower than a contact with its Activ enclosure takes its
+# contact on a dogbone, which at a tight pitch must stand a whole pitch
+# from the gate
+proc vusa::columns::narrow {finger} {
+    return [expr {$finger < [vusa::template::get contact_width] - 1e-6 && ![dogbone_ok]}]
+}
+
+# Gate centre to the Activ end beyond the contact at one end of a device
+proc vusa::columns::extent {finger} {
+    variable pitch
+    variable reach
+    if {[narrow $finger]} {
+        return [expr {$pitch + [vusa::draw::r cont] / 2.0 + [vusa::draw::r cont_activ]}]
+    }
+    return $reach
+}
+
+# Nets that may end as the uncontacted node inside a series stack: met
+# twice in one band's diffusion, never on a gate, pin or supply
+proc vusa::columns::inner_nets {columns pins} {
+    set count [dict create]
+    foreach column $columns {
+        foreach side {n p} {
+            if {![dict exists $column $side]} continue
+            lassign [dict get $column $side] left right
+            dict incr count $left,$side
+            dict incr count $right,$side
+        }
+        dict set used [dict get $column gate] 1
+        dict set used [dict get $column pgate] 1
+    }
+    foreach net [concat $pins VDD VSS] {
+        dict set used $net 1
+    }
+    set inner {}
+    dict for {key number} $count {
+        lassign [split $key ,] net side
+        if {$number != 2 || [dict exists $used $net]} continue
+        if {[dict exists $count $net,[expr {$side eq "n" ? "p" : "n"}]]} continue
+        lappend inner $net
+    }
+    return $inner
+}
+
+# ----------------------------------------------------------------------------
 # Placement
 # ----------------------------------------------------------------------------
 
-# Places columns, draws diffusion, gates and gate pads, and returns
-# {width W terminals {{net band x ybottom ytop} ...} pads {{net x y} ...}}.
-proc vusa::columns::place {columns} {
+# Gate x of every column, and the gaps between parts
+proc vusa::columns::positions {columns inner} {
+    variable pitch
     variable half
-    variable shared
-    variable broken
-    variable reach
-    variable pad_y
-    variable pad_rows
-
-    set margin  [vusa::template::get activ_margin]
-    set first   [expr {$margin + $reach}]
+    set margin [vusa::template::get activ_margin]
+    set space  [vusa::template::get activ_space]
     set xs {}
+    set gaps {}
     set last [dict create]
     set previous ""
-
-    # Gate positions
     set part [dict get [lindex $columns 0] part]
-    set gaps {}
     foreach column $columns {
-        set x $first
-        if {$previous ne ""} {
-            set x [expr {$previous + $shared}]
-        }
-
-        # Three empty lattice columns between parts carry the nets that the
-        # parts share, and their pins
+        set x [expr {$previous eq "" ? 0.0 : $previous + $pitch}]
+        set across 0
         if {[dict get $column part] != $part} {
             set x [expr {$previous + 6 * $half}]
             lappend gaps [list [expr {$previous + 2 * $half}] [expr {$previous + 3 * $half}] \
                                [expr {$previous + 4 * $half}]]
-            set last [dict create]
             set part [dict get $column part]
+            set across 1
         }
         foreach side {n p} {
-            if {![dict exists $column $side] || ![dict exists $last $side]} continue
-            lassign [dict get $last $side] lx lright
-            set left [lindex [dict get $column $side] 0]
-            set need [expr {($lx == $previous && $lright eq $left) ? $shared : $broken}]
+            if {![dict exists $column $side]} continue
+            lassign [dict get $column $side] left right finger
+            if {![dict exists $last $side]} {
+                set x [expr {max($x, $margin + [extent $finger])}]
+                continue
+            }
+            lassign [dict get $last $side] lx lright lfinger
+            if {!$across && $lx == $previous && $lright eq $left} {
+                set need $pitch
+                if {$left ni $inner && [narrow [expr {min($finger, $lfinger)}]]} {
+                    set need [expr {2 * $pitch}]
+                }
+            } else {
+                set room [expr {[extent $lfinger] + $space + [extent $finger]}]
+                set need [expr {$half * ceil($room / $half - 1e-6)}]
+            }
             set x [expr {max($x, $lx + $need)}]
         }
         set x [vusa::draw::snap $x]
         foreach side {n p} {
             if {[dict exists $column $side]} {
-                dict set last $side [list $x [lindex [dict get $column $side] 1]]
+                lassign [dict get $column $side] - right finger
+                dict set last $side [list $x $right $finger]
             }
         }
         lappend xs $x
         set previous $x
     }
-    set right_edge [expr {[lindex $xs end] + $reach + $margin}]
+
+    set right_edge 0.0
+    dict for {side entry} $last {
+        lassign $entry lx - lfinger
+        set right_edge [expr {max($right_edge, $lx + [extent $lfinger] + $margin)}]
+    }
+    return [list $xs $gaps $right_edge]
+}
+
+# Places columns, draws diffusion, gates and poly bars, and returns
+# {width W terminals {{net band x ybottom ytop} ...} pads {{net {{x y} ...}} ...}}.
+# Neighbouring gates of one net share a poly bar along the pad row and
+# one contact anywhere on it.
+proc vusa::columns::place {columns {pins {}}} {
+    variable pad_y
+    set inner [inner_nets $columns $pins]
+    lassign [positions $columns $inner] xs gaps right_edge
     set site [vusa::template::get site_width]
     set width [expr {ceil($right_edge / $site - 1e-6) * $site}]
 
@@ -126,55 +244,52 @@ proc vusa::columns::place {columns} {
         set part [dict get [lindex $columns 0] part]
         foreach column $columns x $xs {
             if {[dict get $column part] != $part} {
-                set terminals [concat $terminals [chain $side $chain]]
+                set terminals [concat $terminals [chain $side $chain $inner]]
                 set chain {}
                 set part [dict get $column part]
             }
             if {![dict exists $column $side]} {
-                set terminals [concat $terminals [chain $side $chain]]
+                set terminals [concat $terminals [chain $side $chain $inner]]
                 set chain {}
                 continue
             }
             lassign [dict get $column $side] left right finger
             if {[llength $chain] && [lindex $chain end 2] ne $left} {
-                set terminals [concat $terminals [chain $side $chain]]
+                set terminals [concat $terminals [chain $side $chain $inner]]
                 set chain {}
             }
             lappend chain [list $x $left $right $finger]
         }
-        set terminals [concat $terminals [chain $side $chain]]
+        set terminals [concat $terminals [chain $side $chain $inner]]
     }
 
-    # Gates, and the rows where each gate can take its contact: between
-    # its own nMOS and pMOS with Cnt.e kept, the middle row always
+    # Gates, with runs of one net joined by a bar
     set pads {}
     set gl [vusa::template::get gate_length]
     set endcap [vusa::draw::r gate_endcap]
-    set keep [expr {[vusa::draw::r cont] / 2.0 + 0.14}]
+    set pad_half [expr {[vusa::draw::r cont] / 2.0 + [vusa::draw::r poly_cont]}]
+    set run {}
+    set run_net ""
+    set run_part ""
+    set index -1
     foreach column $columns x $xs {
+        incr index
         set net [dict get $column gate]
-        if {[dict get $column pgate] ne $net} {
-            set pads [concat $pads [split_gate $column $x]]
-            set previous_x $x
+        set split [expr {[dict get $column pgate] ne $net}]
+        if {$split || $net ne $run_net || [dict get $column part] ne $run_part} {
+            if {[llength $run]} {
+                lappend pads [list $run_net $run]
+            }
+            set run {}
+            set run_net ""
+        }
+        if {$split} {
+            set pads [concat $pads [split_gate $columns $index $x]]
             continue
         }
-        set rows {}
-        foreach y $pad_rows {
-            set fits 1
-            if {[dict exists $column n] && $y < $pad_y} {
-                lassign [span n [lindex [dict get $column n] 2]] - ntop
-                set fits [expr {$y - $keep >= $ntop - 1e-6}]
-            }
-            if {[dict exists $column p] && $y > $pad_y} {
-                lassign [span p [lindex [dict get $column p] 2]] pbottom
-                set fits [expr {$y + $keep <= $pbottom + 1e-6}]
-            }
-            if {$fits} {
-                lappend rows $y
-            }
-        }
-        set bottom [expr {[lindex $rows 0] - 0.15}]
-        set top    [expr {[lindex $rows end] + 0.15}]
+        set rows [pad_rows $columns $index]
+        set bottom [expr {[lindex $rows 0] - $pad_half}]
+        set top    [expr {[lindex $rows end] + $pad_half}]
         if {[dict exists $column n]} {
             set bottom [expr {[lindex [vusa::template::get ngate_y] 0] - $endcap}]
         }
@@ -182,45 +297,87 @@ proc vusa::columns::place {columns} {
             set top [expr {[lindex [vusa::template::get pgate_y] 1] + $endcap}]
         }
         vusa::draw::rect poly [expr {$x - $gl / 2}] $bottom [expr {$x + $gl / 2}] $top $net
-
-        # Fingers of one transistor share the first finger's contact on
-        # the middle row, joined by a poly bar along that row
-        if {[dict get $column finger] > 0} {
-            vusa::draw::rect poly $previous_x [expr {$pad_y - $gl / 2}] $x [expr {$pad_y + $gl / 2}] $net
-        } elseif {[dict get $column fingers] > 1} {
-            lappend pads [list $net $x [list $pad_y]]
-        } else {
-            lappend pads [list $net $x $rows]
+        if {[llength $run]} {
+            vusa::draw::rect poly [lindex $run end 0] [expr {$pad_y - $gl / 2}] $x [expr {$pad_y + $gl / 2}] $net
         }
-        set previous_x $x
+        foreach y $rows {
+            lappend run [list $x $y]
+        }
+        set run_net $net
+        set run_part [dict get $column part]
+    }
+    if {[llength $run]} {
+        lappend pads [list $run_net $run]
     }
 
     return [dict create width $width terminals $terminals pads $pads xs $xs gaps $gaps]
 }
 
-# Whether one nMOS and one pMOS finger leave room for a gate contact on
-# each of the outer pad rows
+# Whether an nMOS and a pMOS finger leave room for the split pads, which
+# stand on the rows next to the pad row
 proc vusa::columns::split_fits {nwidth pwidth} {
-    variable pad_rows
+    lassign [split_rows] ny py
     set keep [expr {[vusa::draw::r cont] / 2.0 + [vusa::draw::r cont_gate]}]
     lassign [span n $nwidth] - ntop
     lassign [span p $pwidth] pbottom
-    return [expr {[lindex $pad_rows 0] - $keep >= $ntop - 1e-6
-               && [lindex $pad_rows end] + $keep <= $pbottom + 1e-6}]
+    return [expr {$ny - $keep >= $ntop - 1e-6 && $py + $keep <= $pbottom + 1e-6}]
+}
+
+proc vusa::columns::split_rows {} {
+    variable rows
+    set k [vusa::template::get pad_row]
+    return [list [lindex $rows [expr {$k - 1}]] [lindex $rows [expr {$k + 1}]]]
+}
+
+# Widest nMOS and pMOS finger of a column and its neighbours in the same
+# part, whose Activ reaches under the column's gate pads
+proc vusa::columns::widest {columns index} {
+    set column [lindex $columns $index]
+    set widths {n 0.0 p 0.0}
+    foreach k [list [expr {$index - 1}] $index [expr {$index + 1}]] {
+        if {$k < 0} continue
+        set other [lindex $columns $k]
+        if {$other eq "" || [dict get $other part] != [dict get $column part]} continue
+        foreach side {n p} {
+            if {[dict exists $other $side]} {
+                dict set widths $side [expr {max([dict get $widths $side], [lindex [dict get $other $side] 2])}]
+            }
+        }
+    }
+    return [list [dict get $widths n] [dict get $widths p]]
+}
+
+# Rows where a gate can take its contact: the pad row, and the rows next
+# to it where the fingers around leave room
+proc vusa::columns::pad_rows {columns index} {
+    variable pad_y
+    lassign [split_rows] ny py
+    lassign [widest $columns $index] nwidth pwidth
+    set keep [expr {[vusa::draw::r cont] / 2.0 + [vusa::draw::r cont_gate]}]
+    set rows {}
+    if {$nwidth == 0 || $ny - $keep >= [lindex [span n $nwidth] 1] - 1e-6} {
+        lappend rows $ny
+    }
+    lappend rows $pad_y
+    if {$pwidth == 0 || $py + $keep <= [lindex [span p $pwidth] 0] + 1e-6} {
+        lappend rows $py
+    }
+    return $rows
 }
 
 # A column whose nMOS and pMOS take different gate nets: the poly is cut
-# between the bands, and each gate takes its contact on the pad row next
-# to its own band. Returns the two pads.
-proc vusa::columns::split_gate {column x} {
-    variable pad_rows
+# between the bands, and each gate takes its contact on the row next to
+# its own band. The neighbours' Activ reaches under those pads too, so
+# their fingers must fit as well. Returns the two pads.
+proc vusa::columns::split_gate {columns index x} {
+    set column [lindex $columns $index]
     set gl     [vusa::template::get gate_length]
     set endcap [vusa::draw::r gate_endcap]
     set pad    [expr {[vusa::draw::r cont] / 2.0 + [vusa::draw::r poly_cont]}]
-    set ny [lindex $pad_rows 0]
-    set py [lindex $pad_rows end]
+    lassign [split_rows] ny py
 
-    if {![split_fits [lindex [dict get $column n] 2] [lindex [dict get $column p] 2]]} {
+    lassign [widest $columns $index] nwidth pwidth
+    if {![split_fits $nwidth $pwidth]} {
         return -code error "vusa: split gate [dict get $column gate]/[dict get $column pgate]:\
             fingers too wide for the pad rows $ny and $py"
     }
@@ -231,14 +388,16 @@ proc vusa::columns::split_gate {column x} {
         [dict get $column gate]
     vusa::draw::rect poly [expr {$x - $gl / 2}] [expr {$py - $pad}] [expr {$x + $gl / 2}] $top \
         [dict get $column pgate]
-    return [list [list [dict get $column gate] $x [list $ny]] [list [dict get $column pgate] $x [list $py]]]
+    return [list [list [dict get $column gate] [list [list $x $ny]]] \
+                 [list [dict get $column pgate] [list [list $x $py]]]]
 }
 
 # Diffusion of one chain of abutting transistors. Returns its contact
 # regions as {net band x ybottom ytop}, the y range being the Activ already
 # drawn there.
-proc vusa::columns::chain {side chain} {
+proc vusa::columns::chain {side chain inner} {
     variable half
+    variable pitch
     variable reach
     if {![llength $chain]} {
         return {}
@@ -246,34 +405,36 @@ proc vusa::columns::chain {side chain} {
     set layer [expr {$side eq "n" ? "ndiff" : "pdiff"}]
     set regions {}
 
+    # Inside a chain a device's own Activ stops short of its neighbour's
+    # gate by Gat.d, because the neighbour may be narrower
+    set inside [expr {min($reach, $pitch - [vusa::template::get gate_length] / 2.0 - [vusa::draw::r poly_activ])}]
+    set last [expr {[llength $chain] - 1}]
+    set k 0
     foreach device $chain {
         lassign $device x left right finger
         lassign [span $side $finger] y1 y2
-        vusa::draw::rect $layer [expr {$x - $reach}] $y1 [expr {$x + $reach}] $y2
+        set outer [expr {[narrow $finger] ? $pitch : $reach}]
+        set west [expr {$k == 0 ? $outer : $inside}]
+        set east [expr {$k == $last ? $outer : $inside}]
+        vusa::draw::rect $layer [expr {$x - $west}] $y1 [expr {$x + $east}] $y2
+        incr k
     }
 
     # Left end, shared regions between gates, right end
     lassign [lindex $chain 0] x left right finger
-    lappend regions [list $left $side [expr {$x - $half}] {*}[span $side $finger]]
+    set offset [expr {[narrow $finger] ? $pitch : $half}]
+    lappend regions [list $left $side [vusa::draw::snap [expr {$x - $offset}]] {*}[span $side $finger]]
     for {set k 1} {$k < [llength $chain]} {incr k} {
         lassign [lindex $chain [expr {$k - 1}]] xa - net fa
         lassign [lindex $chain $k] xb - - fb
         lassign [span $side [expr {min($fa, $fb)}]] y1 y2
         vusa::draw::rect $layer $xa $y1 $xb $y2
-        lappend regions [list $net $side [expr {$xa + $half}] $y1 $y2]
+        lappend regions [list $net $side [vusa::draw::snap [expr {($xa + $xb) / 2.0}]] $y1 $y2]
     }
     lassign [lindex $chain end] x left right finger
-    lappend regions [list $right $side [expr {$x + $half}] {*}[span $side $finger]]
+    set offset [expr {[narrow $finger] ? $pitch : $half}]
+    lappend regions [list $right $side [vusa::draw::snap [expr {$x + $offset}]] {*}[span $side $finger]]
     return $regions
 }
 
-# Channel y range of a finger: nMOS from the bottom of its band, pMOS from
-# the top of its band
-proc vusa::columns::span {side finger} {
-    if {$side eq "n"} {
-        set y1 [lindex [vusa::template::get ngate_y] 0]
-        return [list $y1 [expr {$y1 + $finger}]]
-    }
-    set y2 [lindex [vusa::template::get pgate_y] 1]
-    return [list [expr {$y2 - $finger}] $y2]
-}
+vusa::columns::configure [lindex [vusa::template::get pitches] 0]

@@ -23,6 +23,7 @@ namespace eval vusa::draw {
         m1_area         0.09 \
         m2_area         0.144 \
         gate_endcap     0.18 \
+        poly_activ      0.07 \
     ]
 }
 
@@ -71,13 +72,18 @@ proc vusa::draw::dcontact {type x y net {along y}} {
     return [cbox m1 $x $y $c $long $net]
 }
 
-# Poly contact: poly pad, contact and a Metal1 pad with endcaps along x
-proc vusa::draw::pcontact {x y net} {
+# Poly contact: poly pad, contact and a Metal1 pad with endcaps along x,
+# or along y
+proc vusa::draw::pcontact {x y net {along x}} {
     set c [r cont]
     set pad [expr {$c + 2 * [r poly_cont]}]
+    set long [expr {$c + 2 * [r m1_endcap]}]
     cbox poly $x $y $pad $pad $net
     cbox pc $x $y $c $c $net
-    return [cbox m1 $x $y [expr {$c + 2 * [r m1_endcap]}] $c $net]
+    if {$along eq "y"} {
+        return [cbox m1 $x $y $c $long $net]
+    }
+    return [cbox m1 $x $y $long $c $net]
 }
 
 # Via1 with Metal1 endcaps along x and Metal2 endcaps along y; Metal1

@@ -3,7 +3,8 @@
 # ----------------------------------------------------------------------------
 
 set here [file dirname [file normalize [info script]]]
-foreach file {params.tcl draw.tcl columns.tcl route.tcl slice.tcl} {
+foreach file {params.tcl draw.tcl columns.tcl order.tcl route.tcl slice.tcl} {
+    if {![file exists [file join $here $file]]} continue
     source [file join $here $file]
 }
 
@@ -41,7 +42,9 @@ proc vusa::layout_main {dict_path build} {
     puts "vusa: $name: width [format %.2f $width] um, Magic DRC [expr {[llength $errors] / 2}] rule groups"
     if {[dict exists $result sites]} {
         puts "vusa: $name: [dict get $result sites] sites, [dict get $result transistors] transistors,\
-            Metal2 [dict get $result m2_um2] um2, column order by hand, [dict get $result passes] nets routed"
+            pitch [dict get $result pitch] um, Metal2 [dict get $result m2_um2] um2,\
+            [dict get $result orders] orders scored, [dict get $result passes] net routings,\
+            [dict get $result tried] placements not routed"
     }
     foreach {why boxes} $errors {
         puts "vusa: $name: drc: $why at [lrange [lindex $boxes 0] 0 3] ([llength $boxes] boxes)"

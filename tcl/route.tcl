@@ -2,72 +2,89 @@
 # route.tcl   Metal1 and Metal2 lattice router inside a slice
 # ----------------------------------------------------------------------------
 
-# The slice is routed on a lattice of 0.41 um in x and 0.385 um in y, where
-# Metal1 wires on any two nodes keep M1.b and Metal2 wires in neighbouring
-# columns keep M2.b. Vias, contacts and Metal2 in neighbouring rows keep
-# each other's nodes as the table of conflicts says. Each net takes its
-# cheapest path, sharing nodes only where it must, and the nets it then
-# shares with are torn up and routed again.
+# The slice is routed on a lattice whose columns stand half a gate pitch
+# apart and whose rows are the template's routing rows. Which uses of
+# nearby nodes conflict is worked out once from the boxes and the spacing
+# rules. Each net takes its cheapest path, sharing nodes only where it
+# must, and the nets it then shares with are torn up and routed again.
 
 namespace eval vusa::route {
-    variable x0    0.0
-    variable y0    0.0
-    variable pitch_x 0.41
-    variable pitch_y 0.385
-    variable nx    0
-    variable ny    0
+    variable x0      0.0
+    variable pitch_x 0.255
+    variable rows    {}
+    variable nx      0
+    variable ny      0
 
     # Step costs per lattice step, and per via
     variable cost [dict create m1_x 1.0 m1_y 1.2 m2_x 1.6 m2_y 1.0 via 1.0]
-    variable passes 80
     # Nets routed since the caller last cleared it
     variable count 0
     variable keep_off 4.0
+    variable press_first  0.5
+    variable press_growth 1.6
+    variable history_step 1.0
+    variable checkpoint_pass  10
+    variable checkpoint_nodes 20
+    variable uses_all {m1 m2 v1 vt cv ch pl pr}
 }
 
 # ----------------------------------------------------------------------------
 # Lattice
 # ----------------------------------------------------------------------------
 
-proc vusa::route::reset {x0 nx y0 ny} {
+proc vusa::route::reset {x0 nx rows {pitch_x ""}} {
     variable hard
     variable held
     variable hist
     variable reserved
     array unset reserved
     array set reserved {}
+    variable pressure
     array unset hard
     array unset held
     array unset hist
+    array unset pressure
     array set hard {}
     array set held {}
+    array set pressure {}
     array set hist {}
+    if {$pitch_x ne ""} {
+        set vusa::route::pitch_x $pitch_x
+    }
     set vusa::route::x0 $x0
-    set vusa::route::y0 $y0
     set vusa::route::nx $nx
-    set vusa::route::ny $ny
+    set vusa::route::rows $rows
+    set vusa::route::ny [llength $rows]
     conflicts
 }
 
 proc vusa::route::xy {i j} {
     variable x0
-    variable y0
+    variable rows
     variable pitch_x
-    variable pitch_y
-    return [list [vusa::draw::snap [expr {$x0 + $i * $pitch_x}]] \
-                 [vusa::draw::snap [expr {$y0 + $j * $pitch_y}]]]
+    return [list [vusa::draw::snap [expr {$x0 + $i * $pitch_x}]] [lindex $rows $j]]
+}
+
+proc vusa::route::row_of {y} {
+    variable rows
+    set j 0
+    foreach row $rows {
+        if {abs($row - $y) < 1e-3} {
+            return $j
+        }
+        incr j
+    }
+    return -1
 }
 
 # Lattice node of a point that must lie on it
 proc vusa::route::node {layer x y} {
     variable x0
-    variable y0
     variable pitch_x
-    variable pitch_y
     set i [expr {round(($x - $x0) / $pitch_x)}]
-    set j [expr {round(($y - $y0) / $pitch_y)}]
-    lassign [xy $i $j] lx ly
-    if {abs($lx - $x) > 1e-3 || abs($ly - $y) > 1e-3} {
+    set j [row_of $y]
+    lassign [xy $i 0] lx
+    if {abs($lx - $x) > 1e-3 || $j < 0} {
         return -code error "vusa: route: point ($x, $y) is off the routing lattice"
     }
     return [list $layer $i $j]
@@ -110,6 +127,16 @@ proc vusa::route::via_boxes {x y} {
         m2 [list [expr {$x - $v}] [expr {$y - $e}] [expr {$x + $v}] [expr {$y + $e}]]]
 }
 
+# A via on a contact or pad: the Metal1 landing is taller, so that with
+# the contact's own Metal1 it alone meets M1.d
+proc vusa::route::terminal_via_boxes {x y} {
+    set boxes [via_boxes $x $y]
+    set e [expr {[vusa::draw::r via] / 2.0 + [vusa::draw::r via_endcap]}]
+    set tall [expr {[vusa::draw::r m1_area] / (2.0 * $e) / 2.0 + 0.005}]
+    lset boxes 3 [list [expr {$x - $e}] [expr {$y - $tall}] [expr {$x + $e}] [expr {$y + $tall}]]
+    return $boxes
+}
+
 # Nets of drawn shapes that come too near the given boxes
 proc vusa::route::drawn_near {boxes} {
     set nets {}
@@ -133,10 +160,11 @@ proc vusa::route::obstacles {} {
     variable nx
     variable ny
     variable hard
+    variable uses_all
     for {set i 0} {$i < $nx} {incr i} {
         for {set j 0} {$j < $ny} {incr j} {
             lassign [xy $i $j] x y
-            foreach use {m1 m2 v1 cv ch pn} {
+            foreach use $uses_all {
                 set boxes [use_boxes $use $x $y]
                 set nets [drawn_near $boxes]
                 if {[llength $nets] == 0} continue
@@ -178,35 +206,59 @@ proc vusa::route::use_boxes {use x y} {
         m1 { return [list m1 [wire_box m1 $x $y $x $y]] }
         m2 { return [list m2 [wire_box m2 $x $y $x $y]] }
         v1 { return [via_boxes $x $y] }
+        vt { return [terminal_via_boxes $x $y] }
         cv { return [list m1 [list [expr {$x - $c}] [expr {$y - $e}] [expr {$x + $c}] [expr {$y + $e}]]] }
-        pn { return [lrange [via_boxes $x $y] 2 end] }
+        pl { return [list m1 [pin_box $x $y [expr {$x - [pin_reach]}]]] }
+        pr { return [list m1 [pin_box $x $y [expr {$x + [pin_reach]}]]] }
         ch { return [list m1 [list [expr {$x - $e}] [expr {$y - $c}] [expr {$x + $e}] [expr {$y + $c}]]] }
     }
 }
 
-# For every use, the uses at lattice offsets that it conflicts with, found
-# from the boxes and the spacing rules
+# A pin is a Metal1 box from its lattice node to the Metal2 track
+# crossing nearest it, below and to one side, so that the block router's
+# via lands inside it
+proc vusa::route::pin_reach {} {
+    variable pitch_x
+    return [expr {$pitch_x / 2.0}]
+}
+
+proc vusa::route::pin_box {x y track} {
+    set hx [expr {[vusa::draw::r via] / 2.0 + [vusa::draw::r via_endcap]}]
+    set hy [expr {[vusa::draw::r via] / 2.0 + 0.005}]
+    set ty [track_below $y]
+    return [list [expr {min($x, $track) - $hx}] [expr {min($y, $ty) - $hy}] \
+                 [expr {max($x, $track) + $hx}] [expr {max($y, $ty) + $hy}]]
+}
+
+# The Metal1 track at or just below a row
+proc vusa::route::track_below {y} {
+    set pitch [vusa::template::get m1_track_y]
+    return [vusa::draw::snap [expr {$pitch * floor($y / $pitch + 1e-6)}]]
+}
+
+# For every use on every row, the uses of nearby nodes that it conflicts
+# with, found from the boxes and the spacing rules. The rows need not be
+# evenly spaced.
 proc vusa::route::conflicts {} {
     variable pitch_x
-    variable pitch_y
     variable table
+    variable rows
+    variable uses_all
     array unset table
-    foreach use {m1 m2 v1 cv ch pn} {
-        set table($use) {}
-        foreach other {m1 m2 v1 cv ch pn} {
-            for {set di -2} {$di <= 2} {incr di} {
-                for {set dj -2} {$dj <= 2} {incr dj} {
-                    set hit 0
-                    foreach {la boxa} [use_boxes $use 0 0] {
-                        foreach {lb boxb} [use_boxes $other [expr {$di * $pitch_x}] [expr {$dj * $pitch_y}]] {
-                            if {$la ne $lb} continue
-                            if {[gap {*}$boxa {*}$boxb] < [space $la] - 1e-6} {
-                                set hit 1
-                            }
+    set reach [expr {int(ceil(0.8 / $pitch_x))}]
+    set ny [llength $rows]
+    for {set j 0} {$j < $ny} {incr j} {
+        set y [lindex $rows $j]
+        foreach use $uses_all {
+            set table($use,$j) {}
+            set mine [use_boxes $use 0 $y]
+            foreach other $uses_all {
+                for {set di -$reach} {$di <= $reach} {incr di} {
+                    for {set k [expr {max(0, $j - 2)}]} {$k < min($ny, $j + 3)} {incr k} {
+                        set theirs [use_boxes $other [expr {$di * $pitch_x}] [lindex $rows $k]]
+                        if {[clash $mine $theirs]} {
+                            lappend table($use,$j) $other $di $k
                         }
-                    }
-                    if {$hit} {
-                        lappend table($use) $other $di $dj
                     }
                 }
             }
@@ -214,25 +266,38 @@ proc vusa::route::conflicts {} {
     }
 }
 
-# Nets other than net holding uses that conflict with this use
-proc vusa::route::crowd {use i j net} {
-    variable table
-    variable held
-    set count 0
-    foreach {other di dj} $table($use) {
-        set key $other,[expr {$i + $di}],[expr {$j + $dj}]
-        if {![info exists held($key)]} continue
-        foreach {owner n} $held($key) {
-            if {$owner ne $net} {
-                incr count
+proc vusa::route::clash {mine theirs} {
+    foreach {la boxa} $mine {
+        foreach {lb boxb} $theirs {
+            if {$la eq $lb && [gap {*}$boxa {*}$boxb] < [space $la] - 1e-6} {
+                return 1
             }
+        }
+    }
+    return 0
+}
+
+# Holdings of nets other than net that conflict with this use
+proc vusa::route::crowd {use i j net} {
+    variable pressure
+    if {![info exists pressure($use,$i,$j)]} {
+        return 0
+    }
+    set count 0
+    dict for {owner number} $pressure($use,$i,$j) {
+        if {$owner ne $net} {
+            incr count $number
         }
     }
     return $count
 }
 
+# Holding a use also presses on every use of a nearby node that it
+# conflicts with, so that the crowd at a node is read in one step
 proc vusa::route::hold {net use i j delta} {
     variable held
+    variable pressure
+    variable table
     set key $use,$i,$j
     set entry [expr {[info exists held($key)] ? $held($key) : {}}]
     dict incr entry $net $delta
@@ -244,22 +309,46 @@ proc vusa::route::hold {net use i j delta} {
     } else {
         unset -nocomplain held($key)
     }
+    foreach {other di k} $table($use,$j) {
+        set near $other,[expr {$i + $di}],$k
+        set entry [expr {[info exists pressure($near)] ? $pressure($near) : {}}]
+        dict incr entry $net $delta
+        if {[dict get $entry $net] <= 0} {
+            dict unset entry $net
+        }
+        if {[dict size $entry]} {
+            set pressure($near) $entry
+        } else {
+            unset -nocomplain pressure($near)
+        }
+    }
 }
 
-# Uses of a path: each node on its layer, and a via where the layer changes
-proc vusa::route::uses {path} {
+# Uses of a path: each node on its layer, and a via where the layer
+# changes, taking the larger landing where it stands on one of the net's
+# own contacts or pads
+proc vusa::route::uses {path net} {
+    variable tnodes
     set uses {}
     set previous ""
     foreach node $path {
         lassign $node layer i j
         if {$previous ne "" && [lindex $previous 0] ne $layer} {
-            lappend uses [list v1 $i $j]
+            lappend uses [list [via_use $net $i $j] $i $j]
         } else {
             lappend uses [list $layer $i $j]
         }
         set previous $node
     }
     return [lsort -unique $uses]
+}
+
+proc vusa::route::via_use {net i j} {
+    variable tnodes
+    if {[info exists tnodes($net)] && [dict exists $tnodes($net) [list m1 $i $j]]} {
+        return vt
+    }
+    return v1
 }
 
 # ----------------------------------------------------------------------------
@@ -282,34 +371,50 @@ proc vusa::route::price {use i j net press} {
     return [expr {(1.0 + $penalty) * (1.0 + $press * [crowd $use $i $j $net])}]
 }
 
-# Cheapest path from any node of the tree to any target node
+# Cheapest path from any node of the tree to any target node. The queue
+# is ordered by cost so far plus the lattice steps to the targets' box,
+# which no path can undercut, since every step costs at least one.
 proc vusa::route::search {net tree targets press} {
     variable cost
-    variable tnodes
-    set best [dict create]
-    set from [dict create]
-    set queue {}
-    foreach node $tree {
-        dict set best $node 0.0
-        dict set from $node ""
-        lappend queue [list 0.0 $node]
-    }
-    set goal $targets
     set m1x [dict get $cost m1_x]
     set m1y [dict get $cost m1_y]
     set m2x [dict get $cost m2_x]
     set m2y [dict get $cost m2_y]
     set via [dict get $cost via]
 
+    set ilo 1e9
+    set ihi -1e9
+    set jlo 1e9
+    set jhi -1e9
+    dict for {node use} $targets {
+        lassign $node - i j
+        set ilo [expr {min($ilo, $i)}]
+        set ihi [expr {max($ihi, $i)}]
+        set jlo [expr {min($jlo, $j)}]
+        set jhi [expr {max($jhi, $j)}]
+    }
+
+    array set best {}
+    array set from {}
+    set queue {}
+    foreach node $tree {
+        set best($node) 0.0
+        set from($node) ""
+        lassign $node - i j
+        set guess [expr {max(0, $ilo - $i, $i - $ihi) + max(0, $jlo - $j, $j - $jhi)}]
+        lappend queue [list $guess 0.0 $node]
+    }
+    set queue [lsort -real -index 0 $queue]
+
     while {[llength $queue]} {
         set queue [lassign $queue head]
-        lassign $head spent node
-        if {$spent > [dict get $best $node] + 1e-9} continue
-        if {[dict exists $goal $node]} {
+        lassign $head - spent node
+        if {$spent > $best($node) + 1e-9} continue
+        if {[dict exists $targets $node]} {
             set path {}
             while {$node ne ""} {
                 set path [linsert $path 0 $node]
-                set node [dict get $from $node]
+                set node $from($node)
             }
             return $path
         }
@@ -321,32 +426,25 @@ proc vusa::route::search {net tree targets press} {
             set moves [list m2 [expr {$i + 1}] $j $m2x m2 [expr {$i - 1}] $j $m2x \
                             m2 $i [expr {$j + 1}] $m2y m2 $i [expr {$j - 1}] $m2y]
         }
+        lappend moves [expr {$layer eq "m1" ? "m2" : "m1"}] $i $j $via
         foreach {nlayer ni nj step} $moves {
             set next [list $nlayer $ni $nj]
-            set use $nlayer
-            if {[dict exists $goal $next]} {
-                set use [dict get $goal $next]
+            if {$ni == $i && $nj == $j} {
+                set use [via_use $net $i $j]
+            } elseif {[dict exists $targets $next]} {
+                set use [dict get $targets $next]
+            } else {
+                set use $nlayer
             }
             set unit [price $use $ni $nj $net $press]
             if {$unit < 0} continue
             set total [expr {$spent + $step * $unit}]
-            if {[dict exists $best $next] && [dict get $best $next] <= $total + 1e-9} continue
-            dict set best $next $total
-            dict set from $next $node
-            set at [lsearch -bisect -real -index 0 $queue $total]
-            set queue [linsert $queue [expr {$at + 1}] [list $total $next]]
-        }
-        # No via lands on a terminal, whose Metal1 would stay under M1.d
-        set unit [expr {[dict exists $tnodes($net) [list m1 $i $j]] ? -1 : [price v1 $i $j $net $press]}]
-        if {$unit >= 0} {
-            set next [list [expr {$layer eq "m1" ? "m2" : "m1"}] $i $j]
-            set total [expr {$spent + $via * $unit}]
-            if {![dict exists $best $next] || [dict get $best $next] > $total + 1e-9} {
-                dict set best $next $total
-                dict set from $next $node
-                set at [lsearch -bisect -real -index 0 $queue $total]
-                set queue [linsert $queue [expr {$at + 1}] [list $total $next]]
-            }
+            if {[info exists best($next)] && $best($next) <= $total + 1e-9} continue
+            set best($next) $total
+            set from($next) $node
+            set guess [expr {$total + max(0, $ilo - $ni, $ni - $ihi) + max(0, $jlo - $nj, $nj - $jhi)}]
+            set at [lsearch -bisect -real -index 0 $queue $guess]
+            set queue [linsert $queue [expr {$at + 1}] [list $guess $total $next]]
         }
     }
     return {}
@@ -418,7 +516,7 @@ proc vusa::route::one {net terminals press} {
         set rest [lmap terminal $rest {
             expr {[lsearch -exact -index 0 $terminal $reached] >= 0 ? [continue] : $terminal}
         }]
-        foreach item [uses $path] {
+        foreach item [uses $path $net] {
             hold $net {*}$item 1
         }
         hold $net $use {*}[lrange $reached 1 2] 1
@@ -429,14 +527,14 @@ proc vusa::route::one {net terminals press} {
 }
 
 proc vusa::route::release {net paths} {
-    foreach item [held_by $paths] {
+    foreach item [held_by $paths $net] {
         hold $net {*}$item -1
     }
 }
 
 # Every use held by a net's paths: the starting candidate, the nodes and
 # vias of each path, and the terminal use where each path ends
-proc vusa::route::held_by {paths} {
+proc vusa::route::held_by {paths net} {
     set items {}
     foreach start [lindex $paths 0] {
         lassign $start node use
@@ -445,7 +543,7 @@ proc vusa::route::held_by {paths} {
     foreach path [lrange $paths 1 end] {
         set marker [lindex $path end 0]
         set nodes [lrange $path 0 end-1]
-        set items [concat $items [uses $nodes]]
+        set items [concat $items [uses $nodes $net]]
         lappend items [list $marker {*}[lrange [lindex $nodes end] 1 2]]
     }
     return $items
@@ -472,8 +570,8 @@ proc vusa::route::rivals {use i j net} {
     variable table
     variable held
     set found {}
-    foreach {other di dj} $table($use) {
-        set key $other,[expr {$i + $di}],[expr {$j + $dj}]
+    foreach {other di k} $table($use,$j) {
+        set key $other,[expr {$i + $di}],$k
         if {![info exists held($key)]} continue
         foreach owner [dict keys $held($key)] {
             if {$owner ne $net} {
@@ -484,19 +582,26 @@ proc vusa::route::rivals {use i j net} {
     return $found
 }
 
-# Route every net of the dict NET -> terminals by rip-up and reroute: a
-# net takes its cheapest path, sharing only where it must, and every net
-# it then shares with is torn up and queued again. Shared nodes grow dearer
-# each time. Returns the dict NET -> paths.
+# Route every net of the dict NET -> terminals by negotiated congestion.
+# Each pass routes every net again on its cheapest path, where a node that
+# other nets hold costs more as the passes go on, and every node still
+# shared after a pass keeps a higher price for good. The pass count is the
+# template's. Returns the dict NET -> paths.
 proc vusa::route::all {nets bounds_given} {
-    variable passes
     variable hist
     variable held
     variable reserved
     variable bounds
-    variable nx
+    variable press_first
+    variable press_growth
+    variable history_step
+    variable checkpoint_pass
+    variable checkpoint_nodes
+    variable pressure
     array unset held
     array set held {}
+    array unset pressure
+    array set pressure {}
     dict for {net terminals} $nets {
         foreach terminal $terminals {
             foreach candidate $terminal {
@@ -511,40 +616,38 @@ proc vusa::route::all {nets bounds_given} {
     array set bounds $bounds_given
     set routed [dict create]
 
-    set queue [dict keys $nets]
-    set limit [expr {$passes * [dict size $nets]}]
-    set steps 0
-    while {[llength $queue]} {
-        incr vusa::route::count
-        if {[incr steps] > $limit} {
-            return -code error "vusa: route: nets still shared after $limit reroutes: $queue"
-        }
-        set queue [lassign $queue net]
-        if {[dict exists $routed $net]} {
-            release $net [dict get $routed $net]
-        }
-        set paths [one $net [dict get $nets $net] 1e6]
-        dict set routed $net $paths
-
-        set victims {}
-        foreach item [held_by $paths] {
-            set found [rivals {*}$item $net]
-            if {[llength $found]} {
-                set key [join $item ,]
-                set old [expr {[info exists hist($key)] ? $hist($key) : 0.0}]
-                set hist($key) [expr {$old + 1.0}]
-                set victims [concat $victims $found]
+    set press $press_first
+    set passes [vusa::template::get route_passes]
+    set names [dict keys $nets]
+    for {set pass 1} {$pass <= $passes} {incr pass} {
+        # Each pass starts one net further on, so that no net always
+        # takes the contested nodes first
+        set shift [expr {($pass - 1) % [llength $names]}]
+        foreach net [concat [lrange $names $shift end] [lrange $names 0 [expr {$shift - 1}]]] {
+            set terminals [dict get $nets $net]
+            incr vusa::route::count
+            if {[dict exists $routed $net]} {
+                release $net [dict get $routed $net]
             }
+            dict set routed $net [one $net $terminals $press]
         }
-        foreach victim [lsort -unique $victims] {
-            release $victim [dict get $routed $victim]
-            dict unset routed $victim
-            if {$victim ni $queue} {
-                lappend queue $victim
-            }
+        set shared [contested]
+        if {![llength $shared]} {
+            return $routed
         }
+        # A lattice still crowded at the checkpoint rarely clears, so the
+        # attempt ends there and the next placement is tried
+        if {$pass == $checkpoint_pass && [llength $shared] > $checkpoint_nodes} break
+        foreach key $shared {
+            set hist($key) [expr {([info exists hist($key)] ? $hist($key) : 0.0) + $history_step}]
+        }
+        set press [expr {$press * $press_growth}]
     }
-    return $routed
+    set losers {}
+    foreach key $shared {
+        set losers [concat $losers [dict keys $held($key)]]
+    }
+    return -code error "vusa: route: nets still shared after $pass of $passes passes: [lsort -unique $losers]"
 }
 
 # ----------------------------------------------------------------------------
@@ -564,7 +667,8 @@ proc vusa::route::draw {routed} {
                     lassign $previous player pi pj
                     lassign [xy $pi $pj] px py
                     if {$player ne $layer} {
-                        foreach {vlayer box} [via_boxes $x $y] {
+                        set boxes [expr {[via_use $key $i $j] eq "vt" ? [terminal_via_boxes $x $y] : [via_boxes $x $y]}]
+                        foreach {vlayer box} $boxes {
                             vusa::draw::rect $vlayer {*}$box $net
                         }
                     } else {
@@ -581,9 +685,9 @@ proc vusa::route::draw {routed} {
 proc vusa::route::chosen {routed} {
     set found {}
     dict for {net paths} $routed {
-        foreach item [held_by $paths] {
+        foreach item [held_by $paths $net] {
             lassign $item use i j
-            if {$use ni {cv ch pn}} continue
+            if {$use ni {cv ch pl pr}} continue
             lappend found [list $net {*}[xy $i $j] $use]
         }
     }
@@ -593,8 +697,15 @@ proc vusa::route::chosen {routed} {
 # Lattice node nearest a point
 proc vusa::route::nearest {x y} {
     variable x0
-    variable y0
     variable pitch_x
-    variable pitch_y
-    return [list m1 [expr {round(($x - $x0) / $pitch_x)}] [expr {round(($y - $y0) / $pitch_y)}]]
+    variable rows
+    set best 0
+    set j 0
+    foreach row $rows {
+        if {abs($row - $y) < abs([lindex $rows $best] - $y)} {
+            set best $j
+        }
+        incr j
+    }
+    return [list m1 [expr {round(($x - $x0) / $pitch_x)}] $best]
 }

@@ -3,15 +3,10 @@
 # ----------------------------------------------------------------------------
 
 namespace eval vusa::slice {
-    # Contact rows, in the order they are offered to nets
-    variable rows_n  {0.905 1.29 0.52}
-    variable rows_p  {2.83 2.445 3.215}
-    variable vss_row 0.52
-    variable vdd_row 3.215
-    variable lattice_y {0.52 8}
+    variable closing_attempts 4
     variable gap_orders {
-        {2 3 4 1 5 6 0 7} {4 2 3 1 5 6 0 7} {4 3 2 1 5 6 0 7} {2 4 3 1 5 6 0 7}
-        {4 1 6 2 5 0 7 3} {2 3 4 6 0 7 1 5} {2 3 4 0 6 7 1 5}
+        {2 4 3 5 1 6 0 7} {4 2 5 3 1 6 0 7} {3 2 4 5 1 6 0 7} {2 3 4 5 1 6 0 7}
+        {4 5 2 3 1 6 0 7}
     }
 }
 
@@ -44,11 +39,38 @@ proc vusa::slice::contact {band x y ylo yhi net along} {
     vusa::draw::dcontact $band $x $y $net $along
 }
 
-# Supply contacts sit next to their rail with a strap to it. Signal
-# contacts are left to the router, which picks one row in the band.
+# Rows where a region can take its contact, nearest the band's contact
+# row first. Where the pitch leaves room for Activ beside the gates, a
+# dogbone may reach any row of the band but those next to the pad row,
+# where the neighbouring gates may take their pads; otherwise only rows
+# whose contact fits inside the region's Activ, or the contact row on a
+# dogbone for a region too narrow for any.
+proc vusa::slice::contact_rows {band ylo yhi} {
+    set reach [expr {[vusa::draw::r cont] / 2.0 + [vusa::draw::r cont_activ]}]
+    set home [expr {$band eq "n" ? $vusa::columns::row_n : $vusa::columns::row_p}]
+    lassign [vusa::columns::split_rows] ny py
+    set loose [vusa::columns::dogbone_ok]
+    set found {}
+    lassign [vusa::template::get activ_${band}_y] low high
+    foreach row $vusa::columns::rows {
+        if {$row - $reach < $low - 1e-6 || $row + $reach > $high + 1e-6} continue
+        set inside [expr {$row - $reach >= $ylo - 1e-6 && $row + $reach <= $yhi + 1e-6}]
+        set by_pad [expr {$row == $ny || $row == $py}]
+        if {$inside || ($loose && (!$by_pad || [vusa::columns::dogbone_by_pads]))} {
+            lappend found [list [expr {abs($row - $home)}] $row]
+        }
+    }
+    if {![llength $found]} {
+        return [list $home]
+    }
+    return [lmap item [lsort -real -index 0 $found] {lindex $item 1}]
+}
+
+# Supply contacts sit on their band's contact row with a strap to the
+# rail. Signal contacts are left to the router, which picks a row.
 proc vusa::slice::terminals {terminals} {
-    variable vss_row
-    variable vdd_row
+    set vss_row $vusa::columns::row_n
+    set vdd_row $vusa::columns::row_p
     set signals {}
     set half [expr {[vusa::draw::r m1_width] / 2.0}]
     foreach terminal $terminals {
@@ -93,7 +115,8 @@ proc vusa::slice::inner_off {signals pads pins} {
 proc vusa::slice::route {width signals pads pins gaps} {
     variable gap_orders
     set start $vusa::draw::shapes
-    foreach order $gap_orders {
+    set orders [expr {[llength $gaps] ? $gap_orders : [lrange $gap_orders 0 0]}]
+    foreach order $orders {
         set vusa::draw::shapes $start
         if {![catch {route_rows $width $signals $pads $pins $gaps $order} result]} {
             return $result
@@ -106,24 +129,23 @@ proc vusa::slice::route {width signals pads pins gaps} {
 }
 
 proc vusa::slice::route_rows {width signals pads pins gaps gap_rows} {
-    variable lattice_y
-    variable rows_n
-    variable rows_p
-    variable vss_row
-    set x0 [expr {[vusa::template::get activ_margin] + $vusa::columns::reach - $vusa::columns::half}]
+    variable closing_attempts
+    set rows $vusa::columns::rows
+    set pitch_x $vusa::columns::half
+    set x0 [expr {[vusa::template::get activ_margin] + $vusa::columns::reach - $pitch_x}]
     # The last lattice column keeps the same margin to the right side as
     # the first keeps to the left, so that no wire or via comes nearer to
     # a neighbour's metal than half its spacing
-    set nx [expr {int(floor(($width - 2 * $x0) / $vusa::route::pitch_x + 1e-6)) + 1}]
-    vusa::route::reset $x0 $nx {*}$lattice_y
+    set nx [expr {int(floor(($width - 2 * $x0) / $pitch_x + 1e-6)) + 1}]
+    vusa::route::reset $x0 $nx $rows $pitch_x
 
     # Parts of the slice as column ranges, split at the gaps
     set ranges {}
     set lo 0
     foreach gap $gaps {
         lassign $gap xa - xb
-        set ca [lindex [vusa::route::node m1 $xa [lindex $lattice_y 0]] 1]
-        set cb [lindex [vusa::route::node m1 $xb [lindex $lattice_y 0]] 1]
+        set ca [lindex [vusa::route::node m1 $xa [lindex $rows 0]] 1]
+        set cb [lindex [vusa::route::node m1 $xb [lindex $rows 0]] 1]
         lappend ranges [list $lo $ca]
         set lo $cb
     }
@@ -135,19 +157,19 @@ proc vusa::slice::route_rows {width signals pads pins gaps gap_rows} {
     foreach signal $signals {
         lassign $signal net band x ylo yhi
         set candidates {}
-        foreach row [expr {$band eq "n" ? $rows_n : $rows_p}] {
+        foreach row [contact_rows $band $ylo $yhi] {
             set node [vusa::route::node m1 $x $row]
-            lappend candidates [list $node ch]
+            lappend candidates [list $node cv]
             dict set regions $net,[lindex $node 1],[lindex $node 2] [list $band $ylo $yhi]
         }
         dict lappend terminals $net@[part_of $ranges [lindex $candidates 0 0 1]] $candidates
     }
     foreach pad $pads {
-        lassign $pad net x rows
+        lassign $pad net places
         set candidates {}
-        foreach y $rows {
-            set node [vusa::route::node m1 $x $y]
-            lappend candidates [list $node ch]
+        foreach place $places {
+            set node [vusa::route::node m1 {*}$place]
+            lappend candidates [list $node cv]
             dict set regions $net,[lindex $node 1],[lindex $node 2] pad
         }
         dict lappend terminals $net@[part_of $ranges [lindex $candidates 0 0 1]] $candidates
@@ -179,18 +201,22 @@ proc vusa::slice::route_rows {width signals pads pins gaps gap_rows} {
         }
     }
 
-    # Pins land on lattice nodes that lie on a Metal2 track crossing
+    # A pin is offered at the lattice node nearest each Metal2 track
+    # crossing, on the rows that lie on a Metal1 track
     set pin_nodes {}
-    set pitch_x [vusa::template::get m2_track_x]
-    set pitch_y [vusa::template::get m1_track_y]
-    for {set i 0} {$i < $nx} {incr i} {
-        for {set j 1} {$j < [lindex $lattice_y 1] - 1} {incr j} {
-            lassign [vusa::route::xy $i $j] x y
-            set dx [expr {abs($x - $pitch_x * round($x / $pitch_x))}]
-            set dy [expr {abs($y - $pitch_y * round($y / $pitch_y))}]
-            if {$dx <= 0.05 && $dy <= 0.04 && $x > 0.3 && $x < $width - 0.3} {
-                lappend pin_nodes [list m1 $i $j]
-            }
+    set track_x [vusa::template::get m2_track_x]
+    set track_y [vusa::template::get m1_track_y]
+    set limit [expr {$pitch_x / 2.0 + 1e-6}]
+    for {set j 1} {$j < [llength $rows] - 1} {incr j} {
+        set y [lindex $rows $j]
+        if {$y - [vusa::route::track_below $y] > 1e-3} continue
+        for {set k 1} {$k * $track_x < $width - 0.3} {incr k} {
+            set track [expr {$k * $track_x}]
+            set i [expr {round(($track - $x0) / $pitch_x)}]
+            if {$i < 0 || $i >= $nx} continue
+            lassign [vusa::route::xy $i $j] x
+            if {$x < 0.3 || $x > $width - 0.3 || abs($track - $x) > $limit} continue
+            lappend pin_nodes [list [list m1 $i $j] [expr {$track >= $x ? "pr" : "pl"}] $track]
         }
     }
     # A pin in the gap is a box over the track crossing nearest the middle
@@ -202,8 +228,8 @@ proc vusa::slice::route_rows {width signals pads pins gaps gap_rows} {
         lassign [vusa::route::xy $ca $row] xa y
         lassign [vusa::route::xy $cb $row] xb
         set middle [expr {($xa + $xb) / 2.0}]
-        set px [expr {$pitch_x * round($middle / $pitch_x)}]
-        set py [expr {$pitch_y * round($y / $pitch_y)}]
+        set px [expr {$track_x * round($middle / $track_x)}]
+        set py [expr {$track_y * round($y / $track_y)}]
         set hx [expr {[vusa::draw::r via] / 2.0 + [vusa::draw::r via_endcap]}]
         set hy [expr {[vusa::draw::r via] / 2.0 + 0.005}]
         dict set gap_pins $net [list [expr {$px - $hx}] [expr {min($y - 0.08, $py - $hy)}] \
@@ -245,10 +271,12 @@ proc vusa::slice::route_rows {width signals pads pins gaps gap_rows} {
         foreach part [lsort -integer -decreasing [lmap key [dict keys $terminals] {
                 expr {[lindex [split $key @] 0] eq $net ? [lindex [split $key @] 1] : [continue]}}]] {
             lassign [lindex $ranges $part] lo hi
-            set candidates [lmap node $pin_nodes {
+            set candidates [lmap item $pin_nodes {
+                lassign $item node use track
                 expr {[lindex $node 1] >= $lo && [lindex $node 1] <= $hi
-                      && ![dict exists $own $node] ? [list $node pn] : [continue]}
+                      && ![dict exists $own $node] ? [list $node $use] : [continue]}
             }]
+
             if {[llength $candidates]} {
                 dict lappend terminals $net@$part $candidates
                 break
@@ -271,33 +299,53 @@ proc vusa::slice::route_rows {width signals pads pins gaps gap_rows} {
         dict set bounds $key [lindex $ranges [lindex [split $key @] 1]]
     }
 
-    # A lone piece of Metal1 that cannot grow to M1.d makes its nodes dearer
-    # for its net, and the slice is routed again
+    # A gap of one net that cannot be filled, or a piece that cannot grow
+    # to its minimum area, makes the nodes there dearer for every net, and
+    # the slice is routed again
     set base $vusa::draw::shapes
-    for {set attempt 0} {1} {incr attempt} {
+    for {set attempt 1} {1} {incr attempt} {
         set vusa::draw::shapes $base
         set routed [vusa::route::all $nets $bounds]
-        draw_routing $routed $regions $joins $gap_pins
-        set failed [fix_area m1 [vusa::draw::r m1_area] [vusa::draw::r m1_space] $width]
+        set placed [draw_routing $routed $regions $joins $gap_pins]
+        set failed [close_shapes $width]
         if {![llength $failed]} {
-            set vusa::draw::shapes $base
-            break
+            return $placed
         }
-        if {$attempt >= 5} {
-            lassign [lindex $failed 0] net x1 y1
-            return -code error "vusa: route: Metal1 of $net at ($x1, $y1) stays under M1.d"
+        if {$attempt >= $closing_attempts} {
+            lassign [lindex $failed 0] what net x1 y1
+            return -code error "vusa: route: $what of $net at ($x1, $y1) after $attempt routings"
         }
         foreach item $failed {
-            lassign $item net x1 y1 x2 y2
-            set node [vusa::route::nearest [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
-            foreach use {v1 ch pn} {
-                set key $use,[lindex $node 1],[lindex $node 2]
+            lassign $item what net x1 y1 x2 y2
+            lassign [vusa::route::nearest [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]] - i j
+            foreach use $vusa::route::uses_all {
+                set key $use,$i,$j
                 set old [expr {[info exists vusa::route::hist($key)] ? $vusa::route::hist($key) : 0.0}]
                 set vusa::route::hist($key) [expr {$old + 20.0}]
             }
         }
     }
-    return [draw_routing $routed $regions $joins $gap_pins]
+}
+
+# Fills the gaps that one net leaves under its layer's spacing and grows
+# every piece to its minimum area. Returns what could not be closed as
+# {what net x1 y1 x2 y2}.
+proc vusa::slice::close_shapes {width} {
+    # Two vias of one net in neighbouring rows of one column are too close
+    # for V1.b; joined into one via area, they take a legal cut array.
+    set failed [bridge v1 [vusa::draw::r via_space]]
+
+    # Growing a piece to its minimum area can leave a new narrow gap to
+    # its own net, so the gaps are filled once more afterwards
+    foreach layer {m1 m2} {
+        set space [vusa::draw::r ${layer}_space]
+        lappend failed {*}[bridge $layer $space]
+        foreach item [fix_area $layer [vusa::draw::r ${layer}_area] $space $width] {
+            lappend failed [list "$layer under its minimum area" {*}$item]
+        }
+        lappend failed {*}[bridge $layer $space]
+    }
+    return $failed
 }
 
 # A pin box reaches past its join row towards the track crossing, so a
@@ -327,20 +375,22 @@ proc vusa::slice::draw_routing {routed regions joins gap_pins} {
     foreach item [vusa::route::chosen $routed] {
         lassign $item key x y use
         set net [lindex [split $key @] 0]
-        if {$use eq "pn"} {
-            lassign [vusa::route::via_boxes $x $y] - - - box
+        if {$use in {pl pr}} {
+            set track_x [vusa::template::get m2_track_x]
+            set box [vusa::route::pin_box $x $y [expr {$track_x * round($x / $track_x)}]]
             vusa::draw::rect m1 {*}$box $net
             lappend placed [list $net $box]
             continue
         }
         set node [vusa::route::node m1 $x $y]
         set region [dict get $regions $net,[lindex $node 1],[lindex $node 2]]
+        set along [expr {$use eq "cv" ? "y" : "x"}]
         if {$region eq "pad"} {
-            vusa::draw::pcontact $x $y $net
+            vusa::draw::pcontact $x $y $net $along
             continue
         }
         lassign $region band ylo yhi
-        contact $band $x $y $ylo $yhi $net x
+        contact $band $x $y $ylo $yhi $net $along
     }
     vusa::route::draw $routed
     dict for {net box} $gap_pins {
@@ -512,9 +562,28 @@ proc vusa::slice::clear_of_others {layer box net space} {
     return 1
 }
 
+# Whether boxes of a net cover the whole of a box
+proc vusa::slice::covered {boxes net box} {
+    lassign $box x1 y1 x2 y2
+    set clipped {}
+    foreach item $boxes {
+        lassign $item owner bx1 by1 bx2 by2
+        if {$owner ne $net} continue
+        set cx1 [expr {max($x1, $bx1)}]
+        set cy1 [expr {max($y1, $by1)}]
+        set cx2 [expr {min($x2, $bx2)}]
+        set cy2 [expr {min($y2, $by2)}]
+        if {$cx1 < $cx2 && $cy1 < $cy2} {
+            lappend clipped [list $cx1 $cy1 $cx2 $cy2]
+        }
+    }
+    return [expr {[union_area $clipped] >= ($x2 - $x1) * ($y2 - $y1) - 1e-6}]
+}
+
 # Fill the gap between two pieces of one net that come nearer than the
 # layer's space without touching
 proc vusa::slice::bridge {layer space} {
+    set failed {}
     set boxes [net_boxes $layer]
     set count [llength $boxes]
     for {set a 0} {$a < $count} {incr a} {
@@ -538,12 +607,16 @@ proc vusa::slice::bridge {layer space} {
                 set fy1 [expr {max($ay1, $by1)}]
                 set fy2 [expr {min($ay2, $by2)}]
             }
+            # Boxes joined through a third that already fills the space
+            # between them leave no gap
+            if {$fx1 < $fx2 && $fy1 < $fy2 && [covered $boxes $na [list $fx1 $fy1 $fx2 $fy2]]} continue
+
+            set w [expr {($layer eq "m1" ? [vusa::draw::r m1_width] : [vusa::draw::r m2_width]) / 2.0}]
             set fillers {}
-            if {$fx2 - $fx1 >= 0.16 - 1e-6 || $fy2 - $fy1 >= 0.16 - 1e-6} {
+            if {$fx2 - $fx1 >= 2 * $w - 1e-6 || $fy2 - $fy1 >= 2 * $w - 1e-6} {
                 lappend fillers [list $fx1 $fy1 $fx2 $fy2]
             }
             # Strips of minimum width that overlap both boxes
-            set w 0.08
             foreach xc [list [expr {$ax1 + $w}] [expr {$ax2 - $w}] [expr {$bx1 + $w}] [expr {$bx2 - $w}] $ax1 $ax2 $bx1 $bx2] {
                 set strip [list [expr {$xc - $w}] [expr {min($ay1, $by1)}] [expr {$xc + $w}] [expr {max($ay2, $by2)}]]
                 if {[overlaps $strip [list $ax1 $ay1 $ax2 $ay2]] && [overlaps $strip [list $bx1 $by1 $bx2 $by2]]} {
@@ -567,10 +640,11 @@ proc vusa::slice::bridge {layer space} {
                 }
             }
             if {!$placed} {
-                return -code error "vusa: $layer gap of $na at ($ax2, $ay2) cannot be filled"
+                lappend failed [list "$layer gap" $na $ax2 $ay2 $ax2 $ay2]
             }
         }
     }
+    return $failed
 }
 
 # ----------------------------------------------------------------------------
@@ -607,49 +681,94 @@ proc vusa::slice::check_width {name width columns} {
         "vusa: $name: slice would be $sites sites ([format %.2f $width] um), over the $most sites between two taps$advice"
 }
 
-# Draws a slice from its column groups and returns {width W pins {...}}
-proc vusa::slice::build {name groups pins} {
-    vusa::draw::reset
-    set vusa::route::count 0
-    set columns [vusa::columns::expand $name $groups]
-    set placement [vusa::columns::place $columns]
-    set width [dict get $placement width]
-    if {[catch {check_width $name $width $columns} message options]} {
-        vusa::draw::reset
-        return -options $options $message
+# Candidate column orders, best first: those of the order search, then
+# the order written in the layout procedure where the search did not find
+# it
+proc vusa::slice::candidates {columns} {
+    variable scored
+    set scored 0
+    set orders {}
+    if {[info commands ::vusa::order::search] ne ""} {
+        set orders [vusa::order::search $columns]
+        set scored $vusa::order::scored
     }
+    if {$columns ni $orders} {
+        lappend orders $columns
+    }
+    return [lrange $orders 0 [expr {[vusa::template::get route_orders] - 1}]]
+}
+
+# Draws a slice from its column groups at the least pitch of the
+# template's list that routes, and returns {width W pins {...}}
+proc vusa::slice::build {name groups pins} {
+    variable scored
+    set columns [vusa::columns::expand $name $groups]
+    set orders [candidates $columns]
+    set passes 0
+    set least ""
+    set tried {}
+    foreach pitch [vusa::template::get pitches] {
+        vusa::columns::configure $pitch
+        foreach order $orders {
+            vusa::draw::reset
+            set vusa::route::count 0
+            set placement [vusa::columns::place $order $pins]
+            set width [dict get $placement width]
+            if {$least eq "" || $width < [lindex $least 0]} {
+                set least [list $width $order]
+            }
+            if {[catch {check_width $name $width $order}]} continue
+            set failed [catch {draw $name $placement $pins} result options]
+            incr passes $vusa::route::count
+            if {!$failed} {
+                return [dict merge $result [dict create pitch $pitch orders $scored \
+                    passes $passes tried [llength $tried] transistors [transistors $groups]]]
+            }
+            if {![string match "vusa: route:*" $result] && ![string match "vusa: *under the minimum area*" $result]} {
+                return -options $options $result
+            }
+            lappend tried [list $pitch $result]
+        }
+        if {$pitch == [lindex [vusa::template::get pitches] 0] && ![llength $tried]} {
+            vusa::draw::reset
+            return -code error -errorcode VUSA_WIDE [catch_width $name {*}$least]
+        }
+    }
+    vusa::draw::reset
+    set last [lindex $tried end]
+    return -code error "vusa: $name: not routed at any pitch of the list within\
+        [vusa::template::get sites_max] sites after $passes net routings; last at [lindex $last 0] um: [lindex $last 1]"
+}
+
+proc vusa::slice::transistors {groups} {
+    set count 0
+    foreach group $groups {
+        foreach side {n p} {
+            if {[dict exists $group $side]} {
+                incr count
+            }
+        }
+    }
+    return $count
+}
+
+proc vusa::slice::catch_width {name width columns} {
+    catch {check_width $name $width $columns} message
+    return $message
+}
+
+# Rails, contacts, routing and pins of one placement
+proc vusa::slice::draw {name placement pins} {
+    set width [dict get $placement width]
     frame $width
     set signals [inner_off [terminals [dict get $placement terminals]] [dict get $placement pads] $pins]
     set placed [route $width $signals [dict get $placement pads] $pins [dict get $placement gaps]]
-    # Two vias of one net in neighbouring rows of one column are too close
-    # for V1.b; joined into one via area, they take a legal cut array.
-    bridge v1 [vusa::draw::r via_space]
-
-    # Growing a piece to its minimum area can leave a new narrow gap to
-    # its own net, so the gaps are filled once more afterwards
-    foreach layer {m1 m2} {
-        set space [vusa::draw::r ${layer}_space]
-        bridge $layer $space
-        set failed [fix_area $layer [vusa::draw::r ${layer}_area] $space $width]
-        if {[llength $failed]} {
-            return -code error "vusa: $name: $layer pieces under the minimum area: $failed"
-        }
-        bridge $layer $space
-    }
     foreach pin $placed {
         lassign $pin net box
         vusa::draw::port $net $box [expr {$net in {S CO QN Y} ? "output" : "input"}] signal
     }
-    set transistors 0
-    foreach group $groups {
-        foreach side {n p} {
-            if {[dict exists $group $side]} {
-                incr transistors
-            }
-        }
-    }
     set m2 [union_area [lmap item [net_boxes m2] {lrange $item 1 4}]]
     return [dict create width $width pins $placed \
         sites [expr {int(round($width / [vusa::template::get site_width]))}] \
-        transistors $transistors m2_um2 [format %.3f $m2] passes $vusa::route::count]
+        m2_um2 [format %.3f $m2]]
 }

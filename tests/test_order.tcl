@@ -111,7 +111,7 @@ proc random_orders {columns count seed} {
 proc plain_score {order} {
     vusa::draw::reset
     set xs [dict get [vusa::columns::place $order] xs]
-    set width [expr {round(([lindex $xs end] - [lindex $xs 0]) / 0.82)}]
+    set width [expr {round(([lindex $xs end] - [lindex $xs 0]) / $vusa::columns::pitch)}]
 
     set places [dict create]
     foreach side {n p} {

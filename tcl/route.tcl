@@ -22,9 +22,10 @@ namespace eval vusa::route {
     variable keep_off 4.0
     variable press_first  0.5
     variable press_growth 1.6
+    variable press_growth_last 1.3
     variable history_step 1.0
-    variable checkpoint_pass  10
-    variable checkpoint_nodes 20
+    variable checkpoint_pass  6
+    variable checkpoint_nodes 30
     variable uses_all {m1 m2 v1 vt cv ch pl pr}
 }
 
@@ -155,22 +156,54 @@ proc vusa::route::drawn_near {boxes} {
 }
 
 # For every node and use, which net the drawn shapes leave it to: "" for
-# any net, a net's name, or "*" for none
+# any net, a net's name, or "*" for none. Each drawn shape is compared
+# only with the nodes near enough to meet it.
 proc vusa::route::obstacles {} {
     variable nx
     variable ny
+    variable x0
+    variable pitch_x
     variable hard
     variable uses_all
-    for {set i 0} {$i < $nx} {incr i} {
-        for {set j 0} {$j < $ny} {incr j} {
-            lassign [xy $i $j] x y
-            foreach use $uses_all {
-                set boxes [use_boxes $use $x $y]
-                set nets [drawn_near $boxes]
-                if {[llength $nets] == 0} continue
-                set hard($use,$i,$j) [expr {[llength $nets] == 1 ? [lindex $nets 0] : "*"}]
+
+    # Boxes of every use on every row, at x = 0
+    set reach 0.0
+    for {set j 0} {$j < $ny} {incr j} {
+        lassign [xy 0 $j] - y
+        foreach use $uses_all {
+            set local($use,$j) [use_boxes $use 0.0 $y]
+            foreach {layer box} $local($use,$j) {
+                set reach [expr {max($reach, abs([lindex $box 0]), abs([lindex $box 2]))}]
             }
         }
+    }
+
+    array set near {}
+    foreach shape $vusa::draw::shapes {
+        lassign $shape layer x1 y1 x2 y2 net
+        if {$layer ni {m1 m2 v1}} continue
+        set space [space $layer]
+        set owner [expr {$net eq "" ? "*" : $net}]
+        set ilo [expr {max(0, int(ceil(($x1 - $space - $reach - $x0) / $pitch_x - 1e-6)))}]
+        set ihi [expr {min($nx - 1, int(floor(($x2 + $space + $reach - $x0) / $pitch_x + 1e-6)))}]
+        for {set i $ilo} {$i <= $ihi} {incr i} {
+            set x [expr {$x0 + $i * $pitch_x}]
+            for {set j 0} {$j < $ny} {incr j} {
+                foreach use $uses_all {
+                    foreach {blayer box} $local($use,$j) {
+                        if {$blayer ne $layer} continue
+                        lassign $box bx1 by1 bx2 by2
+                        if {[gap [expr {$bx1 + $x}] $by1 [expr {$bx2 + $x}] $by2 $x1 $y1 $x2 $y2] < $space - 1e-6} {
+                            lappend near($use,$i,$j) $owner
+                        }
+                    }
+                }
+            }
+        }
+    }
+    foreach key [array names near] {
+        set nets [lsort -unique $near($key)]
+        set hard($key) [expr {[llength $nets] == 1 ? [lindex $nets 0] : "*"}]
     }
 }
 
@@ -244,6 +277,13 @@ proc vusa::route::conflicts {} {
     variable table
     variable rows
     variable uses_all
+    variable tables
+    set lattice [list $pitch_x $rows]
+    if {[info exists tables($lattice)]} {
+        array unset table
+        array set table $tables($lattice)
+        return
+    }
     array unset table
     set reach [expr {int(ceil(0.8 / $pitch_x))}]
     set ny [llength $rows]
@@ -264,6 +304,7 @@ proc vusa::route::conflicts {} {
             }
         }
     }
+    set tables($lattice) [array get table]
 }
 
 proc vusa::route::clash {mine theirs} {
@@ -587,13 +628,14 @@ proc vusa::route::rivals {use i j net} {
 # other nets hold costs more as the passes go on, and every node still
 # shared after a pass keeps a higher price for good. The pass count is the
 # template's. Returns the dict NET -> paths.
-proc vusa::route::all {nets bounds_given} {
+proc vusa::route::all {nets bounds_given {checkpoint 1}} {
     variable hist
     variable held
     variable reserved
     variable bounds
     variable press_first
     variable press_growth
+    variable press_growth_last
     variable history_step
     variable checkpoint_pass
     variable checkpoint_nodes
@@ -616,8 +658,15 @@ proc vusa::route::all {nets bounds_given} {
     array set bounds $bounds_given
     set routed [dict create]
 
+    # The last pitch of the list has nothing to fall back on, so it takes
+    # more passes with a gentler rise in price
     set press $press_first
+    set growth $press_growth
     set passes [vusa::template::get route_passes]
+    if {!$checkpoint} {
+        set growth $press_growth_last
+        set passes [vusa::template::get last_passes]
+    }
     set names [dict keys $nets]
     for {set pass 1} {$pass <= $passes} {incr pass} {
         # Each pass starts one net further on, so that no net always
@@ -636,18 +685,19 @@ proc vusa::route::all {nets bounds_given} {
             return $routed
         }
         # A lattice still crowded at the checkpoint rarely clears, so the
-        # attempt ends there and the next placement is tried
-        if {$pass == $checkpoint_pass && [llength $shared] > $checkpoint_nodes} break
+        # attempt ends there and the next placement is tried; the last
+        # pitch of the list runs every pass
+        if {$checkpoint && $pass == $checkpoint_pass && [llength $shared] > $checkpoint_nodes} break
         foreach key $shared {
             set hist($key) [expr {([info exists hist($key)] ? $hist($key) : 0.0) + $history_step}]
         }
-        set press [expr {$press * $press_growth}]
+        set press [expr {$press * $growth}]
     }
     set losers {}
     foreach key $shared {
         set losers [concat $losers [dict keys $held($key)]]
     }
-    return -code error "vusa: route: nets still shared after $pass of $passes passes: [lsort -unique $losers]"
+    return -code error "vusa: route: nets still shared after [expr {min($pass, $passes)}] of $passes passes: [lsort -unique $losers]"
 }
 
 # ----------------------------------------------------------------------------

@@ -305,7 +305,8 @@ proc vusa::slice::route_rows {width signals pads pins gaps gap_rows} {
     set base $vusa::draw::shapes
     for {set attempt 1} {1} {incr attempt} {
         set vusa::draw::shapes $base
-        set routed [vusa::route::all $nets $bounds]
+        set last [expr {$vusa::columns::pitch == [lindex [vusa::template::get pitches] end]}]
+        set routed [vusa::route::all $nets $bounds [expr {!$last}]]
         set placed [draw_routing $routed $regions $joins $gap_pins]
         set failed [close_shapes $width]
         if {![llength $failed]} {

@@ -16,7 +16,7 @@ namespace eval vusa::template {
         ngate_y         {0.48 1.44} \
         pgate_y         {2.06 3.30} \
         activ_n_y       {0.36 1.44} \
-        activ_p_y       {2.06 3.37} \
+        activ_p_y       {2.06 3.42} \
         finger_max_n    0.96 \
         finger_max_p    1.24 \
         fingers_max     4 \
@@ -36,6 +36,7 @@ namespace eval vusa::template {
         pad_row         3 \
         contact_width   0.30 \
         route_passes    40 \
+        last_passes     60 \
         route_orders    2 \
     ]
 

@@ -69,35 +69,9 @@ proc spill {path text} {
     return $path
 }
 
-# Listed misses as a dict of test name and reason
-proc read_misses {path} {
-    set misses {}
-    foreach line [split [slurp $path] \n] {
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
-        if {![regexp {^(\S+)\s+(\S.*)$} $line -> name reason]} {
-            error "adder_map: misses line without a reason: $line"
-        }
-        dict set misses $name $reason
-    }
-    return $misses
-}
+set misses_tag adder_map
+source [file join $root tests misses.tcl]
 set misses [read_misses [file join $cases misses]]
-
-# A listed miss passes only while it still misses, and prints what it got
-proc judge {name got want} {
-    global misses
-    if {![dict exists $misses $name]} {
-        return $got
-    }
-    if {$got eq $want} {
-        return "listed miss $name now passes"
-    }
-    puts "adder_map: listed miss $name ([dict get $misses $name]): got {$got}, wanted {$want}"
-    return $want
-}
 
 # Yosys run alone, giving exit code and log. It runs on one thread, so that
 # the order in which abc's jobs finish cannot change the netlist.

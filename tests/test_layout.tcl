@@ -8,9 +8,19 @@ configure {*}$argv
 
 set root  [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases layout]
-foreach file {params.tcl draw.tcl columns.tcl route.tcl slice.tcl layout/fa.tcl layout/tap.tcl} {
+foreach file {params.tcl draw.tcl columns.tcl order.tcl route.tcl slice.tcl layout/fa.tcl layout/latch.tcl \
+              layout/tap.tcl} {
     source [file join $root tcl $file]
 }
+set rows [vusa::template::get rows]
+
+# ----------------------------------------------------------------------------
+# Listed misses
+# ----------------------------------------------------------------------------
+
+set misses_tag layout
+source [file join $root tests misses.tcl]
+set misses [read_misses [file join $cases misses]]
 
 # ----------------------------------------------------------------------------
 # Helpers
@@ -82,34 +92,38 @@ proc crossing {box margin_x margin_y} {
     return {}
 }
 
-# Conflict table lookup and the gap behind it on one layer
-proc conflicts {use other di dj} {
-    foreach {name i j} $vusa::route::table($use) {
-        if {$name eq $other && $i == $di && $j == $dj} {
+# Whether the table holds that a use on row j conflicts with another use
+# di columns over on row k
+proc conflicts {use j other di k} {
+    foreach {name i row} $vusa::route::table($use,$j) {
+        if {$name eq $other && $i == $di && $row == $k} {
             return 1
         }
     }
     return 0
 }
 
-proc use_gap {use other di dj layer} {
-    set x [expr {$di * $vusa::route::pitch_x}]
-    set y [expr {$dj * $vusa::route::pitch_y}]
-    set near {}
-    foreach {la boxa} [vusa::route::use_boxes $use 0 0] {
-        foreach {lb boxb} [vusa::route::use_boxes $other $x $y] {
-            if {$la eq $layer && $lb eq $layer} {
-                lappend near [vusa::route::gap {*}$boxa {*}$boxb]
-            }
-        }
+# Gap on one layer between a use on row j and another di columns over on
+# row k. Every use has at most one box a layer.
+proc use_gap {use j other di k layer} {
+    set rows $vusa::route::rows
+    set x    [expr {$di * $vusa::route::pitch_x}]
+    set mine   [lmap {la box} [vusa::route::use_boxes $use 0 [lindex $rows $j]] {
+        expr {$la eq $layer ? $box : [continue]}
+    }]
+    set theirs [lmap {lb box} [vusa::route::use_boxes $other $x [lindex $rows $k]] {
+        expr {$lb eq $layer ? $box : [continue]}
+    }]
+    if {[llength $mine] != 1 || [llength $theirs] != 1} {
+        error "use_gap: $use and $other want one $layer box each"
     }
-    return [format %.3f [tcl::mathfunc::min {*}$near]]
+    return [format %.4f [vusa::route::gap {*}[lindex $mine 0] {*}[lindex $theirs 0]]]
 }
 
-# Empty lattice ready for routing
-proc lattice {nx ny} {
+# Empty lattice ready for routing, columns at the 0.51 pitch's 0.255
+proc lattice {nx rows} {
     vusa::draw::reset
-    vusa::route::reset 0.0 $nx 0.52 $ny
+    vusa::route::reset 0.0 $nx $rows 0.255
     vusa::route::obstacles
 }
 
@@ -118,14 +132,26 @@ proc pad {i j} {
     return [list [list [list m1 $i $j] m1]]
 }
 
-# A row-long net H across a column-bound net V on a three-row strip. V has
-# no room to step aside, so it shares with H and H must take a reroute.
+# A row-long net H across a column-bound net V on three track rows. V has
+# no room to step aside, and its terminal vias come within 0.18 of H's
+# Metal1, so the two share until H hops over V on Metal2.
 proc strip_problem {} {
-    lattice 12 3
+    lattice 12 {0.84 1.26 1.68}
     set nets [dict create \
         H [list [pad 0 1] [pad 11 1]] \
         V [list [pad 5 0] [pad 5 2]]]
     vusa::route::all $nets {V {5 5}}
+}
+
+# Runs a script with the router's pass count set, and restores it
+proc with_passes {count script} {
+    set saved [vusa::template::get route_passes]
+    dict set vusa::template::t route_passes $count
+    try {
+        uplevel 1 $script
+    } finally {
+        dict set vusa::template::t route_passes $saved
+    }
 }
 
 # The drive 1 DPL adder, built once on first use. A failed build is kept
@@ -228,52 +254,116 @@ test layout-3.6 {gap does not depend on the order of the boxes} -body {
 # Conflict table
 # ----------------------------------------------------------------------------
 
-# Lattice pitch 0.41 in x and 0.385 in y; wires 0.16 on Metal1 and 0.20 on
-# Metal2; a via's Metal1 landing is 0.20 + 2 x 0.045 = 0.29 along x.
-set lattice_setup {vusa::route::reset 0.0 10 0.52 8}
+# Lattice columns 0.255 apart on the template rows; tracks 0.42 apart but
+# 0.32 between the outer rows and their neighbours. Wires 0.16 on Metal1
+# and 0.20 on Metal2; a via's Metal1 landing is 0.20 + 2 x 0.045 = 0.29
+# along x, its Metal2 landing 0.29 along y.
+set table_setup {vusa::route::reset 0.0 10 $rows 0.255}
 
-test layout-4.1 {Metal1 one column over: 0.41 - 0.16 = 0.25, no conflict} -setup $lattice_setup -body {
-    list [use_gap m1 m1 1 0 m1] [conflicts m1 m1 1 0]
-} -result [list [format %.3f [expr {0.41 - 0.16}]] 0]
+test layout-4.1 {Metal1 one column over: 0.255 - 0.16 = 0.095 < 0.18, conflict} -setup $table_setup -body {
+    list [use_gap m1 2 m1 1 2 m1] [conflicts m1 2 m1 1 2] [conflicts m1 2 m1 -1 2]
+} -result {0.0950 1 1}
 
-test layout-4.2 {Metal1 one row over: 0.385 - 0.16 = 0.225, no conflict} -setup $lattice_setup -body {
-    list [use_gap m1 m1 0 1 m1] [conflicts m1 m1 0 1]
-} -result [list [format %.3f [expr {0.385 - 0.16}]] 0]
+test layout-4.2 {Metal1 two columns over: 0.51 - 0.16 = 0.35, no conflict} -setup $table_setup -body {
+    list [use_gap m1 2 m1 2 2 m1] [conflicts m1 2 m1 2 2]
+} -result {0.3500 0}
 
-test layout-4.3 {Metal2 one row over: 0.385 - 0.20 = 0.185 < 0.21, conflict} -setup $lattice_setup -body {
-    list [use_gap m2 m2 0 1 m2] [conflicts m2 m2 0 1] [conflicts m2 m2 0 -1]
-} -result [list [format %.3f [expr {0.385 - 0.20}]] 1 1]
+test layout-4.3 {Metal1 one track over: 0.42 - 0.16 = 0.26, no conflict} -setup $table_setup -body {
+    list [use_gap m1 2 m1 0 3 m1] [conflicts m1 2 m1 0 3] [conflicts m1 3 m1 0 2]
+} -result {0.2600 0 0}
 
-test layout-4.4 {Metal2 one column over: 0.41 - 0.20 = 0.21, no conflict} -setup $lattice_setup -body {
-    list [use_gap m2 m2 1 0 m2] [conflicts m2 m2 1 0]
-} -result [list [format %.3f [expr {0.41 - 0.20}]] 0]
+test layout-4.4 {Metal1 on rows 0.52 and 0.84: 0.32 - 0.16 = 0.16 < 0.18, conflict} -setup $table_setup -body {
+    list [use_gap m1 0 m1 0 1 m1] [conflicts m1 0 m1 0 1] [conflicts m1 1 m1 0 0] \
+         [use_gap m1 6 m1 0 7 m1] [conflicts m1 6 m1 0 7] [conflicts m1 7 m1 0 6]
+} -result {0.1600 1 1 0.1600 1 1}
 
-test layout-4.5 {vias one column over: landings 0.41 - 0.29 = 0.12 < 0.18, conflict} -setup $lattice_setup -body {
-    list [use_gap v1 v1 1 0 m1] [use_gap v1 v1 1 0 v1] [conflicts v1 v1 1 0] [conflicts v1 v1 -1 0]
-} -result [list [format %.3f [expr {0.41 - 0.29}]] [format %.3f [expr {0.41 - 0.20}]] 1 1]
+test layout-4.5 {Metal2 one track over: 0.42 - 0.20 = 0.22, no conflict} -setup $table_setup -body {
+    list [use_gap m2 2 m2 0 3 m2] [conflicts m2 2 m2 0 3]
+} -result {0.2200 0}
 
-test layout-4.6 {a use conflicts with itself on the same node} -setup $lattice_setup -body {
-    lmap use {m1 m2 v1 cv ch pn} {conflicts $use $use 0 0}
-} -result {1 1 1 1 1 1}
+test layout-4.6 {Metal2 on rows 0.52 and 0.84: 0.32 - 0.20 = 0.12 < 0.21, conflict} -setup $table_setup -body {
+    list [use_gap m2 0 m2 0 1 m2] [conflicts m2 0 m2 0 1] [conflicts m2 1 m2 0 0]
+} -result {0.1200 1 1}
 
-test layout-4.7 {table is symmetric} -setup $lattice_setup -body {
-    set lopsided {}
-    foreach use {m1 m2 v1 cv ch pn} {
-        foreach {other di dj} $vusa::route::table($use) {
-            if {![conflicts $other $use [expr {-$di}] [expr {-$dj}]]} {
-                lappend lopsided [list $use $other $di $dj]
+test layout-4.7 {Metal2 one column over: 0.255 - 0.20 = 0.055 < 0.21, conflict; two over: 0.51 - 0.20 = 0.31, none} -setup $table_setup -body {
+    list [use_gap m2 2 m2 1 2 m2] [conflicts m2 2 m2 1 2] [use_gap m2 2 m2 2 2 m2] [conflicts m2 2 m2 2 2]
+} -result {0.0550 1 0.3100 0}
+
+test layout-4.8 {vias one column over: 0.29 landings 0.255 apart overlap, conflict; two over: 0.51 - 0.29 = 0.22, none} -setup $table_setup -body {
+    list [use_gap v1 2 v1 1 2 m1] [conflicts v1 2 v1 1 2] [conflicts v1 2 v1 -1 2] \
+         [use_gap v1 2 v1 2 2 m1] [use_gap v1 2 v1 2 2 v1] [conflicts v1 2 v1 2 2]
+} -result {0.0000 1 1 0.2200 0.3100 0}
+
+test layout-4.9 {vias one track over: Metal2 landings 0.42 - 0.29 = 0.13 < 0.21, conflict, though cuts keep 0.22} -setup $table_setup -body {
+    list [use_gap v1 2 v1 0 3 m2] [use_gap v1 2 v1 0 3 v1] [conflicts v1 2 v1 0 3] [conflicts v1 2 v1 0 4]
+} -result {0.1300 0.2200 1 0}
+
+# The terminal via's Metal1 landing is 0.29 wide and 2 x (0.09 / 0.29 / 2
+# + 0.005) = 0.3203 tall, the table working from the unsnapped height
+test layout-4.10 {terminal via under Metal1 one track over: 0.42 - 0.1602 - 0.08 = 0.1798 < 0.18, conflict; two tracks over, none} -setup $table_setup -body {
+    list [use_gap vt 2 m1 0 3 m1] [conflicts vt 2 m1 0 3] [conflicts m1 3 vt 0 2] [conflicts vt 2 m1 0 4]
+} -result {0.1798 1 1 0}
+
+test layout-4.11 {contacts along y one track over: 0.42 - 2 x 0.13 = 0.16 < 0.18, conflict; against a wire: 0.42 - 0.13 - 0.08 = 0.21, none} -setup $table_setup -body {
+    list [use_gap cv 2 cv 0 3 m1] [conflicts cv 2 cv 0 3] [use_gap cv 2 m1 0 3 m1] [conflicts cv 2 m1 0 3]
+} -result {0.1600 1 0.2100 0}
+
+test layout-4.12 {contacts along x two columns over: 0.51 - 2 x 0.13 = 0.25, no conflict; one over they overlap, conflict} -setup $table_setup -body {
+    list [use_gap ch 2 ch 2 2 m1] [conflicts ch 2 ch 2 2] [use_gap ch 2 ch 1 2 m1] [conflicts ch 2 ch 1 2]
+} -result {0.2500 0 0.0000 1}
+
+# A pin box reaches 0.255 / 2 = 0.1275 to its side and 0.145 past both
+# ends, so it spans 0.4175 along x
+test layout-4.13 {pins facing each other: two columns over they overlap, conflict; three over: 0.765 - 2 x 0.2725 = 0.22, none} -setup $table_setup -body {
+    list [use_gap pr 2 pl 2 2 m1] [conflicts pr 2 pl 2 2] [conflicts pl 2 pr -2 2] \
+         [use_gap pr 2 pl 3 2 m1] [conflicts pr 2 pl 3 2] [conflicts pl 2 pr -3 2]
+} -result {0.0000 1 1 0.2200 0 0}
+
+test layout-4.14 {pins facing one way: two columns over: 0.51 - 0.4175 = 0.0925, conflict; three over: 0.3475, none} -setup $table_setup -body {
+    list [use_gap pr 2 pr 2 2 m1] [conflicts pr 2 pr 2 2] [use_gap pr 2 pr 3 2 m1] [conflicts pr 2 pr 3 2]
+} -result {0.0925 1 0.3475 0}
+
+test layout-4.15 {every use conflicts with itself on the same node of every row} -setup $table_setup -body {
+    set missing {}
+    foreach use $vusa::route::uses_all {
+        for {set j 0} {$j < [llength $rows]} {incr j} {
+            if {![conflicts $use $j $use 0 $j]} {
+                lappend missing $use,$j
             }
         }
     }
-    return $lopsided
-} -result {}
+    list [llength [array names vusa::route::table]] $missing
+} -result [list [expr {8 * 8}] {}]
+
+test layout-4.16 {table is symmetric over every use and row} -setup $table_setup -body {
+    set lopsided {}
+    set entries 0
+    foreach key [array names vusa::route::table] {
+        lassign [split $key ,] use j
+        foreach {other di k} $vusa::route::table($key) {
+            incr entries
+            if {![conflicts $other $k $use [expr {-$di}] $j]} {
+                lappend lopsided [list $use $j $other $di $k]
+            }
+        }
+    }
+    list [expr {$entries > 0}] $lopsided
+} -result {1 {}}
+
+test layout-4.17 {a row that is not a number fails} -body {
+    vusa::route::reset 0.0 10 {0.84 wide 1.68} 0.255
+} -returnCodes error -match glob -result {*"wide"*}
+
+test layout-4.18 {a column pitch of zero fails} -body {
+    vusa::route::reset 0.0 10 $rows 0
+} -returnCodes error -match glob -result {*}
 
 # ----------------------------------------------------------------------------
 # Routing
 # ----------------------------------------------------------------------------
 
 test layout-5.1 {crossing nets are both routed with nothing shared} -setup {
-    lattice 12 8
+    lattice 12 $rows
 } -body {
     set nets [dict create \
         H [list [pad 0 3] [pad 11 3]] \
@@ -295,7 +385,7 @@ test layout-5.1 {crossing nets are both routed with nothing shared} -setup {
 } -result {{H V} {} {}}
 
 test layout-5.2 {drawn wires of crossing nets keep Metal1 and Metal2 space} -setup {
-    lattice 12 8
+    lattice 12 $rows
 } -body {
     set nets [dict create \
         H [list [pad 0 3] [pad 11 3]] \
@@ -506,16 +596,12 @@ test layout-9.1 {tap is three sites with an ntap of at least 1.0} -body {
 # Failures
 # ----------------------------------------------------------------------------
 
-# The strip problem needs exactly one reroute of H: one pass per net allows
-# two routings in all, the default allows plenty.
-test layout-10.1 {router out of passes raises an error} -setup {
-    set saved_passes $vusa::route::passes
-    set vusa::route::passes 1
-} -body {
-    strip_problem
-} -cleanup {
-    set vusa::route::passes $saved_passes
-} -returnCodes error -result {vusa: route: nets still shared after 2 reroutes: H}
+# The strip problem clears on the eighth pass, when H has grown dear
+# enough on V's column to hop over it on Metal2
+test layout-10.1 {router out of passes names the passes and the nets still shared} -body {
+    catch {with_passes 1 strip_problem} message
+    judge layout-10.1 $message {vusa: route: nets still shared after 1 of 1 passes: H V}
+} -result {vusa: route: nets still shared after 1 of 1 passes: H V}
 
 test layout-10.2 {same problem routes with the default passes} -body {
     strip_problem
@@ -523,16 +609,41 @@ test layout-10.2 {same problem routes with the default passes} -body {
 } -result {}
 
 test layout-10.3 {adder the router cannot finish fails without a width} -setup {
-    set saved_passes $vusa::route::passes
-    set vusa::route::passes 0
     unset -nocomplain built
 } -body {
-    set d [vusa::params::load [file join $root cells vusa_fa_dpl_1.tcl]]
-    set code [catch {set built [vusa::fa::layout $d]} message]
-    list $code [info exists built] $message
-} -cleanup {
-    set vusa::route::passes $saved_passes
-} -match glob -result {1 0 {vusa: route: nets still shared after 0 reroutes: *}}
+    set d [vusa::params::load [file join $root cells vusa_fa_mirror_1.tcl]]
+    set code [with_passes 1 {catch {set built [vusa::fa::layout $d]} message}]
+    regexp {nets still shared after \d+ of \d+ passes} $message passes
+    set got [list $code [info exists built] \
+        [string match {vusa: vusa_fa_mirror_1: not routed at any pitch of the list within 72 sites *} $message] \
+        [expr {[info exists passes] ? $passes : $message}]]
+    judge layout-10.3 $got {1 0 1 {nets still shared after 1 of 1 passes}}
+} -result {1 0 1 {nets still shared after 1 of 1 passes}}
+
+test layout-10.7 {strip problem is still shared after 7 passes and routes in 8} -body {
+    set code7 [catch {with_passes 7 strip_problem} message7]
+    set code8 [catch {with_passes 8 strip_problem} message8]
+    list $code7 [string match {vusa: route: nets still shared after * of 7 passes: H V} $message7] $code8
+} -result {1 1 0}
+
+test layout-10.8 {router given no passes fails with its own message} -body {
+    set code [catch {with_passes 0 strip_problem} message]
+    judge layout-10.8 [list $code [string match {vusa: route: *} $message]] {1 1}
+} -result {1 1}
+
+test layout-10.9 {a pass count that is not a number fails} -body {
+    judge layout-10.9 [catch {with_passes many strip_problem}] 1
+} -result 1
+
+test layout-10.10 {a net whose first terminal is off the lattice has no free start} -body {
+    lattice 12 $rows
+    vusa::route::all [dict create H [list [pad 12 3] [pad 0 3]]] {}
+} -returnCodes error -result {vusa: route: net H has no free start}
+
+test layout-10.11 {a net whose other terminal is off the lattice cannot reach it} -body {
+    lattice 12 $rows
+    vusa::route::all [dict create H [list [pad 0 3] [pad 12 3]]] {}
+} -returnCodes error -result {vusa: route: net H cannot reach {m1 12 3} m1}
 
 test layout-10.4 {missing dict file} -body {
     vusa::params::load [file join $cases missing vusa_fa_dpl_1.tcl]

@@ -667,51 +667,60 @@ test layout-10.6 {slice with no room for its pins places them or fails} -body {
 # Gap pins beside joins
 # ----------------------------------------------------------------------------
 
-# Lattice rows 4 and 5 lie at y = 2.06 and 2.445, so a join wire on row 5
-# starts at 2.365. A pin box on row 4 covering the track crossing at 2.10
-# reaches 2.205 (0.16 short of it) and one ending at 2.185 keeps 0.18.
-set gap_setup {vusa::route::reset 0.0 10 0.52 8}
+# Lattice rows 4 and 5 lie at y = 2.10 and 2.52, so a join wire on row 5
+# starts at 2.44. A pin box on row 4 reaching 2.28 comes 0.16 short of it,
+# and one ending at 2.26 keeps 0.18. Below, a join on row 1 (0.84) ends at
+# 0.92.
+set gap_setup {vusa::route::reset 0.0 10 $rows 0.255}
 
 test layout-12.1 {pin box 0.16 from another net's join clashes} -setup $gap_setup -body {
-    vusa::slice::pin_clash {CI {0.4 1.98 0.69 2.205}} {{CI 0 2 4} {B_N 0 2 5}}
+    vusa::slice::pin_clash {CI {0.4 1.995 0.69 2.28}} {{CI 0 2 4} {B_N 0 2 5}}
 } -result {CI B_N}
 
 test layout-12.2 {pin box 0.18 from another net's join is clear} -setup $gap_setup -body {
-    vusa::slice::pin_clash {CI {0.4 1.98 0.69 2.185}} {{CI 0 2 4} {B_N 0 2 5}}
+    vusa::slice::pin_clash {CI {0.4 1.995 0.69 2.26}} {{CI 0 2 4} {B_N 0 2 5}}
 } -result {}
 
 test layout-12.3 {pin box 0.175 from another net's join clashes} -setup $gap_setup -body {
-    vusa::slice::pin_clash {CI {0.4 1.98 0.69 2.19}} {{CI 0 2 4} {B_N 0 2 5}}
+    vusa::slice::pin_clash {CI {0.4 1.995 0.69 2.265}} {{CI 0 2 4} {B_N 0 2 5}}
 } -result {CI B_N}
 
 test layout-12.4 {the pin's own join on the next row is no clash} -setup $gap_setup -body {
-    vusa::slice::pin_clash {CI {0.4 1.98 0.69 2.205}} {{CI 0 2 4} {CI 0 2 5}}
+    vusa::slice::pin_clash {CI {0.4 1.995 0.69 2.28}} {{CI 0 2 4} {CI 0 2 5}}
 } -result {}
 
-test layout-12.5 {a clash below the pin is found as well} -setup $gap_setup -body {
-    vusa::slice::pin_clash {A {0.4 1.155 0.69 1.37}} {{B 0 2 1} {A 0 2 2}}
+test layout-12.5 {a clash 0.16 below the pin is found as well} -setup $gap_setup -body {
+    vusa::slice::pin_clash {A {0.4 1.08 0.69 1.365}} {{B 0 2 1} {A 0 2 2}}
 } -result {A B}
+
+test layout-12.6 {a join 0.18 below the pin is clear} -setup $gap_setup -body {
+    vusa::slice::pin_clash {A {0.4 1.10 0.69 1.365}} {{B 0 2 1} {A 0 2 2}}
+} -result {}
 
 # ----------------------------------------------------------------------------
 # Split gates
 # ----------------------------------------------------------------------------
 
-# The gate contacts sit on the pad rows 1.29 and 2.06, each 0.22 from the
-# Activ of its band, so an nMOS finger reaches at most 0.59 (0.48 + 0.59 =
-# 1.07) and a pMOS finger at most 1.02 (3.30 - 1.02 = 2.28)
-test layout-13.1 {split gate fits n 0.59 and p 1.02} -body {
-    vusa::columns::split_fits 0.59 1.02
+# The gate contacts sit on the rows next to the pad row, 1.26 and 2.10,
+# each 0.08 + 0.14 = 0.22 from the Activ of its band. An nMOS finger over
+# 0.51 runs up from 0.48, so it reaches at most 1.04 - 0.48 = 0.56; a pMOS
+# finger over 0.51 runs down from 3.30, so at most 3.30 - 2.32 = 0.98.
+set split_setup {vusa::columns::configure 0.51}
+
+test layout-13.1 {split gate fits n 0.56 and p 0.98} -setup $split_setup -body {
+    vusa::columns::split_fits 0.56 0.98
 } -result 1
 
-test layout-13.2 {split gate refuses n 0.595} -body {
-    vusa::columns::split_fits 0.595 1.02
+test layout-13.2 {split gate refuses n 0.565} -setup $split_setup -body {
+    vusa::columns::split_fits 0.565 0.98
 } -result 0
 
-test layout-13.3 {split gate refuses p 1.025} -body {
-    vusa::columns::split_fits 0.59 1.025
+test layout-13.3 {split gate refuses p 0.985} -setup $split_setup -body {
+    vusa::columns::split_fits 0.56 0.985
 } -result 0
 
 proc split_column {n p} {
+    vusa::columns::configure 0.51
     vusa::draw::reset
     set groups [list [dict create gate B pgate XN n [list XN A $n] p [list X VDD $p]]]
     set columns [vusa::columns::expand vusa_t $groups]
@@ -720,23 +729,36 @@ proc split_column {n p} {
         [lmap shape [on_layer $vusa::draw::shapes poly] {list [lindex $shape 2] [lindex $shape 4] [lindex $shape 5]}]
 }
 
+# Rows of the pads that a plain column offers its gate
 proc pad_rows {n p} {
+    vusa::columns::configure 0.51
     vusa::draw::reset
     set columns [vusa::columns::expand vusa_t [list [dict create gate A n [list Y VSS $n] p [list Y VDD $p]]]]
-    lindex [dict get [vusa::columns::place $columns] pads] 0 2
+    lmap place [lindex [dict get [vusa::columns::place $columns] pads] 0 1] {lindex $place 1}
 }
 
-test layout-13.8 {a plain column at n 0.59 and p 1.02 offers all three pad rows} -body {
-    pad_rows 0.59 1.02
-} -result {1.29 1.675 2.06}
+test layout-13.8 {a plain column at n 0.56 and p 0.98 offers all three pad rows} -body {
+    pad_rows 0.56 0.98
+} -result {1.26 1.68 2.10}
 
-test layout-13.9 {a plain column at n 0.595 and p 1.025 offers the middle row only} -body {
-    pad_rows 0.595 1.025
-} -result 1.675
+test layout-13.9 {a plain column at n 0.565 and p 0.985 offers the middle row only} -body {
+    pad_rows 0.565 0.985
+} -result 1.68
 
-test layout-13.4 {split column: two poly pieces apart, a pad each on its own row} -body {
+test layout-13.10 {a plain column at n 0.565 and p 0.98 loses the row below} -body {
+    pad_rows 0.565 0.98
+} -result {1.68 2.10}
+
+test layout-13.11 {a plain column at n 0.56 and p 0.985 loses the row above} -body {
+    pad_rows 0.56 0.985
+} -result {1.26 1.68}
+
+# The column stands at 0.11 + 0.405 = 0.515. The nMOS gate runs from
+# 0.48 - 0.18 = 0.30 to the top of its pad, 1.26 + 0.15 = 1.41, and the
+# pMOS gate from 2.10 - 0.15 = 1.95 to 3.30 + 0.18 = 3.48.
+test layout-13.4 {split column: two poly pieces apart, a pad each on the row next to its band} -body {
     split_column 0.42 0.60
-} -result {{{B 0.670 1.29} {XN 0.670 2.06}} {{0.300 1.440 B} {1.910 3.480 XN}}}
+} -result {{{B {{0.515 1.26}}} {XN {{0.515 2.10}}}} {{0.300 1.410 B} {1.950 3.480 XN}}}
 
 test layout-13.5 {split column with a finger too wide fails} -body {
     split_column 0.60 0.60

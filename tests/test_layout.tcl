@@ -37,10 +37,25 @@ proc boxes {shapes} {
     lmap shape $shapes {lrange $shape 1 4}
 }
 
+# Shapes of the given layers, failing where there are none to check
+proc needed {shapes layers} {
+    set found [lmap shape $shapes {expr {[lindex $shape 0] in $layers ? $shape : [continue]}}]
+    if {![llength $found]} {
+        error "no $layers shapes to check"
+    }
+    return $found
+}
+
 # Pairs of shapes of different nets nearer than space. Shapes are swept in
-# x and only pairs whose boxes come within 0.3 um are measured.
+# x and only pairs whose boxes come within 0.3 um are measured. A shape
+# without a net would pass as the same net as any other, so it fails.
 proc too_near {shapes layer space} {
-    set sorted [lsort -real -index 1 [on_layer $shapes $layer]]
+    set sorted [lsort -real -index 1 [needed $shapes $layer]]
+    foreach shape $sorted {
+        if {[lindex $shape 5] eq ""} {
+            error "$layer shape without a net: $shape"
+        }
+    }
     set count  [llength $sorted]
     set found  {}
     for {set a 0} {$a < $count} {incr a} {
@@ -55,6 +70,41 @@ proc too_near {shapes layer space} {
         }
     }
     return $found
+}
+
+# Shapes of the given layers that reach below low or above high along x
+# or y
+proc outside {shapes layers axis low high} {
+    set index [dict get {x {1 3} y {2 4}} $axis]
+    lmap shape [needed $shapes $layers] {
+        set a [lindex $shape [lindex $index 0]]
+        set b [lindex $shape [lindex $index 1]]
+        expr {$a < $low - 1e-6 || $b > $high + 1e-6 ? $shape : [continue]}
+    }
+}
+
+# Centres of the gates, poly boxes over ndiff or pdiff, left to right
+proc gate_xs {shapes} {
+    set diffs [boxes [needed $shapes {ndiff pdiff}]]
+    set xs {}
+    foreach poly [boxes [needed $shapes poly]] {
+        foreach diff $diffs {
+            if {[llength [overlap $poly $diff]]} {
+                lappend xs [format %.3f [expr {([lindex $poly 0] + [lindex $poly 2]) / 2.0}]]
+                break
+            }
+        }
+    }
+    if {![llength $xs]} {
+        error "no poly crosses ndiff or pdiff"
+    }
+    return [lsort -real -unique $xs]
+}
+
+# Distances between neighbouring gate centres
+proc gate_steps {shapes} {
+    set xs [gate_xs $shapes]
+    lmap a [lrange $xs 0 end-1] b [lrange $xs 1 end] {format %.3f [expr {$b - $a}]}
 }
 
 # Overlap of two boxes, or {} when they share no area
@@ -154,30 +204,30 @@ proc with_passes {count script} {
     }
 }
 
-# The drive 1 DPL adder, built once on first use. A failed build is kept
-# as well, so that the other adder tests fail at once rather than rebuild.
-proc adder {} {
-    global adder_built
-    if {![info exists adder_built]} {
-        set d [vusa::params::load [file join $::root cells vusa_fa_dpl_1.tcl]]
-        if {[catch {vusa::fa::layout $d} result]} {
-            set adder_built [dict create error $result]
+# A library slice, built once on first use. A failed build is kept as
+# well, so that the other tests of that slice fail at once rather than
+# rebuild.
+proc built {cell} {
+    global root built_slices
+    if {![info exists built_slices($cell)]} {
+        set d [vusa::params::load [file join $root cells $cell.tcl]]
+        if {[catch {vusa::[dict get $d cell]::layout $d} result]} {
+            set built_slices($cell) [dict create error $result]
         } else {
-            set adder_built [dict create \
-                width  [dict get $result width] \
-                pins   [dict get $result pins] \
+            set built_slices($cell) [dict create \
+                result $result \
                 shapes $vusa::draw::shapes \
                 ports  $vusa::draw::ports]
         }
     }
-    if {[dict exists $adder_built error]} {
-        error "adder build failed: [dict get $adder_built error]"
+    if {[dict exists $built_slices($cell) error]} {
+        error "$cell build failed: [dict get $built_slices($cell) error]"
     }
-    return $adder_built
+    return $built_slices($cell)
 }
 
-proc adder_shapes {} {
-    dict get [adder] shapes
+proc slice_shapes {cell} {
+    dict get [built $cell] shapes
 }
 
 # ----------------------------------------------------------------------------
@@ -478,106 +528,212 @@ test layout-6.4 {lone Metal1 box at the left side grows inwards only} -setup {
 } -result {{} 1}
 
 # ----------------------------------------------------------------------------
-# Full adder
+# Checks on drawn shapes
 # ----------------------------------------------------------------------------
 
-test layout-8.1 {adder is 48 sites wide} -body {
-    format %.2f [dict get [adder] width]
-} -result 23.04
+test layout-15.1 {Metal1 of two nets 0.18 apart passes, 0.175 apart is found} -body {
+    set apart [list {m1 0 0 1 0.16 A} {m1 0 0.34 1 0.5 B}]
+    set close [list {m1 0 0 1 0.16 A} {m1 0 0.335 1 0.5 B}]
+    list [too_near $apart m1 0.18] [llength [too_near $close m1 0.18]]
+} -result {{} 1}
 
-test layout-8.2 {adder has its five signal pins} -body {
-    lsort [lmap pin [dict get [adder] pins] {lindex $pin 0}]
-} -result {A B CI CO S}
+test layout-15.2 {Metal1 of one net 0.10 apart is no finding} -body {
+    too_near [list {m1 0 0 1 0.16 A} {m1 0 0.26 1 0.42 A}] m1 0.18
+} -result {}
 
-test layout-8.3 {each pin box is drawn Metal1 of its net} -body {
-    set shapes [adder_shapes]
-    set loose {}
-    foreach pin [dict get [adder] pins] {
-        lassign $pin net box
-        set drawn 0
-        foreach metal [boxes [on_layer $shapes m1 $net]] {
-            if {[contains $metal $box]} {
-                set drawn 1
+test layout-15.3 {corners 0.12 apart both ways are 0.17 apart and found} -body {
+    llength [too_near [list {m1 0 0 1 0.16 A} {m1 1.12 0.28 2 0.44 B}] m1 0.18]
+} -result 1
+
+test layout-15.4 {a long box is measured against one beyond a short box between} -body {
+    set shapes [list {m1 0 0 5 0.16 A} {m1 1 2 1.2 2.16 C} {m1 4 0.30 4.5 0.46 B}]
+    lmap pair [too_near $shapes m1 0.18] {list [lindex $pair 0 5] [lindex $pair 1 5]}
+} -result {{A B}}
+
+test layout-15.5 {spacing check of a layer with no shapes fails} -body {
+    too_near [list {m1 0 0 1 0.16 A}] m2 0.21
+} -returnCodes error -result {no m2 shapes to check}
+
+test layout-15.6 {spacing check of a shape without a net fails} -body {
+    too_near [list {m1 0 0 1 0.16 A} {m1 0 1 1 1.16 {}}] m1 0.18
+} -returnCodes error -result {m1 shape without a net: m1 0 1 1 1.16 {}}
+
+test layout-15.7 {spacing check of a garbled coordinate fails} -body {
+    too_near [list {m1 0 0 1 0.16 A} {m1 0 0.2 1 high B}] m1 0.18
+} -returnCodes error -match glob -result {*}
+
+test layout-15.8 {Metal2 from 0.105 to 3.675 lies inside; from 0.100 or to 3.680 does not, in either order} -body {
+    set inside [list {m2 1 0.105 1.2 3.675 N}]
+    set low    {m2 1 0.100 1.2 1.000 N}
+    set high   {m2 2 1.000 2.2 3.680 P}
+    list [outside $inside m2 y 0.105 3.675] \
+         [outside [list $low $high] m2 y 0.105 3.675] [outside [list $high $low] m2 y 0.105 3.675]
+} -result {{} {{m2 1 0.100 1.2 1.000 N} {m2 2 1.000 2.2 3.680 P}} {{m2 2 1.000 2.2 3.680 P} {m2 1 0.100 1.2 1.000 N}}}
+
+test layout-15.9 {Activ 0.11 inside both sides along x passes, 0.105 does not} -body {
+    set shapes [list {ndiff 0.11 0.5 1 1 {}} {pdiff 1 2.5 1.81 3 {}} {ndiff 1.2 0.5 1.815 1 {}}]
+    outside $shapes {ndiff pdiff} x 0.11 1.81
+} -result {{ndiff 1.2 0.5 1.815 1 {}}}
+
+test layout-15.10 {extent check with no shapes of its layers fails} -body {
+    outside [list {m1 0 0 1 1 A}] m2 y 0.105 3.675
+} -returnCodes error -result {no m2 shapes to check}
+
+test layout-15.11 {extent check along an axis that is neither x nor y fails} -body {
+    outside [list {m2 0 0 1 1 A}] m2 z 0.105 3.675
+} -returnCodes error -match glob -result {*}
+
+test layout-15.12 {a track crossing 0.08 inside in x is found, 0.075 is not} -body {
+    list [crossing {0.40 1.155 0.66 1.365} 0.08 0.05] [crossing {0.405 1.155 0.66 1.365} 0.08 0.05] \
+         [crossing {0.30 1.155 0.56 1.365} 0.08 0.05] [crossing {0.30 1.155 0.555 1.365} 0.08 0.05]
+} -result {{0.48 1.26} {} {0.48 1.26} {}}
+
+test layout-15.13 {a track crossing 0.05 inside in y is found, 0.045 is not} -body {
+    list [crossing {0.33 1.21 0.66 1.40} 0.08 0.05] [crossing {0.33 1.215 0.66 1.40} 0.08 0.05] \
+         [crossing {0.33 1.10 0.66 1.31} 0.08 0.05] [crossing {0.33 1.10 0.66 1.305} 0.08 0.05]
+} -result {{0.48 1.26} {} {0.48 1.26} {}}
+
+test layout-15.14 {track crossing of a garbled box fails} -body {
+    crossing {0.33 low 0.66 1.40} 0.08 0.05
+} -returnCodes error -match glob -result {*}
+
+# Two gates over one diffusion, a third poly box a pad beside it
+set two_gates {
+    {ndiff 0.110 0.480 1.430 1.040 {}}
+    {poly  0.450 0.300 0.580 3.480 A}
+    {poly  0.960 0.300 1.090 3.480 B}
+    {poly  1.385 1.110 1.685 1.410 B}
+}
+
+test layout-15.15 {gate centres and steps of two gates 0.51 apart, a pad not counted} -body {
+    list [gate_xs $two_gates] [gate_steps $two_gates]
+} -result {{0.515 1.025} 0.510}
+
+test layout-15.16 {gate centres do not depend on the order of the shapes} -body {
+    gate_xs [lreverse $two_gates]
+} -result {0.515 1.025}
+
+test layout-15.17 {a gate over both bands counts once} -body {
+    gate_xs [concat $two_gates {{pdiff 0.110 2.460 1.430 3.300 {}}}]
+} -result {0.515 1.025}
+
+test layout-15.18 {gate centres of shapes without poly over diffusion fail} -body {
+    gate_xs [lrange $two_gates 0 0]
+} -returnCodes error -result {no poly shapes to check}
+
+test layout-15.19 {gate centres of poly that crosses no diffusion fail} -body {
+    gate_xs [list {ndiff 0.110 0.480 0.400 1.040 {}} {poly 1.385 1.110 1.685 1.410 B}]
+} -returnCodes error -result {no poly crosses ndiff or pdiff}
+
+# ----------------------------------------------------------------------------
+# Library slices
+# ----------------------------------------------------------------------------
+
+# Mirror adder and latch as the product builds them, with their pins, the
+# directions of their ports and their nMOS gate count
+foreach {tag cell sites pins directions gates} {
+    mirror vusa_fa_mirror_1   18 {A B CI CO S} {A input B input CI input CO output S output VDD inout VSS inout} 14
+    latch  vusa_latch_c2mos_1 15 {CLK D QN}    {CLK input D input QN output VDD inout VSS inout}                7
+} {
+    test layout-8.1.$tag "$cell is $sites sites at the 0.51 pitch" -body {
+        set result [dict get [built $cell] result]
+        list [dict get $result sites] [format %.2f [dict get $result width]] [dict get $result pitch]
+    } -result [list $sites [format %.2f [expr {$sites * 0.48}]] 0.51]
+
+    test layout-8.2.$tag "$cell has its signal pins" -body {
+        lsort [lmap pin [dict get [built $cell] result pins] {lindex $pin 0}]
+    } -result $pins
+
+    test layout-8.3.$tag "$cell: each pin box is drawn Metal1 of its net" -body {
+        set shapes [slice_shapes $cell]
+        set loose {}
+        foreach pin [dict get [built $cell] result pins] {
+            lassign $pin net box
+            set drawn 0
+            foreach metal [boxes [on_layer $shapes m1 $net]] {
+                if {[contains $metal $box]} {
+                    set drawn 1
+                }
+            }
+            if {!$drawn} {
+                lappend loose $pin
             }
         }
-        if {!$drawn} {
-            lappend loose $pin
+        return $loose
+    } -result {}
+
+    test layout-8.4.$tag "$cell: each pin covers a track crossing by 0.08 in x and 0.05 in y" -body {
+        lmap pin [dict get [built $cell] result pins] {
+            expr {[llength [crossing [lindex $pin 1] 0.08 0.05]] ? [continue] : $pin}
         }
-    }
-    return $loose
-} -result {}
+    } -result {}
 
-test layout-8.4 {each pin covers a track crossing by 0.08 in x and 0.05 in y} -body {
-    lmap pin [dict get [adder] pins] {
-        expr {[llength [crossing [lindex $pin 1] 0.08 0.05]] ? [continue] : $pin}
-    }
-} -result {}
+    test layout-8.5.$tag "$cell: pins are ports of the right direction" -body {
+        lsort -stride 2 [concat {*}[lmap port [dict get [built $cell] ports] {
+            list [lindex $port 0] [lindex $port 2]
+        }]]
+    } -result $directions
 
-test layout-8.5 {pins are ports of the right direction} -body {
-    lsort -stride 2 [concat {*}[lmap port [dict get [adder] ports] {
-        list [lindex $port 0] [lindex $port 2]
-    }]]
-} -result {A input B input CI input CO output S output VDD inout VSS inout}
+    test layout-8.6.$tag "$cell: Metal1 of different nets keeps 0.18" -body {
+        too_near [slice_shapes $cell] m1 0.18
+    } -result {}
 
-test layout-8.6 {Metal1 of different nets keeps 0.18} -body {
-    too_near [adder_shapes] m1 0.18
-} -result {}
+    test layout-8.7.$tag "$cell: Metal2 of different nets keeps 0.21" -body {
+        too_near [slice_shapes $cell] m2 0.21
+    } -result {}
 
-test layout-8.7 {Metal2 of different nets keeps 0.21} -body {
-    too_near [adder_shapes] m2 0.21
-} -result {}
+    test layout-8.8.$tag "$cell: no Activ under a rail" -body {
+        outside [slice_shapes $cell] {ndiff pdiff} y 0.22 3.56
+    } -result {}
 
-test layout-8.8 {no Activ under a rail} -body {
-    lmap shape [concat [on_layer [adder_shapes] ndiff] [on_layer [adder_shapes] pdiff]] {
-        lassign $shape - x1 y1 x2 y2
-        expr {$y1 < 0.22 - 1e-6 || $y2 > 3.56 + 1e-6 ? $shape : [continue]}
-    }
-} -result {}
+    test layout-8.9.$tag "$cell: Activ stays 0.11 inside both side edges" -body {
+        set width [dict get [built $cell] result width]
+        outside [slice_shapes $cell] {ndiff pdiff} x 0.11 [expr {$width - 0.11}]
+    } -result {}
 
-test layout-8.9 {Activ stays 0.11 inside both side edges} -body {
-    set width [dict get [adder] width]
-    lmap shape [concat [on_layer [adder_shapes] ndiff] [on_layer [adder_shapes] pdiff]] {
-        lassign $shape - x1 y1 x2 y2
-        expr {$x1 < 0.11 - 1e-6 || $x2 > $width - 0.11 + 1e-6 ? $shape : [continue]}
-    }
-} -result {}
+    # Half the Metal2 spacing stays free at the top and bottom edges, for
+    # the rows above and below
+    test layout-8.12.$tag "$cell: Metal2 stays 0.105 inside the bottom (0) and top (3.78) edges" -body {
+        outside [slice_shapes $cell] m2 y 0.105 [expr {3.78 - 0.105}]
+    } -result {}
 
-test layout-8.10 {gate poly over nMOS Activ starts at or below 0.30} -body {
-    set shapes [adder_shapes]
-    set short {}
-    set gates 0
-    foreach poly [on_layer $shapes poly] {
-        set crosses 0
-        foreach diff [boxes [on_layer $shapes ndiff]] {
-            if {[llength [overlap [lrange $poly 1 4] $diff]]} {
-                set crosses 1
+    test layout-8.10.$tag "$cell: gate poly over nMOS Activ starts at or below 0.30" -body {
+        set shapes [slice_shapes $cell]
+        set short {}
+        set count 0
+        foreach poly [needed $shapes poly] {
+            set crosses 0
+            foreach diff [boxes [needed $shapes ndiff]] {
+                if {[llength [overlap [lrange $poly 1 4] $diff]]} {
+                    set crosses 1
+                }
+            }
+            incr count $crosses
+            if {$crosses && [lindex $poly 2] > 0.30 + 1e-6} {
+                lappend short $poly
             }
         }
-        incr gates $crosses
-        if {$crosses && [lindex $poly 2] > 0.30 + 1e-6} {
-            lappend short $poly
-        }
-    }
-    list $gates $short
-} -result {20 {}}
+        list $count $short
+    } -result [list $gates {}]
 
-test layout-8.11 {every transistor gate lies in its band} -body {
-    set shapes [adder_shapes]
-    set stray {}
-    foreach {layer low high} {ndiff 0.48 1.44 pdiff 2.06 3.30} {
-        foreach poly [boxes [on_layer $shapes poly]] {
-            foreach diff [boxes [on_layer $shapes $layer]] {
-                set gate [overlap $poly $diff]
-                if {![llength $gate]} continue
-                lassign $gate - y1 - y2
-                if {$y1 < $low - 1e-6 || $y2 > $high + 1e-6} {
-                    lappend stray [list $layer {*}$gate]
+    test layout-8.11.$tag "$cell: every transistor gate lies in its band" -body {
+        set shapes [slice_shapes $cell]
+        set stray {}
+        foreach {layer low high} {ndiff 0.48 1.44 pdiff 2.06 3.30} {
+            foreach poly [boxes [needed $shapes poly]] {
+                foreach diff [boxes [needed $shapes $layer]] {
+                    set gate [overlap $poly $diff]
+                    if {![llength $gate]} continue
+                    lassign $gate - y1 - y2
+                    if {$y1 < $low - 1e-6 || $y2 > $high + 1e-6} {
+                        lappend stray [list $layer {*}$gate]
+                    }
                 }
             }
         }
-    }
-    return $stray
-} -result {}
+        return $stray
+    } -result {}
+}
 
 # ----------------------------------------------------------------------------
 # Tap

@@ -983,13 +983,57 @@ test layout-11.5 {a width that is not a number fails} -body {
     vusa::slice::check_width vusa_t wide [keyed w_xor 3]
 } -returnCodes error -match glob -result {*}
 
+# The narrowest candidate order places this dict in 82 sites at 0.51;
+# the written order alone takes 84
 test layout-11.6 {drive 4 at the largest widths is refused in one line, nothing drawn} -setup {
     vusa::draw::reset
 } -body {
     set d [vusa::params::load [file join $root tests cases dicts too_wide vusa_fa_dpl_4.tcl]]
-    set code [catch {vusa::fa::layout $d} message]
-    list $code [llength [split $message \n]] [llength $vusa::draw::shapes] $message
-} -result {1 1 0 {vusa: vusa_fa_dpl_4: slice would be 135 sites (64.80 um), over the 72 sites between two taps; reduce w_andor}}
+    set code [catch {vusa::fa::layout $d} message options]
+    list $code [dict get $options -errorcode] [llength [split $message \n]] [llength $vusa::draw::shapes] $message
+} -result {1 VUSA_WIDE 1 0 {vusa: vusa_fa_dpl_4: slice would be 82 sites (39.36 um), over the 72 sites between two taps; reduce w_andor}}
+
+# Gates that share no net, each a diffusion break (1.02) from the last.
+# The outer gates keep 0.11 + 0.405 = 0.515 to the sides, so n gates take
+# 1.03 + (n - 1) x 1.02: 33 take 33.67 um (71 sites), 34 take 34.69 um
+# (73 sites). A 0.15 finger among 33 takes its contacts a whole pitch out,
+# 0.255 further on each side: 34.18 um, 72 sites.
+proc unshared {count {narrow -1}} {
+    set groups {}
+    for {set k 0} {$k < $count} {incr k} {
+        set width [expr {$k == $narrow ? 0.15 : 0.56}]
+        lappend groups [dict create gate G$k key w_test n [list L$k R$k $width]]
+    }
+    return $groups
+}
+
+proc placed_sites {groups} {
+    vusa::columns::configure 0.51
+    vusa::draw::reset
+    set placed [vusa::columns::place [vusa::columns::expand vusa_t $groups]]
+    vusa::slice::check_width vusa_t [dict get $placed width] {}
+}
+
+test layout-11.7 {33 gates that share no net place in 71 sites at 0.51} -body {
+    placed_sites [unshared 33]
+} -result 71
+
+test layout-11.8 {a 0.15 finger among them places in 72 sites, still legal} -body {
+    placed_sites [unshared 33 16]
+} -result 72
+
+test layout-11.9 {34 such gates are refused by the build with VUSA_WIDE, nothing drawn} -body {
+    set code [catch {vusa::slice::build vusa_t [unshared 34] {}} message options]
+    list $code [dict get $options -errorcode] [llength $vusa::draw::shapes] [llength $vusa::draw::ports] $message
+} -result {1 VUSA_WIDE 0 0 {vusa: vusa_t: slice would be 73 sites (35.04 um), over the 72 sites between two taps; reduce w_test}}
+
+test layout-11.10 {a build without groups fails} -body {
+    vusa::slice::build vusa_t {} {}
+} -returnCodes error -result {vusa: order: no columns}
+
+test layout-11.11 {a build of a group without a gate fails} -body {
+    vusa::slice::build vusa_t {{n {Y VSS 0.56}}} {Y}
+} -returnCodes error -match glob -result {*gate*}
 
 # ----------------------------------------------------------------------------
 

@@ -929,6 +929,119 @@ test layout-13.7 {split column without its pMOS fails} -body {
 } -returnCodes error -result {vusa: vusa_t: split gate B/XN needs one finger of nMOS and one of pMOS}
 
 # ----------------------------------------------------------------------------
+# Gate spacing
+# ----------------------------------------------------------------------------
+
+# Placement of a group list at one pitch, its shapes left drawn
+proc placed {groups {pins {}} {pitch 0.51}} {
+    vusa::columns::configure $pitch
+    vusa::draw::reset
+    return [vusa::columns::place [vusa::columns::expand vusa_t $groups] $pins]
+}
+
+# Poly boxes wider than tall: the bars that join gates of one net
+proc bars {} {
+    lmap shape [on_layer $vusa::draw::shapes poly] {
+        lassign $shape - x1 y1 x2 y2
+        expr {$x2 - $x1 > $y2 - $y1 ? $shape : [continue]}
+    }
+}
+
+# Gate x and the x of its left contact, for one nMOS finger of a width
+proc contact_offset {width} {
+    set placement [placed [list [dict create gate A n [list VSS Y $width]]]]
+    set gate [lindex [dict get $placement xs] 0]
+    set contact [lindex [dict get $placement terminals] 0 2]
+    format %.3f [expr {$gate - $contact}]
+}
+
+set inverters {
+    {gate A n {VSS Y 0.56} p {VDD Y 0.84}}
+    {gate B n {Y VSS 0.56} p {Y VDD 0.84}}
+}
+
+# Contacts stand half a pitch from their gates, so two gates around one
+# contact are a pitch apart
+test layout-16.1 {gates sharing a contact stand 0.51 apart, the contact halfway} -body {
+    set placement [placed $inverters {A B Y}]
+    set shared [lsearch -inline -index 0 [dict get $placement terminals] Y]
+    list [gate_steps $vusa::draw::shapes] [lindex $shared 2]
+} -result {0.510 0.770}
+
+test layout-16.2 {gates in series with no contact between stand 0.51 apart} -body {
+    set groups {{gate A n {Y N1 0.56}} {gate B n {N1 VSS 0.56}}}
+    set placement [placed $groups {A B Y}]
+    list [gate_steps $vusa::draw::shapes] [vusa::columns::inner_nets [vusa::columns::expand vusa_t $groups] {A B Y}]
+} -result {0.510 N1}
+
+# Each side reaches 0.255 + 0.08 + 0.07 = 0.405 past its gate, and the two
+# keep 0.21 of Activ space: 1.02, four half pitches
+test layout-16.3 {gates across a diffusion break stand 1.02 apart, their Activ 0.21} -body {
+    placed {{gate A n {VSS Y 0.56}} {gate B n {Z VSS 0.56}}}
+    list [gate_steps $vusa::draw::shapes] [lmap box [boxes [on_layer $vusa::draw::shapes ndiff]] {list [lindex $box 0] [lindex $box 2]}]
+} -result {1.020 {{0.110 0.920} {1.130 1.940}}}
+
+test layout-16.4 {across a break at 0.61: 0.455 + 0.21 + 0.455 = 1.12 rounds up to four half pitches, 1.22} -body {
+    placed {{gate A n {VSS Y 0.56}} {gate B n {Z VSS 0.56}}} {} 0.61
+    gate_steps $vusa::draw::shapes
+} -result 1.220
+
+test layout-16.5 {fingers of 0.30 sharing a contact stand 0.51 apart, of 0.295 two pitches} -body {
+    set steps {}
+    foreach width {0.30 0.295} {
+        placed [list [dict create gate A n [list VSS Y $width]] [dict create gate B n [list Y VSS $width]]] {A B Y}
+        lappend steps [gate_steps $vusa::draw::shapes]
+    }
+    return $steps
+} -result {0.510 1.020}
+
+test layout-16.6 {fingers of 0.15 in series stand 0.51 apart, taking no contact between} -body {
+    placed {{gate A n {Y N1 0.15}} {gate B n {N1 VSS 0.15}}} {A B Y}
+    gate_steps $vusa::draw::shapes
+} -result 0.510
+
+test layout-16.7 {a 0.30 finger takes its contact half a pitch out, a 0.295 finger a whole pitch} -body {
+    list [contact_offset 0.30] [contact_offset 0.295]
+} -result {0.255 0.510}
+
+# A dogbone's Activ keeps Gat.d beside the gate: 0.065 + 0.07 + 0.08 +
+# 0.07 = 0.285 from the gate centre to the contact
+test layout-16.8 {a dogbone fits half of a 0.57 pitch, not of 0.56 or 0.51} -body {
+    set fits {}
+    foreach pitch {0.51 0.56 0.57} {
+        vusa::columns::configure $pitch
+        lappend fits [vusa::columns::dogbone_ok]
+    }
+    return $fits
+} -cleanup {
+    vusa::columns::configure 0.51
+} -result {0 0 1}
+
+test layout-16.9 {a neighbouring pair of one gate net: one poly bar on the pad row, one pad entry} -body {
+    set placement [placed [lmap group $inverters {dict replace $group gate A}] {A Y}]
+    set pads [dict get $placement pads]
+    list [lmap pad $pads {lindex $pad 0}] [llength [lindex $pads 0 1]] [bars]
+} -result {A 6 {{poly 0.515 1.615 1.025 1.745 A}}}
+
+test layout-16.10 {neighbours of two gate nets: no bar, a pad entry each} -body {
+    set placement [placed $inverters {A B Y}]
+    list [lmap pad [dict get $placement pads] {lindex $pad 0}] [bars]
+} -result {{A B} {}}
+
+test layout-16.11 {one gate net broken by another: no bar, three pad entries} -body {
+    set placement [placed [concat $inverters [lrange $inverters 0 0]] {A B Y}]
+    list [lmap pad [dict get $placement pads] {lindex $pad 0}] [bars]
+} -result {{A B A} {}}
+
+test layout-16.12 {a finger width that is not a number fails} -body {
+    placed {{gate A n {VSS Y narrow}}}
+} -returnCodes error -match glob -result {vusa: vusa_t: *narrow*}
+
+test layout-16.13 {placing no columns fails} -body {
+    vusa::columns::place {}
+} -returnCodes error -match glob -result {*}
+
+# ----------------------------------------------------------------------------
 # Contacts left off
 # ----------------------------------------------------------------------------
 

@@ -1042,6 +1042,149 @@ test layout-16.13 {placing no columns fails} -body {
 } -returnCodes error -match glob -result {*}
 
 # ----------------------------------------------------------------------------
+# Three-gate stack in Magic
+# ----------------------------------------------------------------------------
+
+set nand3 [file join $cases nand3.tcl]
+
+# Scratch folder for Magic's run, removed at the end of the file
+set fh [file tempfile scratch vusa-layout]
+close $fh
+file delete $scratch
+file mkdir $scratch
+
+# Name, groups and pins of a case file
+proc read_case {path} {
+    source $path
+    return [list $name $groups $pins]
+}
+
+# Magic run of tests/drc_slice.tcl on a case, giving exit code and output
+proc magic_drc {case} {
+    global env root scratch
+    set magic [auto_execok magic]
+    if {$magic eq ""} {
+        error "magic is not on the PATH"
+    }
+    set rcfile [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+    if {![file exists $rcfile]} {
+        error "no Magic rc file at $rcfile"
+    }
+    set env(VUSA_CASE) $case
+    set here [pwd]
+    cd $scratch
+    try {
+        set code [catch {exec {*}$magic -dnull -noconsole -rcfile $rcfile \
+            [file join $root tests drc_slice.tcl] </dev/null 2>@1} output]
+    } finally {
+        cd $here
+        unset env(VUSA_CASE)
+    }
+    return [list $code $output]
+}
+
+# Width, pitch and rule names of the run's "drc_slice:" lines. Each rule
+# group names its rules in the parentheses that end its text. A run that
+# failed, a line of the driver's that does not parse, or a missing or
+# disagreeing group count fails.
+proc drc_report {output} {
+    set report [dict create rules {}]
+    set whys 0
+    foreach line [split $output \n] {
+        if {![string match drc_slice:* $line]} continue
+        if {[regexp {^drc_slice: failed (.*)$} $line -> message]} {
+            error "drc_slice run failed: $message"
+        } elseif {[regexp {^drc_slice: width ([0-9.]+) pitch ([0-9.]+)$} $line -> width pitch]} {
+            dict set report width $width
+            dict set report pitch $pitch
+        } elseif {[regexp {^drc_slice: why \d+ (.*)$} $line -> why]} {
+            if {![regexp {\(([^()]+)\)\s*$} $why -> names]} {
+                error "drc_slice rule group without a rule name: $why"
+            }
+            foreach rule [split $names ,] {
+                dict lappend report rules [string trim $rule]
+            }
+            incr whys
+        } elseif {[regexp {^drc_slice: groups (\d+)$} $line -> groups] && ![dict exists $report groups]} {
+            dict set report groups $groups
+        } else {
+            error "drc_slice line not understood: $line"
+        }
+    }
+    if {![dict exists $report groups] || ![dict exists $report pitch]} {
+        error "drc_slice output without its width or group count"
+    }
+    if {[dict get $report groups] != $whys} {
+        error "drc_slice counted [dict get $report groups] rule groups but listed $whys"
+    }
+    dict set report rules [lsort -unique [dict get $report rules]]
+    return $report
+}
+
+# Rules other than the two that a lone slice without taps always breaks
+proc extra_rules {report} {
+    lmap rule [dict get $report rules] {expr {$rule in {LU.a LU.b} ? [continue] : $rule}}
+}
+
+set lu_lines {
+drc_slice: width 2.40 pitch 0.51
+drc_slice: why 4 P-diff distance to N-tap must be < 20.0um (LU.a)
+drc_slice: why 4 N-diff distance to P-tap must be < 20.0um (LU.b)
+}
+set m1_line {drc_slice: why 1 Metal1 spacing < 0.18um (M1.b)}
+
+test layout-17.1 {report of LU.a and LU.b alone has no other rule} -body {
+    set report [drc_report "$lu_lines\ndrc_slice: groups 2"]
+    list [dict get $report rules] [extra_rules $report] [dict get $report pitch]
+} -result {{LU.a LU.b} {} 0.51}
+
+test layout-17.2 {a third rule is found, listed first or last} -body {
+    list [extra_rules [drc_report "$m1_line\n$lu_lines\ndrc_slice: groups 3"]] \
+         [extra_rules [drc_report "$lu_lines\n$m1_line\ndrc_slice: groups 3"]]
+} -result {M1.b M1.b}
+
+test layout-17.3 {a group naming two rules gives both} -body {
+    set line {drc_slice: why 1 Extension of tie beyond diffusion contact < 6.0um (LU.c, LU.c1)}
+    extra_rules [drc_report "$lu_lines\n$line\ndrc_slice: groups 3"]
+} -result {LU.c LU.c1}
+
+test layout-17.4 {report without its group count fails} -body {
+    drc_report $lu_lines
+} -returnCodes error -result {drc_slice output without its width or group count}
+
+test layout-17.5 {report whose group count disagrees with its groups fails} -body {
+    drc_report "$lu_lines\ndrc_slice: groups 3"
+} -returnCodes error -result {drc_slice counted 3 rule groups but listed 2}
+
+test layout-17.6 {report with a garbled line of the driver fails} -body {
+    drc_report "$lu_lines\ndrc_slice: gropus 2\ndrc_slice: groups 2"
+} -returnCodes error -result {drc_slice line not understood: drc_slice: gropus 2}
+
+test layout-17.7 {report of a failed run fails with its message} -body {
+    drc_report "drc_slice: failed vusa: route: net A has no free start"
+} -returnCodes error -result {drc_slice run failed: vusa: route: net A has no free start}
+
+test layout-17.8 {rule group without a rule name fails} -body {
+    drc_report "$lu_lines\ndrc_slice: why 1 Metal1 spacing < 0.18um\ndrc_slice: groups 3"
+} -returnCodes error -result {drc_slice rule group without a rule name: Metal1 spacing < 0.18um}
+
+test layout-17.9 {output without any driver line fails} -body {
+    drc_report "couldn't execute \"magic\": no such file or directory"
+} -returnCodes error -result {drc_slice output without its width or group count}
+
+test layout-17.10 {three-gate stack built, painted and checked in Magic breaks no rule but LU.a and LU.b} -body {
+    lassign [magic_drc $nand3] code output
+    set report [drc_report $output]
+    list $code [dict get $report pitch] [extra_rules $report]
+} -result {0 0.51 {}}
+
+test layout-17.11 {three-gate stack: gates 0.51 apart, all at the 0.51 pitch} -body {
+    lassign [read_case $nand3] name groups pins
+    set result [vusa::slice::build $name $groups $pins]
+    list [dict get $result pitch] [dict get $result transistors] [gate_steps $vusa::draw::shapes]
+} -result {0.51 6 {0.510 0.510}}
+
+# ----------------------------------------------------------------------------
 # Contacts left off
 # ----------------------------------------------------------------------------
 
@@ -1150,4 +1293,5 @@ test layout-11.11 {a build of a group without a gate fails} -body {
 
 # ----------------------------------------------------------------------------
 
+file delete -force $scratch
 cleanupTests

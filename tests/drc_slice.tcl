@@ -1,0 +1,46 @@
+# ----------------------------------------------------------------------------
+# drc_slice.tcl   Magic batch run painting one case slice for DRC
+# ----------------------------------------------------------------------------
+
+# The case file named by VUSA_CASE sets name, groups and pins. Every line
+# for the test starts "drc_slice:". Magic's quit always exits 0, so a
+# failed run leaves by Tcl's exit.
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+foreach file {params.tcl draw.tcl columns.tcl order.tcl route.tcl slice.tcl} {
+    source [file join $root tcl $file]
+}
+
+proc drc_slice {case} {
+    source $case
+    set result [vusa::slice::build $name $groups $pins]
+    set width  [dict get $result width]
+    puts "drc_slice: width [format %.2f $width] pitch [dict get $result pitch]"
+
+    # Fresh cell, painted and bounded as the product's cells are
+    drc off
+    load $name -silent
+    select top cell
+    erase *
+    vusa::draw::paint
+    box 0um 0um ${width}um [vusa::template::get height]um
+    property FIXED_BBOX [box values]
+
+    # Full rule check
+    drc style drc(full)
+    drc on
+    select top cell
+    drc check
+    drc catchup
+    set errors [drc listall why]
+    foreach {why boxes} $errors {
+        puts "drc_slice: why [llength $boxes] $why"
+    }
+    puts "drc_slice: groups [expr {[llength $errors] / 2}]"
+}
+
+if {[catch {drc_slice $env(VUSA_CASE)} message]} {
+    puts "drc_slice: failed $message"
+    exit 1
+}
+quit -noprompt

@@ -2,15 +2,12 @@
 # drc_slice.tcl   Magic batch run painting one case slice for DRC
 # ----------------------------------------------------------------------------
 
-# The case file named by VUSA_CASE sets name, groups and pins. Every line
-# for the test starts "drc_slice:". Magic's quit always exits 0, so a
-# failed run leaves by Tcl's exit.
-
 set root [file dirname [file dirname [file normalize [info script]]]]
 foreach file {params.tcl draw.tcl columns.tcl order.tcl route.tcl slice.tcl} {
     source [file join $root tcl $file]
 }
 
+# The case file sets name, groups and pins
 proc drc_slice {case} {
     source $case
     set result [vusa::slice::build $name $groups $pins]
@@ -39,6 +36,7 @@ proc drc_slice {case} {
     puts "drc_slice: groups [expr {[llength $errors] / 2}]"
 }
 
+# Magic's quit always exits 0, so a failed run leaves by Tcl's exit
 if {[catch {drc_slice $env(VUSA_CASE)} message]} {
     puts "drc_slice: failed $message"
     exit 1

@@ -96,10 +96,14 @@ limits are listed below.
    * - Activ side margin
      - at least 0.11 um inside both side edges
 
-An nMOS channel starts at the bottom of its band and a pMOS channel ends at
-the top of its band, as the NFET and PFET gates of the kit's cells do. A
-transistor wider than one finger is drawn as equal fingers, and the
-schematic carries the total width of the parallel fingers.
+An nMOS channel stands as low in its band, and a pMOS channel as high, as
+it can while a contact on its band's contact row (Section 6.2) still fits
+inside it. A channel of 0.51 um or more therefore starts at the bottom of
+the nMOS band or ends at the top of the pMOS band, as the NFET and PFET
+gates of the kit's cells do. A finger under 0.30 um has no room for a
+contact and is centred on the contact row. A transistor wider than one
+finger is drawn as equal fingers, and the schematic carries the total
+width of the parallel fingers.
 
 No Activ of a slice lies under its rails. The kit's cells carry a ptap strip
 under VSS and an ntap strip under VDD, and the gate bands keep the distances
@@ -204,7 +208,9 @@ A column holds one gate net with an optional nMOS below and an optional
 pMOS above it. Each transistor is given by the nets on its left and right
 diffusion and by its total width. A transistor wider than one finger
 becomes equal fingers in neighbouring columns, with source and drain
-alternating. Columns are placed from left to right with the spacings below.
+alternating. The order of the columns is chosen by the order search
+(Section 6.2), and the columns are placed from left to right at one gate
+pitch, taken in turn from the list below until the slice routes.
 
 .. list-table::
    :header-rows: 1
@@ -212,38 +218,72 @@ alternating. Columns are placed from left to right with the spacings below.
 
    * - Item
      - Value
-   * - First gate centre
-     - x = 0.67 um (Activ margin plus 0.56 um)
-   * - Gate centre to end of its Activ
-     - 0.56 um
+   * - Gate pitches tried, in order
+     - 0.51, 0.61, 0.71 and 0.82 um
    * - Gate pitch where two transistors share a contact
-     - 0.82 um
+     - one pitch
+   * - Gate pitch of two gates in series, no contact between
+     - one pitch
    * - Gate pitch across a diffusion break
-     - 1.64 um (Act.b needs 1.33 um)
+     - the least multiple of half a pitch that keeps Act.b beyond both
+       contacts (1.02 um at 0.51 um)
+   * - Contact centre to gate centre
+     - half a pitch (0.255 um at 0.51 um)
    * - Poly below the nMOS band and above the pMOS band
      - 0.18 um (to y = 0.30 and 3.48 um)
    * - Slice width
      - last Activ end plus 0.11 um, rounded up to whole sites
 
+The first entry is the kit's own pitch: sg13g2_nand2_1 places two gates
+that share a contact 0.51 um apart, and sg13g2_nand4_1 its series gates.
 Two neighbouring gates share a contact when the diffusion nets that face
 each other agree on both the nMOS and the pMOS side. Otherwise a diffusion
-break separates them.
+break separates them. A node met by two series gates and nothing else gets
+no contact.
+
+At 0.51 um a contact half a pitch from a gate leaves no room for Activ
+beside the gate (Gat.d), so a contact must lie inside the channel's own
+Activ. A finger under 0.30 um cannot hold one, and its contact stands a
+whole pitch from the gate on a dogbone of Activ. From 0.61 um on, a
+dogbone of Activ 0.30 um wide may reach any contact row of the band.
+
+Neighbouring gates of one net are joined by one poly bar along the pad row
+and take one gate contact anywhere on that bar, as the kit's cells join
+theirs. The extracted netlist keeps the bar, and its resistance is part of
+the extraction.
 
 A column can also hold an nMOS and a pMOS on different gate nets (a split
 gate), such as a pass transistor with a restoring pMOS above it. Its poly
-is cut between the bands, and each gate takes its contact on the outer pad
-row next to its own band (y = 1.29 um for the nMOS, 2.06 um for the pMOS).
-Both transistors must fit in one finger within the limits of those rows
-(Section 6.2), and the generator refuses a split column that does not.
+is cut between the bands, and each gate takes its contact on the row next
+to the pad row on its own side (y = 1.26 um for the nMOS, 2.10 um for the
+pMOS). The fingers of the column and of its neighbours must leave Cnt.e to
+those contacts, and an order that places wider fingers beside a split gate
+is passed over.
 
-6.2 Routing Lattice
+6.2 Column Order
+~~~~~~~~~~~~~~~~
+
+The order of the columns is not written by the slice type. A search scores
+2000 orders from a fixed seed without routing them and keeps the best two.
+An order is scored, most important first, by its width in pitches (shared
+diffusion on both bands), by the most signal nets over one cut between
+neighbouring columns, by those nets summed over all cuts, and by the count
+of gate contacts, a run of gates of one net counting once. The order
+written in the layout procedure is scored too. The best order is routed
+first and the next best after it, so the same dict always gives the same
+layout. The width that the score reads does not know the whole-pitch
+contact of fingers under 0.30 um, so for the latch it reads two to four
+pitches less than the placement.
+
+6.3 Routing Lattice
 ~~~~~~~~~~~~~~~~~~~
 
-Contacts and wires lie on a routing lattice of 0.41 um in x and 0.385 um in
-y. Its first column is at x = 0.26 um and its last stands at least 0.26 um
-inside the right side, and gate centres and contact centres fall on
-lattice columns. Its eight rows start at y = 0.52 um and are used as
-listed below.
+Contacts and wires lie on a routing lattice whose columns stand half a
+pitch apart, from x = 0.26 um, with the last at least as far inside the
+right side. Gate and contact centres fall on lattice columns. Its eight
+rows are listed below. The six inner rows lie on the block's Metal1 tracks
+(y = 0.42 k), and the two outer rows stand 0.22 um from the rails, the
+spacing that M1.e asks beside a wide rail.
 
 .. list-table::
    :header-rows: 1
@@ -254,99 +294,104 @@ listed below.
      - Use
    * - 0
      - 0.52
-     - nMOS contacts, VSS contacts
+     - routing, nMOS contacts on a dogbone from 0.61 um
    * - 1
-     - 0.905
-     - nMOS contacts
+     - 0.84
+     - nMOS contact row, VSS contacts
    * - 2
-     - 1.29
-     - nMOS contacts, gate contacts where the nMOS finger is at most
-       0.59 um
+     - 1.26
+     - routing, split-gate and gate contacts where the fingers leave room,
+       nMOS contacts on a dogbone from 0.74 um
    * - 3
-     - 1.675
+     - 1.68
      - gate contacts, always available
    * - 4
-     - 2.06
-     - routing, gate contacts where the pMOS finger is at most 1.02 um
+     - 2.10
+     - routing, split-gate and gate contacts where the fingers leave room
    * - 5
-     - 2.445
-     - pMOS contacts
+     - 2.52
+     - routing, pMOS contacts inside a finger of 0.93 um or more, or on a
+       dogbone from 0.61 um
    * - 6
-     - 2.83
-     - pMOS contacts
+     - 2.94
+     - pMOS contact row, VDD contacts
    * - 7
-     - 3.215
-     - pMOS contacts, VDD contacts
+     - 3.26
+     - routing, pMOS contacts on a dogbone from 0.61 um
 
-The finger limits on rows 2 and 4 keep the gate contact clear of the Activ
-beside it (Cnt.e).
+A dogbone keeps nMOS Activ between y = 0.36 and 1.44 um and pMOS Activ
+between 2.06 and 3.42 um, which holds pSD.d and Act.b to the tap strips of
+a kit neighbour and NW.c to the well edge. Rows 2 and 4 take a gate
+contact where the nMOS fingers of its column and of both neighbours end at
+or below 1.04 um, or the pMOS fingers start at or above 2.32 um (Cnt.e).
 
-6.3 Contacts
+6.4 Contacts
 ~~~~~~~~~~~~
 
-Each source or drain region receives one diffusion contact, except a node
-that no other terminal of the slice shares, such as the node between two
-gates of a series stack. Its diffusion alone joins it, and a contact would
-only take rows that other nets need. The router chooses the row of a
-contact among the three rows of the band, and a dogbone of Activ,
-0.30 um wide, reaches from the channel to the contact. Supply contacts are
-fixed on the outer rows (VSS on 0.52 um, VDD on 3.215 um) and strapped to
-their rail with 0.16 um of Metal1. The router also chooses the row of each
-gate contact among the rows that its column offers (Section 6.2).
+Each source or drain region receives one diffusion contact, except the
+node inside a series stack. The router chooses the row of a contact among
+the rows that its region offers, and the row of each gate contact among
+those of its column. Supply contacts are fixed on the contact rows (VSS on
+0.84 um, VDD on 2.94 um) and strapped to their rail with 0.16 um of
+Metal1. Contacts and gate contacts carry their Metal1 endcaps along y.
 
-6.4 Routing
+6.5 Routing
 ~~~~~~~~~~~
 
-The router uses Metal1 and Metal2 only, on the lattice, and leaves Metal3 and
-above free. It works by rip-up and reroute with negotiated congestion. Nets
-with the most terminals are routed first. Each net grows a tree from one
-terminal towards whichever remaining terminal is cheapest to reach. A net
-may take a node that conflicts with another net, but that net is then torn
-up and queued again, and the node costs more on each later pass until no
-conflict remains. The build stops with an error naming the nets still in
-conflict after 80 reroutes per net on average.
+The router uses Metal1 and Metal2 only, on the lattice, and leaves Metal3
+and above free. It routes by negotiated congestion. In each pass every net
+is routed again on its cheapest path, each net growing a tree from one
+terminal towards whichever remaining terminal is cheapest to reach. A node
+that another net holds costs more in each pass, by a factor that rises
+1.6 times a pass, and a node still shared after a pass keeps a higher
+price for good. Each pass starts one net further down the list. A slice
+routes when no node is shared. A placement still sharing more than 30
+nodes after 6 passes is given up, and one still sharing any after 40
+passes is not routed; at the last pitch of the list every placement runs
+60 passes and the price rises 1.3 times a pass.
 
 A lattice step along x costs 1.0 on Metal1 and 1.6 on Metal2, and a step
-along y costs 1.2 on Metal1 and 1.0 on Metal2, which makes Metal1 run mostly
-horizontal and Metal2 mostly vertical. A via costs 1.0. Metal1 on a node
-where another net can place a contact costs more, to avoid shutting that
-contact out of its rows, and no via lands on a terminal.
+along y costs 1.2 on Metal1 and 1.0 on Metal2. A via costs 1.0. Metal1 on
+a node where another net can place a contact costs more. A via on a
+contact or gate contact takes a Metal1 landing of 0.29 x 0.32 um, which
+meets M1.d on its own. Which uses of neighbouring nodes conflict is worked
+out from the boxes of each use and the spacing rules.
 
-Each pin is a Metal1 via landing (0.29 x 0.21 um) on a lattice node of rows
-1 to 6 that lies within 0.05 um in x and 0.04 um in y of a Metal2 track
-crossing and at least 0.3 um inside the side edges.
+Each pin is a Metal1 box on a lattice node of rows 1 to 6, reaching in x
+to the Metal2 track crossing nearest that node, so that it covers the
+crossing by 0.145 um on both sides. Pins stand at least 0.3 um inside the
+side edges. Slice Metal2 stays between y = 0.375 and 3.405 um, at least
+0.105 um inside the top and bottom edges, so that no Metal2 lies over a
+rail, where the row flipped about that rail would lay its copy.
 
-6.5 Parts
+The build log gives, for each slice, its width in sites, its transistor
+count, the pitch reached, its Metal2 area, the orders scored, the net
+routings and the placements that did not route.
+
+6.6 Parts
 ~~~~~~~~~
 
 A slice can be built from parts placed side by side, such as the two halves
-of the full adder. Neighbouring parts stand 2.46 um apart from gate to
-gate, which leaves three empty lattice columns between their outer
+of the full adder. Neighbouring parts stand three pitches apart from gate
+to gate, which leaves three empty lattice columns between their outer
 contacts, and these form the gap between them. The router keeps each net of
 a part within that part. A net used by two neighbouring parts crosses the
-gap on a Metal1 row of its own. Pin nets take the rows 1.29, 1.675 and
-2.06 um first, which lie within 0.04 um of a Metal1 track, and each pin is
-a Metal1 box on the crossing wire over the track crossing nearest the middle
-of the gap, large enough for a via. A pin box reaches up to 0.145 um past
-its row towards the track, which is too near a join of another net on the
-neighbouring row (M1.b), so such an assignment is refused. The order of the
-crossing rows is taken from a fixed list of orders, the next being tried
-when the router does not finish or a pin comes too near a join, because a
-crowded slice can route with one order and not with another. At most eight
-nets can cross one gap.
+gap on a Metal1 row of its own, pin nets first, and each pin is a Metal1
+box on the crossing wire over the track crossing nearest the middle of the
+gap. The order of the crossing rows is taken from a fixed list of five
+orders, the next being tried when the router does not finish.
 
-6.6 Area and Spacing Fills
+6.7 Area and Spacing Fills
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-A piece of Metal1 under the minimum area that cannot grow makes its lattice
-nodes dearer, and the slice is routed again, up to five more times. After
-routing, two vias of one net in neighbouring rows of one column are joined
-into one via area, which Magic writes as a legal cut array (V1.b). Gaps
-between two shapes of the same net that are narrower than the layer's
+After routing, two vias of one net in neighbouring rows of one column are
+joined into one via area, which Magic writes as a legal cut array (V1.b).
+Gaps between two shapes of the same net that are narrower than the layer's
 spacing are filled, and pieces under the minimum area are grown by a strip
 that keeps the spacing to other nets and half the spacing to both sides of
-the slice. A piece that cannot be grown
-stops the build with an error. The rule values that the drawing code uses
+the slice. A gap or piece that cannot be closed makes the lattice nodes
+there dearer, and the slice is routed again, at most four times in all.
+The rule values that the drawing code uses
 are listed below.
 
 .. list-table::

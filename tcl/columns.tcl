@@ -378,7 +378,7 @@ proc vusa::columns::split_gate {columns index x} {
 
     lassign [widest $columns $index] nwidth pwidth
     if {![split_fits $nwidth $pwidth]} {
-        return -code error "vusa: split gate [dict get $column gate]/[dict get $column pgate]:\
+        return -code error -errorcode VUSA_PLACE "vusa: split gate [dict get $column gate]/[dict get $column pgate]:\
             fingers too wide for the pad rows $ny and $py"
     }
 

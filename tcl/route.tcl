@@ -133,7 +133,7 @@ proc vusa::route::via_boxes {x y} {
 proc vusa::route::terminal_via_boxes {x y} {
     set boxes [via_boxes $x $y]
     set e [expr {[vusa::draw::r via] / 2.0 + [vusa::draw::r via_endcap]}]
-    set tall [expr {[vusa::draw::r m1_area] / (2.0 * $e) / 2.0 + 0.005}]
+    set tall [expr {ceil([vusa::draw::r m1_area] / (2.0 * $e) / 2.0 / 0.005 - 1e-6) * 0.005}]
     lset boxes 3 [list [expr {$x - $e}] [expr {$y - $tall}] [expr {$x + $e}] [expr {$y + $tall}]]
     return $boxes
 }
@@ -667,7 +667,11 @@ proc vusa::route::all {nets bounds_given {checkpoint 1}} {
         set growth $press_growth_last
         set passes [vusa::template::get last_passes]
     }
+    if {![string is integer -strict $passes] || $passes < 1} {
+        return -code error "vusa: route: pass count $passes is not a positive whole number"
+    }
     set names [dict keys $nets]
+    set shared {}
     for {set pass 1} {$pass <= $passes} {incr pass} {
         # Each pass starts one net further on, so that no net always
         # takes the contested nodes first

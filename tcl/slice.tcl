@@ -713,7 +713,15 @@ proc vusa::slice::build {name groups pins} {
         foreach order $orders {
             vusa::draw::reset
             set vusa::route::count 0
-            set placement [vusa::columns::place $order $pins]
+            # An order that puts wide fingers beside a split gate has no
+            # room for its pads and is passed over
+            if {[catch {vusa::columns::place $order $pins} placement options]} {
+                if {[dict get $options -errorcode] ne "VUSA_PLACE"} {
+                    return -options $options $placement
+                }
+                lappend tried [list $pitch $placement]
+                continue
+            }
             set width [dict get $placement width]
             if {$least eq "" || $width < [lindex $least 0]} {
                 set least [list $width $order]

@@ -182,25 +182,28 @@ proc pad {i j} {
     return [list [list [list m1 $i $j] m1]]
 }
 
-# A row-long net H across a column-bound net V on three track rows. V has
-# no room to step aside, and its terminal vias come within 0.18 of H's
-# Metal1, so the two share until H hops over V on Metal2.
+# A row-long net H across a column-bound net V on three track rows. V is
+# routed first, straight up through H's row on Metal1, so the two share
+# after the first pass, and in the second H hops over V on Metal2.
 proc strip_problem {} {
     lattice 12 {0.84 1.26 1.68}
     set nets [dict create \
-        H [list [pad 0 1] [pad 11 1]] \
-        V [list [pad 5 0] [pad 5 2]]]
+        V [list [pad 5 0] [pad 5 2]] \
+        H [list [pad 0 1] [pad 11 1]]]
     vusa::route::all $nets {V {5 5}}
 }
 
 # Runs a script with the router's pass count set, and restores it
 proc with_passes {count script} {
     set saved [vusa::template::get route_passes]
+    set saved_last [vusa::template::get last_passes]
     dict set vusa::template::t route_passes $count
+    dict set vusa::template::t last_passes $count
     try {
         uplevel 1 $script
     } finally {
         dict set vusa::template::t route_passes $saved
+        dict set vusa::template::t last_passes $saved_last
     }
 }
 
@@ -350,9 +353,10 @@ test layout-4.9 {vias one track over: Metal2 landings 0.42 - 0.29 = 0.13 < 0.21,
 
 # The terminal via's Metal1 landing is 0.29 wide and 2 x (0.09 / 0.29 / 2
 # + 0.005) = 0.3203 tall, the table working from the unsnapped height
-test layout-4.10 {terminal via under Metal1 one track over: 0.42 - 0.1602 - 0.08 = 0.1798 < 0.18, conflict; two tracks over, none} -setup $table_setup -body {
-    list [use_gap vt 2 m1 0 3 m1] [conflicts vt 2 m1 0 3] [conflicts m1 3 vt 0 2] [conflicts vt 2 m1 0 4]
-} -result {0.1798 1 1 0}
+test layout-4.10 {terminal via under Metal1 one track over: 0.42 - 0.16 - 0.08 = 0.18, no conflict; a via landing one track over: 0.42 - 0.16 - 0.105 = 0.155, conflict} -setup $table_setup -body {
+    list [use_gap vt 2 m1 0 3 m1] [conflicts vt 2 m1 0 3] [conflicts m1 3 vt 0 2] \
+        [use_gap vt 2 v1 0 3 m1] [conflicts vt 2 v1 0 3] [conflicts v1 3 vt 0 2]
+} -result {0.1800 0 0 0.1550 1 1}
 
 test layout-4.11 {contacts along y one track over: 0.42 - 2 x 0.13 = 0.16 < 0.18, conflict; against a wire: 0.42 - 0.13 - 0.08 = 0.21, none} -setup $table_setup -body {
     list [use_gap cv 2 cv 0 3 m1] [conflicts cv 2 cv 0 3] [use_gap cv 2 m1 0 3 m1] [conflicts cv 2 m1 0 3]
@@ -776,10 +780,10 @@ test layout-10.3 {adder the router cannot finish fails without a width} -setup {
     judge layout-10.3 $got {1 0 1 {nets still shared after 1 of 1 passes}}
 } -result {1 0 1 {nets still shared after 1 of 1 passes}}
 
-test layout-10.7 {strip problem is still shared after 7 passes and routes in 8} -body {
-    set code7 [catch {with_passes 7 strip_problem} message7]
-    set code8 [catch {with_passes 8 strip_problem} message8]
-    list $code7 [string match {vusa: route: nets still shared after * of 7 passes: H V} $message7] $code8
+test layout-10.7 {strip problem is still shared after 1 pass and routes in 2} -body {
+    set code1 [catch {with_passes 1 strip_problem} message1]
+    set code2 [catch {with_passes 2 strip_problem} message2]
+    list $code1 [string match {vusa: route: nets still shared after 1 of 1 passes: H V} $message1] $code2
 } -result {1 1 0}
 
 test layout-10.8 {router given no passes fails with its own message} -body {

@@ -11,6 +11,10 @@ foreach file {params.tcl draw.tcl columns.tcl route.tcl slice.tcl layout/fa.tcl 
     source [file join $root tcl $file]
 }
 
+set misses_tag test_order
+source [file join $root tests misses.tcl]
+set misses [read_misses [file join $root tests cases order misses]]
+
 # ----------------------------------------------------------------------------
 # Helpers
 # ----------------------------------------------------------------------------
@@ -256,19 +260,28 @@ test order-1.12 {the width agrees with columns::place on random DPL orders} -bod
     set wrong
 } -result {}
 
+# An order that puts wide fingers beside a split gate cannot be placed
+# and has no plain reading; such orders are counted, and most must place
 test order-1.13 {the score agrees with its plain reading on random orders} -body {
     set wrong {}
+    set compared 0
     foreach path {vusa_fa_mirror_1.tcl vusa_fa_dpl_1.tcl vusa_fa_srcpl_1.tcl vusa_latch_c2mos_1.tcl} {
         foreach order [random_orders [slice_columns $path] 20 9] {
-            set plain [plain_score $order]
-            set mine  [vusa::order::score $order]
+            if {[catch {plain_score $order} plain options]} {
+                if {[dict get $options -errorcode] ne "VUSA_PLACE"} {
+                    return -options $options $plain
+                }
+                continue
+            }
+            incr compared
+            set mine [vusa::order::score $order]
             if {$plain ne $mine} {
                 lappend wrong [list $path $plain $mine]
             }
         }
     }
-    set wrong
-} -result {}
+    judge order-1.13 [list [expr {$compared >= 60}] $wrong] {1 {}}
+} -result {1 {}}
 
 # ----------------------------------------------------------------------------
 # Comparison

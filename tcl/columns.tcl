@@ -429,7 +429,15 @@ proc vusa::columns::chain {side chain inner} {
         lassign [lindex $chain $k] xb - - fb
         lassign [span $side [expr {min($fa, $fb)}]] y1 y2
         vusa::draw::rect $layer $xa $y1 $xb $y2
-        lappend regions [list $net $side [vusa::draw::snap [expr {($xa + $xb) / 2.0}]] $y1 $y2]
+
+        # Gates held apart by the other band share a contact half a pitch
+        # from the wider finger, so that its dogbone meets that finger's
+        # Activ end with no notch; narrow fingers keep it a pitch from both
+        set x [expr {($xa + $xb) / 2.0}]
+        if {$xb - $xa > $pitch + 1e-6 && ![narrow [expr {min($fa, $fb)}]]} {
+            set x [expr {$fa >= $fb ? $xa + $half : $xb - $half}]
+        }
+        lappend regions [list $net $side [vusa::draw::snap $x] $y1 $y2]
     }
     lassign [lindex $chain end] x left right finger
     set offset [expr {[narrow $finger] ? $pitch : $half}]

@@ -200,42 +200,66 @@ adders exist.
 3. Review of the Placement Change
 ---------------------------------
 
-Stage 1b moves the generator to the kit's gate pitch, a generated column
+Stage 1b moved the generator to the kit's gate pitch, a generated column
 order and one set of input complements (Vusa Architecture, Section 2.1).
-Its review found the rows below. Only C5 is built so far. The kit-pitch
-placement, the order search and a router by negotiated congestion were
-written and run on the adder with shared complements (runs of 2026-12-20,
-kept apart from the product code on the branch ``wip/stage-1b-dense``). The
-best orders found
-place it in 24 to 26 sites, but with a channel density of 7 to 9 signal
-nets against the five free Metal1 rows between the diffusion rows, and it
-did not route in 150 passes at that pitch or at pitches up to 1.275 um, nor
-in two parts joined across a gap.
+Its runs of 2026-12-20, made outside the product code, placed the DPL
+adder with one shared set of complements in 24 to 26 sites, but no order
+of 17,495 had fewer than eight signal nets across its densest cut, and the
+adder did not route at the kit's pitch or at any pitch up to 1.275 um. A
+wider pitch does not lower the channel density, so width does not buy
+routability for that netlist. Stage 4b settled the plan: each half of an
+alternative-structure adder makes its own complements where the shared set
+does not route, slices route in GatPoly, Metal1 and Metal2, and a slice
+type that does not route at the kit's pitch is drawn at the least pitch of
+a fixed list (the Template and Generator document, Section 6).
 
-A second round of runs on the same day (commit ``b52abbc`` of that branch)
-put the routing rows on the block's Metal1 tracks, added a Metal2 row over
-each rail and made the pins terminals of the router. An order search that
-scored channel density first found no order of the adder below 8 signal
-nets across one cut in 17,495 orders. With that order and its pins left
-off, no pass of 150 left fewer than 55 contested lattice nodes at the
-kit's pitch, or fewer than 12 at 1.02 um between gates, which is wider
-than stage 1. Each half alone routes at 0.765 um between gates, the sum half
-with the complements in 18 sites and the carry half in 13 sites. At that
-pitch the router finished the adder with a set of complements in each half
-(40 transistors) only with its pins left off, and the drawing then could
-not close a Metal1 gap. At the kit's pitch that adder did not route either,
-with no pass of 100 below 44 contested nodes with its pins and 24 without. The stage 1 generator, given the searched orders,
-did not route the shared-complement adder in two parts with its gap
-widened from three to seven lattice columns, and it drew the
-40-transistor adder in 49 sites against 48 with the order written by hand.
+The widths that each netlist reaches at each pitch of the list, placed with
+its best order, are given below from the build of 2026-12-21 (commit
+d829768 and the build log of ``make views``). A width in brackets was
+placed but did not route within the router's passes.
 
-A wider pitch does not lower the channel density, so width does not buy
-routability for this netlist. The eight nets at the densest cut meet eight
-Metal2 rows and the few Metal1 rows that contacts and gate pads leave free,
-and every terminal still needs a vertical path across them. The product
-adder is therefore still drawn by the stage 1 generator, and C1 to C4
-stand open as rows of the pending list until the plan settles the pitch,
-the routing layers or the complements of the adder.
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 15 15 15 15
+
+   * - Slice (transistors)
+     - Goal (sites)
+     - 0.51 um
+     - 0.61 um
+     - 0.71 um
+     - 0.82 um
+   * - vusa_fa_mirror_1 (28)
+     - 20
+     - 18
+     - (21)
+     - (24)
+     - (27)
+   * - vusa_latch_c2mos_1 (14)
+     - 14
+     - 15
+     - (13)
+     - (15)
+     - (17)
+   * - vusa_fa_dpl_1 (40)
+     - 28
+     - (30)
+     - (36)
+     - (42)
+     - 48
+   * - vusa_fa_srcpl_1 (38)
+     - 28
+     - (30)
+     - (36)
+     - (42)
+     - 48
+
+The build stops at the first pitch that routes, so the bracketed widths
+after it were placed but not routed. The latch places in 13 sites at
+0.61 um, where its 0.15 um keeper fingers may take their contacts half a
+pitch from the gate, but did not route there in 60 passes. The SR-CPL
+adder whose carry half took A_N and B_N from the sum half (34 transistors)
+placed in 30 sites at 0.51 um and 43 at 0.82 um and did not route at any
+pitch of the list, so each half now makes its own complements.
 
 .. list-table::
    :header-rows: 1
@@ -250,45 +274,46 @@ the routing layers or the complements of the adder.
      - H
      - Series gates at 0.31 um leave no room for a 0.30 um poly contact pad
        between their neighbours (Gat.b), or the pads of two gates touch.
-     - Series gates stand 0.51 um apart, with pads moved sideways where a
-       neighbour needs room.
-     - Open (``plan:stage1b:pitch``). The adders are still drawn at the
-       stage 1 pitch of 0.82 um, the series stacks of the mirror adder
-       included, and the diffusion node inside a stack gets no contact.
+     - Series gates stand 0.51 um apart. At that pitch a gate contact on
+       its own gate keeps 0.21 um of GatPoly to its neighbour's contact and
+       0.295 um to its neighbour's gate, so no contact has to move
+       sideways.
+     - Closed. The layout tests measure 0.51 um between gates that share a
+       contact and between series gates, 1.02 um across a break, and draw
+       a three-gate series stack that Magic's rules pass. The mirror adder
+       and the latch are drawn at 0.51 um and pass sign-off drc, lvs and
+       abutment.
    * - C2
      - H
      - The stage 1 layout fault patches name the carry half's own CI
        inverter, so they no longer apply once the complements are shared.
-     - The layout faults are based again on the shared complements, and
-       change only net names in a column list.
-     - Open with C3 of the plan (``plan:stage1b:shared_complements``). The
-       faults now patch the column lists that the DPL and SR-CPL adders
-       share (the sum multiplexer and the carry half, whose complements are
-       named from the inputs it inverts itself), and are caught by
-       ``lvs:vusa_fa_dpl_1`` and ``lvs:vusa_fa_srcpl_1``.
+     - Each half keeps its own complements, and a layout fault changes
+       only net names in a column list, never the order, which the
+       generator chooses.
+     - Closed. The four layout and design faults apply to the column lists
+       of both alternative-structure adders and are caught by their lvs
+       and logic items in the faults check.
    * - C3
      - H
      - The extreme test dicts had no line in the budget, and scoring orders
        by routing each would cost minutes per order.
      - A budget line for test dicts (8 core-minutes), and orders scored
        without routing.
-     - The budget line is in the build budget document, with the timed runs
-       of the test dicts, which took 39.4 core-minutes against 8 at commit
-       6280863 and 11.8 at commit 45fa9ad (``plan:budget:test_dicts``). The order search is open
-       (``plan:stage1b:order``).
+     - The order search scores 2000 orders without routing and routes the
+       best two. The test dicts stand over their share
+       (``plan:budget:test_dicts``), with their routing and their
+       sign-off runs timed apart in the build budget document.
    * - C4
      - M
      - Via1 rows 0.385 um apart fail V1.b, and width sets drawn at random
        fail it in drc and abutment.
-     - Routing rows 0.42 um apart, and a fixed list of width dicts drawn
-       once with a stated seed, judged by drc, lvs and abutment in CI.
-     - The width dicts are in ``tests/cases/extremes`` (the two DPL sets
-       found at review, four DPL and two SR-CPL sets drawn with seed 4021,
-       and the smallest and largest sets of each slice type). The mirror
-       adder and the latch have no width keys, so their only sets are
-       drive 4 and, for the latch, keeper = 0. Those that fail are listed
-       misses with their reasons. The 0.42 um rows are open
-       (``plan:stage1b:router``).
+     - Routing rows on the block's Metal1 tracks, 0.42 um apart, and a
+       fixed list of width dicts drawn once with a stated seed, judged by
+       drc, lvs and abutment in CI.
+     - Closed. Six rows lie on the tracks and two outer rows stand 0.36 um
+       from them, and the conflict table that keeps V1.b is tested row by
+       row. The width dicts are in ``tests/cases/extremes``, those that
+       fail listed with their reasons.
    * - C5
      - M
      - A row slice wider than the 34.56 um between two taps has no legal

@@ -13,9 +13,9 @@ module vusa_latch_c2mos_1 (QN, D, CLK);
             QN = !D;
 
     specify
-        (D => QN)                 = (0.259, 0.233);
-        (posedge CLK => (QN : D)) = (0.292, 0.217);
-        $setuphold(negedge CLK, D, 0.081, -0.059);
-        $width(posedge CLK, 0.107);
+        (D => QN)                 = (0.233, 0.211);
+        (posedge CLK => (QN : D)) = (0.261, 0.195);
+        $setuphold(negedge CLK, D, 0.076, -0.046);
+        $width(posedge CLK, 0.089);
     endspecify
 endmodule

@@ -258,8 +258,9 @@ after it were placed but not routed. The latch places in 13 sites at
 0.61 um, where its 0.15 um keeper fingers may take their contacts half a
 pitch from the gate, but did not route there in 60 passes. The SR-CPL
 adder whose carry half took A_N and B_N from the sum half (34 transistors)
-placed in 30 sites at 0.51 um and 43 at 0.82 um and did not route at any
-pitch of the list, so each half now makes its own complements.
+placed in 27 sites at 0.51 um and 43 at 0.82 um and did not route at any
+pitch of the list with the generator of commit 980b557, so each half now
+makes its own complements.
 
 .. list-table::
    :header-rows: 1

@@ -15,13 +15,19 @@ through a second between AND and OR.
 The cells built so far are listed below. The full plan of the library, with
 the cells still to come, is kept as open rows in `signoff/pending`.
 
-| Cell                 | Function                                                            | Width    |
-|----------------------|---------------------------------------------------------------------|----------|
-| `vusa_tap_1`         | ntap under VDD, ptap under VSS, rails only                          | 3 sites  |
-| `vusa_fa_dpl_1`      | full adder, DPL XOR/XNOR, pass-transistor NAND/NOR, buffered        | 48 sites |
-| `vusa_fa_srcpl_1`    | full adder, SR-CPL XOR/XNOR, pass-transistor NAND/NOR, buffered     | 43 sites |
-| `vusa_fa_mirror_1`   | static 28-transistor mirror full adder, buffered                    | 27 sites |
-| `vusa_latch_c2mos_1` | C2MOS latch, QN = !D while CLK is high, clocked keeper, QN buffered | 17 sites |
+| Cell                 | Function                                                            | Width    | Gate pitch |
+|----------------------|---------------------------------------------------------------------|----------|------------|
+| `vusa_tap_1`         | ntap under VDD, ptap under VSS, rails only                          | 3 sites  |            |
+| `vusa_fa_dpl_1`      | full adder, DPL XOR/XNOR, pass-transistor NAND/NOR, buffered        | 48 sites | 0.82 um    |
+| `vusa_fa_srcpl_1`    | full adder, SR-CPL XOR/XNOR, pass-transistor NAND/NOR, buffered     | 48 sites | 0.82 um    |
+| `vusa_fa_mirror_1`   | static 28-transistor mirror full adder, buffered                    | 18 sites | 0.51 um    |
+| `vusa_latch_c2mos_1` | C2MOS latch, QN = !D while CLK is high, clocked keeper, QN buffered | 15 sites | 0.51 um    |
+
+The generator places each slice's transistor columns in an order that it
+searches for itself, at the least gate pitch of the list 0.51, 0.61, 0.71
+and 0.82 um at which its router finishes, 0.51 um being the kit's own. The
+alternative-structure adders route only at 0.82 um so far, so both stand
+over their area goals in `signoff/pending`.
 
 Slices sit in the rows of the kit's CoreSite (0.48 x 3.78 um) and abut the
 kit's own cells. They carry no well ties, so every row of slices needs a

@@ -241,8 +241,8 @@ proc vusa::route::use_boxes {use x y} {
         v1 { return [via_boxes $x $y] }
         vt { return [terminal_via_boxes $x $y] }
         cv { return [list m1 [list [expr {$x - $c}] [expr {$y - $e}] [expr {$x + $c}] [expr {$y + $e}]]] }
-        pl { return [list m1 [pin_box $x $y [expr {$x - [pin_reach]}]]] }
-        pr { return [list m1 [pin_box $x $y [expr {$x + [pin_reach]}]]] }
+        pl { return [pin_boxes $x $y [expr {$x - [pin_reach]}]] }
+        pr { return [pin_boxes $x $y [expr {$x + [pin_reach]}]] }
         ch { return [list m1 [list [expr {$x - $e}] [expr {$y - $c}] [expr {$x + $e}] [expr {$y + $c}]]] }
     }
 }
@@ -261,6 +261,20 @@ proc vusa::route::pin_box {x y track} {
     set ty [track_below $y]
     return [list [expr {min($x, $track) - $hx}] [expr {min($y, $ty) - $hy}] \
                  [expr {max($x, $track) + $hx}] [expr {max($y, $ty) + $hy}]]
+}
+
+# A pin's Metal1 box, and the Via1 cut and Metal2 landing of the block
+# router's via anywhere between the node and the track, which the slice
+# must leave free
+proc vusa::route::pin_boxes {x y track} {
+    set v [expr {[vusa::draw::r via] / 2.0}]
+    set e [expr {$v + [vusa::draw::r via_endcap]}]
+    set lo [expr {min($x, $track)}]
+    set hi [expr {max($x, $track)}]
+    return [list \
+        m1 [pin_box $x $y $track] \
+        v1 [list [expr {$lo - $v}] [expr {$y - $v}] [expr {$hi + $v}] [expr {$y + $v}]] \
+        m2 [list [expr {$lo - $v}] [expr {$y - $e}] [expr {$hi + $v}] [expr {$y + $e}]]]
 }
 
 # The Metal1 track at or just below a row

@@ -114,9 +114,9 @@ proc vusa::fa::dpl {d} {
 
 # SR-CPL: XOR and XNOR from four nMOS passes, restored to full swing by a
 # cross-coupled pMOS pair. Where one finger of each fits, the pMOS pair
-# stands over two of the passes on split gates. Each half makes its own
-# complements, because the slice whose carry half took A_N and B_N from
-# the sum half did not route at any pitch of the list.
+# stands over two of the passes on split gates. The carry half takes A_N
+# and B_N from the sum half and makes its own CI_N2, because the slice
+# with one CI_N for both halves does not route.
 proc vusa::fa::srcpl {d} {
     lassign [dict get $d w_xor] xn xp
     lassign [vusa::params::split $d w_xor n] nfingers
@@ -137,7 +137,7 @@ proc vusa::fa::srcpl {d} {
             [group B     [list X     A_N   $xn] {} w_xor]]
     }
     set sum [concat [sum_front $d] $xor [list [complement A A_N left] [complement B B_N]]]
-    return [list $sum [carry_half $d {A B CI}]]
+    return [list $sum [carry_half $d CI]]
 }
 
 proc vusa::fa::layout {d} {

@@ -53,7 +53,8 @@ proc vusa::fa::carry {d a_n b_n ci_n} {
 }
 
 # SR-CPL: four nMOS passes make XOR and XNOR, and a cross-coupled pMOS
-# pair restores them. Each half makes its own complements.
+# pair restores them. The halves share A_N and B_N, and the carry half
+# makes its own CI_N2.
 proc vusa::fa::srcpl {d} {
     variable complement
     lassign [dict get $d w_xor] xn xp
@@ -61,8 +62,6 @@ proc vusa::fa::srcpl {d} {
     vusa::netlist::inverter A  A_N  $complement
     vusa::netlist::inverter B  B_N  $complement
     vusa::netlist::inverter CI CI_N $complement
-    vusa::netlist::inverter A  A_N2  $complement
-    vusa::netlist::inverter B  B_N2  $complement
     vusa::netlist::inverter CI CI_N2 $complement
     vusa::netlist::mos n X  B   A_N $xn
     vusa::netlist::mos n X  B_N A   $xn
@@ -72,7 +71,7 @@ proc vusa::fa::srcpl {d} {
     vusa::netlist::mos p XN X   VDD $xp
     branch SN  CI   X  CI_N X  $mux
     branch SN  CI_N XN CI   XN $mux
-    carry $d A_N2 B_N2 CI_N2
+    carry $d A_N B_N CI_N2
     buffers $d
 }
 

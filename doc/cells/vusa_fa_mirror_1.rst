@@ -5,7 +5,8 @@ vusa_fa_mirror_1 is a one-bit full adder slice built as the conventional
 static 28-transistor mirror adder, with buffered outputs of drive 1. It is
 the reference adder of the library, against which the alternative-structure
 adders are compared. The slice contains 28 sg13_lv transistors and is drawn
-on the Vusa slice template, 27 sites (12.96 um) wide.
+on the Vusa slice template at the kit's gate pitch of 0.51 um, 18 sites
+(8.64 um) wide.
 
 1. Pins
 -------
@@ -24,23 +25,23 @@ track crossing that each signal pin covers in the generated LEF.
    * - A
      - input
      - operand
-     - 1.92, 1.68
+     - 1.44, 1.68
    * - B
      - input
      - operand
-     - 10.08, 1.26
+     - 6.72, 2.52
    * - CI
      - input
      - carry input
-     - 10.56, 1.68
+     - 6.24, 2.10
    * - S
      - output
      - sum
-     - 7.20, 1.26
+     - 8.16, 0.84
    * - CO
      - output
      - carry output
-     - 4.80, 1.26
+     - 0.48, 1.26
    * - VDD
      - power
      - Metal1 rail, y = 3.56 to 4.00 um
@@ -50,8 +51,8 @@ track crossing that each signal pin covers in the generated LEF.
      - Metal1 rail, y = -0.22 to 0.22 um
      -
 
-The track crossings are those of the layout built by ``make views`` at
-commit 6280863 on 2026-12-20.
+The track crossings are those of the committed LEF, built by ``make views``
+at commit d829768.
 
 2. Function
 -----------
@@ -170,10 +171,12 @@ A stack of two at 0.56/0.84 um drives about as strongly as an inverter of
 0.28/0.42 um, and in the stacks of two the pMOS are 1.5 times the nMOS, as
 in the kit's inverters. The three-high branch conducts only for the input
 vectors 000 and 111 and is not on the path from CI through CON to S, so it
-is kept at 0.58/1.00 um. Every width stays within the fingers (0.59 um
-nMOS, 1.02 um pMOS) that leave the gate contact all three of its rows
-(Slice Template, Section 6.2), which the router needs in this slice. With
-0.74/1.02 um in the three-high branch, a build on 2026-12-20 did not route.
+is kept at 0.58/1.00 um. The fingers of the stacks of two end at y = 1.04 um
+(nMOS) and start at 2.46 um (pMOS), so a gate among them may take its
+contact on the rows beside the pad row (Slice Template, Section 6.3). The
+fingers of the three-high branch and of the output inverters reach past
+those rows, and the gates among and beside them take their contacts on the
+pad row only.
 
 The total transistor width is 21.06 um (8.26 um nMOS and 12.80 um pMOS).
 
@@ -183,37 +186,12 @@ The total transistor width is 21.06 um (8.26 um nMOS and 12.80 um pMOS).
 The schematic was simulated with all eight input vectors at the slow corner
 (mos_ss, 1.08 V, 125 C), each vector held for 1 ns, with input edges of
 50 ps and 5 fF on each output. S and CO are correct for every vector, and
-every output settles within 10 uV of its rail. The delays below are
-measured from the input edge to the output, both at half the supply. They
-come from the schematic without wiring and are not characterised timing.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 45 25 30
-
-   * - Inputs (A B CI)
-     - Output edge
-     - Delay (ps)
-   * - 010 to 011 (CI rises)
-     - CO rises
-     - 183
-   * - 010 to 011 (CI rises)
-     - S falls
-     - 344
-   * - 011 to 100
-     - CO falls
-     - 219
-   * - 011 to 100
-     - S rises
-     - 366
-   * - 110 to 111 (CI rises)
-     - S rises
-     - 242
-
-The figures are those of ``ngspice -b
-../../../tests/cases/benches/fa_mirror_vectors.spice``, run on 2026-12-20
-in build/h/sim with the kit's .spiceinit, on the schematic written by the
-build.
+every output settles within 10 uV of its rail. This is the result of
+``ngspice -b ../../../tests/cases/benches/fa_mirror_vectors.spice``, run on
+2026-12-20 in build/h/sim with the kit's .spiceinit, on the schematic
+written by the build. The same bench run on the committed schematic at
+commit 91318e4 gives the same result. The delays of the slice are the
+characterised ones of Section 6.
 
 4. Devices
 ----------
@@ -261,47 +239,51 @@ XM28   pMOS CO    CON   VDD    1.12   Carry output inverter
 5.1 Floorplan
 ~~~~~~~~~~~~~
 
-The slice is drawn as one part of 14 columns in a hand-written order. The
-carry stage and the CO inverter form one Euler trail on the left, and the S
-inverter and the sum stage form a second on the right. The pull-up trail
-follows the same gate order as the pull-down trail, so every column holds
-one nMOS and one pMOS on one gate net. The columns are listed below with
-the diffusion nets on either side of each gate.
+The slice is drawn as one part of 14 columns at a gate pitch of 0.51 um, in
+the order that the order search scores best (Slice Template, Section 6.2).
+The pull-up follows the same gate order as the pull-down, so every column
+holds one nMOS and one pMOS on one gate net. The columns are listed below
+with the diffusion nets on either side of each gate.
 
 ====== =========== ===== ================ ================ ==========
 Column Gate x (um) Gate  nMOS left, right pMOS left, right Devices
 ====== =========== ===== ================ ================ ==========
-1      0.67        B     N2, VSS          P2, VDD          XM9, XM10
-2      1.49        A     VSS, N2          VDD, P2          XM7, XM8
-3      2.31        CI    N2, CON          P2, CON          XM5, XM6
-4      3.13        B     CON, N1          CON, P1          XM1, XM2
-5      3.95        A     N1, VSS          P1, VDD          XM3, XM4
-6      4.77        CON   VSS, CO          VDD, CO          XM27, XM28
-7      6.41        SN    S, VSS           S, VDD           XM25, XM26
-8      7.23        A     VSS, N3          VDD, P3          XM15, XM16
-9      8.05        B     N3, N4           P3, P4           XM13, XM14
-10     8.87        CI    N4, SN           P4, SN           XM11, XM12
-11     9.69        CON   SN, N5           SN, P5           XM17, XM18
-12     10.51       A     N5, VSS          P5, VDD          XM19, XM20
-13     11.33       B     VSS, N5          VDD, P5          XM21, XM22
-14     12.15       CI    N5, VSS          P5, VDD          XM23, XM24
+1      0.515       CON   CO, VSS          CO, VDD          XM27, XM28
+2      1.025       A     VSS, N2          VDD, P2          XM7, XM8
+3      1.535       B     N2, VSS          P2, VDD          XM9, XM10
+4      2.555       CI    N2, CON          P2, CON          XM5, XM6
+5      3.065       B     CON, N1          CON, P1          XM1, XM2
+6      3.575       A     N1, VSS          P1, VDD          XM3, XM4
+7      4.085       A     VSS, N5          VDD, P5          XM19, XM20
+8      4.595       B     N5, VSS          P5, VDD          XM21, XM22
+9      5.105       CI    VSS, N5          VDD, P5          XM23, XM24
+10     5.615       CON   N5, SN           P5, SN           XM17, XM18
+11     6.125       CI    SN, N4           SN, P4           XM11, XM12
+12     6.635       B     N4, N3           P4, P3           XM13, XM14
+13     7.145       A     N3, VSS          P3, VDD          XM15, XM16
+14     7.655       SN    VSS, S           VDD, S           XM25, XM26
 ====== =========== ===== ================ ================ ==========
 
-Neighbouring columns share their diffusion in twelve places. The single
-diffusion break lies between columns 6 and 7, where CO meets S. Because the
-pull-down has four nodes of odd degree (N2, VSS, CO and S), no single trail
-covers it, and one break is the least possible.
+The CO inverter and the parallel A and B devices of the carry stage form a
+short trail on the left, from CO to VSS. After a diffusion break, a second
+trail runs from N2 through the rest of the carry stage, the sum stage and
+the S inverter to S. Neighbouring columns share their diffusion in twelve
+places and stand one pitch apart there. The single diffusion break lies
+between columns 3 and 4, where VSS meets N2, and holds their gates 1.02 um
+apart. Because the pull-down
+has four nodes of odd degree (N2, VSS, CO and S), no single trail covers
+it, and one break is the least possible.
 
 5.2 Contacts and Routing
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-The shared diffusion of N1 and P1 (columns 4 and 5), N3 and P3 (columns 8
-and 9) and N4 and P4 (columns 9 and 10) joins two gates of a series stack
+The shared diffusion of N1 and P1 (columns 5 and 6), N4 and P4 (columns 11
+and 12) and N3 and P3 (columns 12 and 13) joins two gates of a series stack
 and nothing else, so it carries no contact. Every other diffusion region is
-contacted. The supply contacts are strapped to the rails, and the signal
-nets are routed on Metal1 and Metal2. The build drew 6.39 um2 of Metal2 and
-needed 426 net routings (``make views`` at commit 6280863 on 2026-12-20,
-from its Magic log).
+contacted. The A gates of columns 6 and 7 are joined by one poly bar and
+take one gate contact. The supply contacts are strapped to the rails, and
+the signal nets are routed on Metal1 and Metal2. The build drew 4.199 um2
+of Metal2 (build log of ``make views`` at commit d829768).
 
 5.3 Area
 ~~~~~~~~
@@ -319,9 +301,9 @@ sg13g2_a22oi_1 and one sg13g2_inv_1).
      - Sites
      - Area (um2)
    * - vusa_fa_mirror_1
-     - 12.96
-     - 27
-     - 48.99
+     - 8.64
+     - 18
+     - 32.66
    * - vusa_fa_dpl_1
      - 23.04
      - 48
@@ -331,12 +313,13 @@ sg13g2_a22oi_1 and one sg13g2_inv_1).
      - 25
      - 45.36
 
-The areas of the slices are the figures CELL.area_um2 of the sign-off lvs
-check in the run ``signoff run signoff/vusa.toml`` on 2026-12-20, and the
-shipped-gate area is the sum of the kit cells' LEF sizes. The mirror adder
-is 1.08 times the area of the shipped-gate adder and misses its area goal
-of 20 sites (36.29 um2), because its series stacks stand at the stage 1
-gate pitch of 0.82 um and not at the kit's 0.51 um.
+The areas of the slices are the cell areas of the committed Liberty
+(views/lib/vusa_typ_1p20V_25C.lib), which each cell's datasheet gives in
+its Section 3. The shipped-gate area is the sum of the kit cells' LEF
+sizes. The mirror adder is 0.72 times the area of the shipped-gate adder.
+At the kit's gate pitch of 0.51 um it meets its area goal of 20 sites
+(36.29 um2) with two sites to spare, and its goal row
+vusa:goals:vusa_fa_mirror_1.area_um2 is no longer pending.
 
 6. Timing and Power
 -------------------

@@ -7,7 +7,8 @@ input is a C2MOS stage as in New High-Performance Full Adders Using an
 Alternative Logic Structure, and a clocked C2MOS keeper makes the latch
 static. An internal inverter makes the complement of the clock, so the cell
 has one clock pin. The slice contains 14 sg13_lv transistors and is drawn on
-the Vusa slice template, 17 sites (8.16 um) wide.
+the Vusa slice template at the kit's gate pitch of 0.51 um, 15 sites
+(7.20 um) wide.
 
 1. Pins
 -------
@@ -26,15 +27,15 @@ pin covers in the generated LEF.
    * - D
      - input
      - data
-     - 4.80, 1.26
+     - 0.96, 1.26
    * - CLK
      - input
      - clock, transparent while high
-     - 1.92, 1.68
+     - 2.40, 2.10
    * - QN
      - output
      - complement of the stored data
-     - 7.20, 1.26
+     - 6.72, 1.26
    * - VDD
      - power
      - Metal1 rail, y = 3.56 to 4.00 um
@@ -205,21 +206,22 @@ XM14   pMOS QN    Y     VDD    1.12   Output inverter
 5.1 Floorplan
 ~~~~~~~~~~~~~
 
-The slice is one part of eight columns in a column order written by hand.
-The columns are listed below with the diffusion nets on either side of
-each gate. A dash marks a band that the column leaves empty.
+The slice is one part of eight columns at a gate pitch of 0.51 um, in the
+order that the order search scores best (Slice Template, Section 6.2). The
+columns are listed below with the diffusion nets on either side of each
+gate. A dash marks a band that the column leaves empty.
 
 ====== =========== ===== ================ ================ ==========
 Column Gate x (um) Gate  nMOS left, right pMOS left, right Devices
 ====== =========== ===== ================ ================ ==========
-1      0.67        CLK   CLKN, VSS        KP, X            XM1, XM10
-2      1.49        CLKN  \-               X, DP            XM4
-3      2.31        D     DN, VSS          DP, VDD          XM6, XM3
-4      3.13        Y     VSS, KN          VDD, KP          XM12, XM9
-5      3.95        CLKN  KN, X            \-               XM11
-6      4.77        CLK   X, DN            VDD, CLKN        XM5, XM2
-7      6.41        X     Y, VSS           Y, VDD           XM7, XM8
-8      7.23        Y     VSS, QN          VDD, QN          XM13, XM14
+1      0.515       X     Y, VSS           Y, VDD           XM7, XM8
+2      1.025       D     VSS, DN          VDD, DP          XM6, XM3
+3      1.535       CLKN  \-               DP, X            XM4
+4      2.555       CLK   VSS, CLKN        X, KP            XM1, XM10
+5      3.830       CLK   DN, X            CLKN, VDD        XM5, XM2
+6      4.850       CLKN  X, KN            \-               XM11
+7      5.360       Y     KN, VSS          KP, VDD          XM12, XM9
+8      6.380       Y     VSS, QN          VDD, QN          XM13, XM14
 ====== =========== ===== ================ ================ ==========
 
 The two stacks cannot share diffusion in the same column order on both
@@ -227,20 +229,34 @@ bands, because D sits next to the CLK device in the nMOS stack and next to
 the CLKN device in the pMOS stack. The clock devices are therefore paired
 crosswise, the input stage's CLK nMOS with the clock inverter's pMOS and
 the keeper's CLK pMOS with the clock inverter's nMOS, and each CLKN device
-takes a column of its own. A column with an empty band costs no width, so
-the only widening diffusion break lies between columns 6 and 7. Signal
-nets are routed on Metal1 and Metal2.
+takes a column of its own. The series nodes DP (columns 2 and 3) and KN
+(columns 6 and 7) carry no contact, and DN and KP, whose devices stand
+apart, are joined by routing. The CLK gates of columns 4 and 5 share one
+poly bar and one gate contact, and so do the Y gates of columns 7 and 8.
+
+Neighbouring gates stand one pitch apart where they share a contact or a
+series node. At this pitch a 0.15 um keeper finger takes its contact a
+whole pitch from its gate (Slice Template, Section 6.1), so columns 3 and
+4, 5 and 6, and 7 and 8 stand two pitches apart although they share a
+contact. Columns 4 and 5 are separated by a diffusion break in both bands
+and stand 1.275 um apart. Signal nets are routed on Metal1 and Metal2, and
+the build drew 2.845 um2 of Metal2 (build log of ``make views`` at commit
+d829768).
 
 5.2 Area
 ~~~~~~~~
 
-The slice is 17 sites (8.16 um) wide and 30.84 um2 in area, the figure
-vusa_latch_c2mos_1.area_um2 of the run ``signoff run signoff/vusa.toml`` on
-2026-12-20. The kit's sg13g2_dlhq_1 latch is also 17 sites wide, so the
-slice misses its area goal of 14 sites (25.41 um2). Its nMOS and pMOS
-diffusion graphs each have four nodes of odd degree, so one diffusion
-break remains in any column order, and at the stage 1 gate pitch that break
-alone costs about two sites.
+The slice is 15 sites (7.20 um) wide and 27.216 um2 in area at the kit's
+gate pitch of 0.51 um. The area is the cell area of the committed Liberty
+(views/lib/vusa_typ_1p20V_25C.lib), which the datasheet of
+vusa_latch_c2mos_1 gives in its Section 3. The kit's sg13g2_dlhq_1 latch is
+17 sites (30.84 um2) wide, so the slice is two sites narrower. It misses
+its area goal of 14 sites (25.41 um2) by one site, which stands as the
+pending row vusa:goals:vusa_latch_c2mos_1.area_um2. The keeper fingers set
+the width. Each takes its contact a whole pitch from its gate, which in
+this order adds 1.785 um, three and a half pitches, to the row. At 0.61 um a dogbone contact may stand half a pitch from its gate,
+and there the latch placed in 13 sites but did not route (``make views``
+at commit d829768).
 
 6. Retention
 ------------
@@ -249,25 +265,12 @@ The retention testbench stores each level with CLK high and then holds CLK
 low for 10 us, with D moved to the other level 2 ns into the hold. It
 reports the lowest QN level over the hold of a stored 1 and the highest
 over the hold of a stored 0, in percent of VDD. The specification asks for
-at least 90 % and at most 10 %. The figures of the extracted layout are
-listed below.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 30 30
-
-   * - Corner
-     - Stored 1, lowest QN (%)
-     - Stored 0, highest QN (%)
-   * - tt, 1.20 V, 25 C
-     - 99.966
-     - 0.015
-   * - ss, 1.08 V, 125 C
-     - 99.968
-     - 0.025
-
-These figures come from the spec rows latch_hold_high and latch_hold_low of
-the run ``signoff run signoff/vusa.toml`` on 2026-12-20.
+at least 90 % and at most 10 %. The sign-off judges the extracted layout at
+both corners in the spec rows latch_hold_high and latch_hold_low. The last
+figures read, from the run ``signoff run signoff/vusa.toml`` on 2026-12-20,
+belong to the 17-site layout drawn before the generator change, and none of
+the present 15-site layout have been read. No figures are therefore quoted
+here.
 
 7. Dynamic Variant
 ------------------
@@ -276,7 +279,8 @@ With the dict key keeper = 0 the generators draw the paper's dynamic latch,
 which is not a library cell. It consists of the clock inverter and the
 input stage only (XM1 to XM6 of the device table), and QN itself is the
 storage node in place of X. Its layout places the clock inverter as a part
-of its own beside the input stage, 12 sites (5.76 um) wide. Its dict is
+of its own beside the input stage, 8 sites (3.84 um) wide at 0.51 um (the
+generator run in tclsh at commit 91318e4). Its dict is
 the width test set latch_dynamic, which every CI run draws and judges in
 drc, lvs and abutment.
 

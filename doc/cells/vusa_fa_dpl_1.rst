@@ -6,7 +6,7 @@ It follows the alternative logic structure of New High-Performance Full
 Adders Using an Alternative Logic Structure, Section 3, with its XOR and
 XNOR in double pass-transistor logic (DPL) as in Section 4 of that paper.
 The slice contains 40 sg13_lv transistors and is drawn on the Vusa slice
-template, 48 sites (23.04 um) wide.
+template at a gate pitch of 0.82 um, 48 sites (23.04 um) wide.
 
 1. Pins
 -------
@@ -29,19 +29,19 @@ track crossing that each signal pin covers in the generated LEF.
    * - B
      - input
      - operand
-     - 11.04, 1.68
+     - 11.04, 2.10
    * - CI
      - input
      - carry input
-     - 11.04, 2.10
+     - 11.04, 1.68
    * - S
      - output
      - sum
-     - 1.92, 1.26
+     - 0.48, 1.26
    * - CO
      - output
      - carry output
-     - 21.60, 1.26
+     - 22.08, 1.26
    * - VDD
      - power
      - Metal1 rail, y = 3.56 to 4.00 um
@@ -356,11 +356,13 @@ XM40   pMOS CO    CON   VDD    1.12   Carry output inverter
 5.1 Floorplan
 ~~~~~~~~~~~~~
 
-The slice is drawn as two parts. The sum half holds columns 1 to 10 on the
-left and the carry half holds columns 11 to 20 on the right, one column
-group each. No transistor needs a second finger, and each group is a single
-column. The columns are listed below with the diffusion nets on either side
-of each gate.
+The slice is drawn as two parts at a gate pitch of 0.82 um, the last of
+the list (Slice Template, Section 6.1), in the order that the order search
+scores best (Slice Template, Section 6.2). The sum half holds columns 1 to
+10 on the left and the carry half holds columns 11 to 20 on the right, one
+column group each. No transistor needs a second finger, and each group is
+a single column. The columns are listed below with the diffusion nets on
+either side of each gate.
 
 ====== =========== ===== ================ ================ ==========
 Column Gate x (um) Gate  nMOS left, right pMOS left, right Devices
@@ -375,47 +377,49 @@ Column Gate x (um) Gate  nMOS left, right pMOS left, right Devices
 8      7.23        A     B_N, X           B_N, XN          XM9, XM12
 9      8.05        A_N   X, B             XN, B            XM7, XM14
 10     9.69        B     XN, A            X, A             XM11, XM8
-11     12.15       A     A_N2, VSS        A_N2, VDD        XM19, XM20
-12     12.97       B     VSS, B_N2        VDD, B_N2        XM21, XM22
+11     12.15       B     B_N2, VSS        B_N2, VDD        XM21, XM22
+12     12.97       A     VSS, A_N2        VDD, A_N2        XM19, XM20
 13     14.61       A     B_N2, ND         A_N2, ND         XM25, XM26
 14     15.43       B     ND, A_N2         ND, B_N2         XM27, XM28
 15     16.25       A     A_N2, NR         B_N2, NR         XM29, XM30
 16     17.07       B     NR, B_N2         NR, A_N2         XM31, XM32
-17     18.71       CI    NR, CON          ND, CON          XM33, XM36
-18     19.53       CI_N2 CON, ND          CON, NR          XM35, XM34
+17     18.71       CI_N2 ND, CON          NR, CON          XM35, XM34
+18     19.53       CI    CON, NR          CON, ND          XM33, XM36
 19     21.17       CI    CI_N2, VSS       CI_N2, VDD       XM23, XM24
 20     21.99       CON   VSS, CO          VDD, CO          XM39, XM40
 ====== =========== ===== ================ ================ ==========
 
-Neighbouring columns share a contact in thirteen places and are separated
-by a diffusion break in five places. The supply contacts of the inverters are
-strapped to the rails, and all other nets are routed on Metal1 and Metal2.
+Neighbouring columns share a contact in thirteen places and stand one
+pitch apart there. In the five other places a diffusion break in at least
+one band holds them two pitches (1.64 um) apart. The CI gates of columns 2
+and 3 and of columns 18 and 19, and the A gates of columns 12 and 13, each
+share one poly bar and one gate contact. The supply contacts of the
+inverters are strapped to the rails, and all other nets are routed on
+Metal1 and Metal2. The build drew 13.636 um2 of Metal2 (build log of
+``make views`` at commit d829768).
 
 5.2 Gap and Crossing Nets
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The gap between the halves is formed by the lattice columns at x = 10.51,
-10.92 and 11.33 um. The halves share three nets, and each crosses the gap on
-a separate Metal1 row near a Metal1 track. Each pin is a Metal1 box on its
-crossing wire that covers the track crossing on the Metal2 track at
-x = 11.04 um with room for a via, as listed below.
+10.92 and 11.33 um, and the gates on either side of it stand three pitches
+(2.46 um) apart. The halves share three nets, and each crosses the gap on a
+lattice row of its own, which lies on a Metal1 track. Each pin is a Metal1
+box on its crossing wire that covers the track crossing on the Metal2
+track at x = 11.04 um with room for a via, as listed below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 35 35
+   :widths: 30 70
 
    * - Net
-     - Crossing row y (um)
-     - Pin track crossing y (um)
+     - Crossing row and pin track crossing y (um)
    * - A
-     - 1.29
      - 1.26
    * - B
-     - 1.675
-     - 1.68
-   * - CI
-     - 2.06
      - 2.10
+   * - CI
+     - 1.68
 
 The S pin lies in the sum half near the left edge, and the CO pin lies in
 the carry half near the right edge.
@@ -443,15 +447,15 @@ kit (two sg13g2_xor2_1, one sg13g2_a22oi_1 and one sg13g2_inv_1).
      - 25
      - 45.36
 
-The area of vusa_fa_dpl_1 comes from the generated layout as measured by
-the sign-off lvs check. It is the figure vusa_fa_dpl_1.area_um2 of the run
-``signoff run signoff/vusa.toml`` on 2026-12-20. The shipped-gate area is the sum of the kit cells' LEF sizes.
+The area of vusa_fa_dpl_1 is its cell area in the committed Liberty
+(views/lib/vusa_typ_1p20V_25C.lib), which its datasheet gives in Section 3.
+The shipped-gate area is the sum of the kit cells' LEF sizes.
 
-The slice is 1.9 times the area of the shipped-gate adder, because the
-router needs more columns than a hand layout would. Its gates stand 0.82 um
-apart where they share a contact and 1.64 um apart across each of the five
-diffusion breaks, and the gap between the halves holds three empty lattice
-columns. A denser layout is open work.
+The slice is 1.9 times the area of the shipped-gate adder and misses its
+area goal of 28 sites (50.81 um2), which stands as the pending row
+vusa:goals:vusa_fa_dpl_1.area_um2. It is drawn at 0.82 um, the last pitch
+of the list, because its best placements of 30, 36 and 42 sites at 0.51,
+0.61 and 0.71 um did not route (``make views`` at commit d829768).
 
 6. Timing and Power
 -------------------

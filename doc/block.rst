@@ -54,14 +54,15 @@ runs ``extract_fa`` and then the techmap ``blocks/demo/adder_map.v``
 (ADDER_MAP_FILE), which places one ``vusa_fa_mirror_1`` for each full
 adder whose three inputs are all signals. A bit with a constant input,
 such as a half adder, stays as gates, because a slice with CI tied low is
-correct but twice the area of the kit's gates. The platform's default
-carry mapping is a Kogge-Stone prefix network, in which ``extract_fa``
-finds only four of the eight full adders, so the demo block maps carry
-lookahead units as a ripple chain (``blocks/demo/lcu_ripple.v``, passed
-through SYNTH_OPERATIONS_ARGS). The adder map and its tests are
-described in ``tests/test_adder_map.tcl``: Icarus compares the mapped 4-
-and 8-bit adders, a subtractor and two adders of uneven width with their
-RTL over every input.
+correct but larger than the kit's gates. The mirror slice is 18 sites
+wide, where the kit's sg13g2_xor2_1 and sg13g2_and2_1 take 13 sites
+together. The platform's default carry mapping is a Kogge-Stone prefix
+network, in which ``extract_fa`` finds only four of the eight full adders,
+so the demo block maps carry lookahead units as a ripple chain
+(``blocks/demo/lcu_ripple.v``, passed through SYNTH_OPERATIONS_ARGS). The
+adder map and its tests are described in ``tests/test_adder_map.tcl``:
+Icarus compares the mapped 4- and 8-bit adders, a subtractor and two
+adders of uneven width with their RTL over every input.
 
 2. Floorplan, Rows and Taps
 ---------------------------
@@ -176,10 +177,12 @@ flow log stays in ``build/block/NAME/flow.log``.
 ----------
 
 The figures below come from ``make block`` and ``make block-kit`` on the
-cells and sources of commit aea5ed4, on 2026-12-21. The kit-gate block is
-the same RTL with the platform's own synthesis (no adder map and the
-default Kogge-Stone carry map), so its explicit slices and latches stay.
-Area and instance count are the flow's standard-cell figures, taps
+cells and sources of commit aea5ed4, on 2026-12-21. At that commit the
+mirror adder was 27 sites (12.96 um) wide, the SR-CPL adder 43 and the
+latch 17, against 18, 48 and 15 sites in the present views. The kit-gate
+block is the same RTL with the platform's own synthesis (no adder map and
+the default Kogge-Stone carry map), so its explicit slices and latches
+stay. Area and instance count are the flow's standard-cell figures, taps
 included and fill excluded. Power is the flow's final report at the
 typical corner with its default activity. Slack is from OpenSTA
 (``scripts/block_timing.tcl``) on the final netlist and the flow's own

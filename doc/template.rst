@@ -379,7 +379,8 @@ a part within that part. A net used by two neighbouring parts crosses the
 gap on a Metal1 row of its own, pin nets first, and each pin is a Metal1
 box on the crossing wire over the track crossing nearest the middle of the
 gap. The order of the crossing rows is taken from a fixed list of five
-orders, the next being tried when the router does not finish.
+orders, the next being tried when the router does not finish. Only the
+first two are tried at a pitch before the last of the list.
 
 6.7 Area and Spacing Fills
 ~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -115,7 +115,10 @@ proc vusa::slice::inner_off {signals pads pins} {
 proc vusa::slice::route {width signals pads pins gaps} {
     variable gap_orders
     set start $vusa::draw::shapes
-    set orders [expr {[llength $gaps] ? $gap_orders : [lrange $gap_orders 0 0]}]
+    # Every order of gap rows is tried at the last pitch of the list only,
+    # where there is nothing left to fall back on
+    set last [expr {$vusa::columns::pitch == [lindex [vusa::template::get pitches] end]}]
+    set orders [lrange $gap_orders 0 [expr {![llength $gaps] ? 0 : ($last ? "end" : 1)}]]
     foreach order $orders {
         set vusa::draw::shapes $start
         if {![catch {route_rows $width $signals $pads $pins $gaps $order} result]} {

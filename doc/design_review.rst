@@ -211,12 +211,13 @@ routability for that netlist. Stage 4b settled the plan: each half of an
 alternative-structure adder makes its own complements where the shared set
 does not route, slices route in GatPoly, Metal1 and Metal2, and a slice
 type that does not route at the kit's pitch is drawn at the least pitch of
-a fixed list (the Template and Generator document, Section 6).
+a fixed list (Slice Template, Section 6).
 
 The widths that each netlist reaches at each pitch of the list, placed with
 its best order, are given below from the build of 2026-12-21 (commit
-d829768 and the build log of ``make views``). A width in brackets was
-placed but did not route within the router's passes.
+2b7185f and the build log of ``make views``). A width in brackets was
+placed but did not route within the router's passes, or was not routed
+because a smaller pitch had routed.
 
 .. list-table::
    :header-rows: 1
@@ -246,21 +247,21 @@ placed but did not route within the router's passes.
      - (36)
      - (42)
      - 48
-   * - vusa_fa_srcpl_1 (38)
+   * - vusa_fa_srcpl_1 (34)
      - 28
-     - (30)
-     - (36)
-     - (42)
-     - 48
+     - (27)
+     - (32)
+     - (37)
+     - 43
 
 The build stops at the first pitch that routes, so the bracketed widths
 after it were placed but not routed. The latch places in 13 sites at
 0.61 um, where its 0.15 um keeper fingers may take their contacts half a
-pitch from the gate, but did not route there in 60 passes. The SR-CPL
-adder whose carry half took A_N and B_N from the sum half (34 transistors)
-placed in 27 sites at 0.51 um and 43 at 0.82 um and did not route at any
-pitch of the list with the generator of commit 980b557, so each half now
-makes its own complements.
+pitch from the gate, but did not route there in a tclsh run of the
+generator with 0.61 um as its only pitch (60 passes, 2026-12-21). Both
+alternative-structure adders keep the netlists of the plan: the DPL adder
+has a set of complements in each half (40 transistors), and the SR-CPL
+adder's halves share A_N and B_N (34 transistors).
 
 .. list-table::
    :header-rows: 1
@@ -311,7 +312,7 @@ makes its own complements.
      - Routing rows on the block's Metal1 tracks, 0.42 um apart, and a
        fixed list of width dicts drawn once with a stated seed, judged by
        drc, lvs and abutment in CI.
-     - Closed. Six rows lie on the tracks and two outer rows stand 0.36 um
+     - Closed. Six rows lie on the tracks and two outer rows stand 0.32 um
        from them, and the conflict table that keeps V1.b is tested row by
        row. The width dicts are in ``tests/cases/extremes``, those that
        fail listed with their reasons.
@@ -329,8 +330,8 @@ makes its own complements.
 -------------------------------
 
 The third review concerned the budget and the placement plan of stage 4b.
-Its rows D1 and D3 are covered from stage 4 on, and D2, D4 and D5 come
-with stage 4b.
+Its rows D1 and D3 are covered from stage 4 on, and D2, D4 and D5 from
+stage 4b on.
 
 .. list-table::
    :header-rows: 1
@@ -367,3 +368,36 @@ with stage 4b.
        block and on the test block ``dense``, whose slices abut with no
        fill beside them. The dense block run once with the weaker command
        failed LU.a at four places (Demo Block, Section 6).
+   * - D2
+     - H
+     - A Metal2 row over a rail lays a 0.20 um wire half outside the slice,
+       where the row flipped about that rail lays its copy and shorts two
+       nets of different bits.
+     - Slice Metal2 stays at least 0.105 um inside the top and bottom
+       edges. The outer routing rows stand at y = 0.52 and 3.26 um, so
+       Metal2 lies between y = 0.375 and 3.405 um.
+     - The layout tests check every Metal2 shape of the mirror adder and
+       the latch against both edges, and signoff abutment judges every
+       slice beside itself and kit cells in both flips.
+   * - D4
+     - M
+     - Each area goal stands whatever the pitch, and the release waits on
+       an empty pending list, so a goal out of reach holds the release
+       back for good.
+     - No goal is lowered. The width that each netlist reaches at each
+       pitch is reported (Section 3), and a goal still out of reach
+       changes the design at the review that follows.
+     - The goals check, the widths by pitch of Section 3 and the goal rows
+       of the pending list: the DPL adder 48 sites and the SR-CPL adder 43
+       sites at 0.82 um against 28, and the latch 15 sites at 0.51 um
+       against 14. The mirror adder meets its goal at 18 sites.
+   * - D5
+     - M
+     - Validation allows widths up to four fingers, but a DPL adder at the
+       largest widths is wider than 72 sites at any pitch it routes at.
+     - Each slice type's largest test dict is the largest it draws within
+       72 sites, found once and committed, with a refusal case one grid
+       step wider.
+     - The width test dicts of the alternative-structure adders and their
+       refusal cases (Slice Template, Section 6.8),
+       drawn, checked and refused in CI.

@@ -396,7 +396,7 @@ and 3 and of columns 18 and 19, and the A gates of columns 12 and 13, each
 share one poly bar and one gate contact. The supply contacts of the
 inverters are strapped to the rails, and all other nets are routed on
 Metal1 and Metal2. The build drew 13.636 um2 of Metal2 (build log of
-``make views`` at commit d829768).
+``make views`` at commit 2b7185f).
 
 5.2 Gap and Crossing Nets
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -455,7 +455,7 @@ The slice is 1.9 times the area of the shipped-gate adder and misses its
 area goal of 28 sites (50.81 um2), which stands as the pending row
 vusa:goals:vusa_fa_dpl_1.area_um2. It is drawn at 0.82 um, the last pitch
 of the list, because its best placements of 30, 36 and 42 sites at 0.51,
-0.61 and 0.71 um did not route (``make views`` at commit d829768).
+0.61 and 0.71 um did not route (``make views`` at commit 2b7185f).
 
 6. Timing and Power
 -------------------

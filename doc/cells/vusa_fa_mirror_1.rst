@@ -25,11 +25,11 @@ track crossing that each signal pin covers in the generated LEF.
    * - A
      - input
      - operand
-     - 1.44, 1.68
+     - 0.96, 1.26
    * - B
      - input
      - operand
-     - 6.72, 2.52
+     - 6.72, 1.26
    * - CI
      - input
      - carry input
@@ -41,7 +41,7 @@ track crossing that each signal pin covers in the generated LEF.
    * - CO
      - output
      - carry output
-     - 0.48, 1.26
+     - 0.48, 2.52
    * - VDD
      - power
      - Metal1 rail, y = 3.56 to 4.00 um
@@ -52,7 +52,7 @@ track crossing that each signal pin covers in the generated LEF.
      -
 
 The track crossings are those of the committed LEF, built by ``make views``
-at commit d829768.
+at commit 2b7185f.
 
 2. Function
 -----------
@@ -282,8 +282,8 @@ and 12) and N3 and P3 (columns 12 and 13) joins two gates of a series stack
 and nothing else, so it carries no contact. Every other diffusion region is
 contacted. The A gates of columns 6 and 7 are joined by one poly bar and
 take one gate contact. The supply contacts are strapped to the rails, and
-the signal nets are routed on Metal1 and Metal2. The build drew 4.199 um2
-of Metal2 (build log of ``make views`` at commit d829768).
+the signal nets are routed on Metal1 and Metal2. The build drew 5.501 um2
+of Metal2 (build log of ``make views`` at commit 2b7185f).
 
 5.3 Area
 ~~~~~~~~

@@ -31,7 +31,7 @@ pin covers in the generated LEF.
    * - CLK
      - input
      - clock, transparent while high
-     - 2.40, 2.10
+     - 2.40, 1.68
    * - QN
      - output
      - complement of the stored data
@@ -240,8 +240,8 @@ whole pitch from its gate (Slice Template, Section 6.1), so columns 3 and
 4, 5 and 6, and 7 and 8 stand two pitches apart although they share a
 contact. Columns 4 and 5 are separated by a diffusion break in both bands
 and stand 1.275 um apart. Signal nets are routed on Metal1 and Metal2, and
-the build drew 2.845 um2 of Metal2 (build log of ``make views`` at commit
-d829768).
+the build drew 2.979 um2 of Metal2 (build log of ``make views`` at commit
+2b7185f).
 
 5.2 Area
 ~~~~~~~~
@@ -256,7 +256,7 @@ pending row vusa:goals:vusa_latch_c2mos_1.area_um2. The keeper fingers set
 the width. Each takes its contact a whole pitch from its gate, which in
 this order adds 1.785 um, three and a half pitches, to the row. At 0.61 um a dogbone contact may stand half a pitch from its gate,
 and there the latch placed in 13 sites but did not route (``make views``
-at commit d829768).
+at commit 2b7185f).
 
 6. Retention
 ------------

@@ -19,7 +19,7 @@ the cells still to come, is kept as open rows in `signoff/pending`.
 |----------------------|---------------------------------------------------------------------|----------|------------|
 | `vusa_tap_1`         | ntap under VDD, ptap under VSS, rails only                          | 3 sites  |            |
 | `vusa_fa_dpl_1`      | full adder, DPL XOR/XNOR, pass-transistor NAND/NOR, buffered        | 48 sites | 0.82 um    |
-| `vusa_fa_srcpl_1`    | full adder, SR-CPL XOR/XNOR, pass-transistor NAND/NOR, buffered     | 48 sites | 0.82 um    |
+| `vusa_fa_srcpl_1`    | full adder, SR-CPL XOR/XNOR, pass-transistor NAND/NOR, buffered     | 43 sites | 0.82 um    |
 | `vusa_fa_mirror_1`   | static 28-transistor mirror full adder, buffered                    | 18 sites | 0.51 um    |
 | `vusa_latch_c2mos_1` | C2MOS latch, QN = !D while CLK is high, clocked keeper, QN buffered | 15 sites | 0.51 um    |
 

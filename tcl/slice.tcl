@@ -132,7 +132,44 @@ proc vusa::slice::route {width signals pads pins gaps} {
 }
 
 proc vusa::slice::route_rows {width signals pads pins gaps gap_rows} {
-    variable closing_attempts
+    lassign [lattice $width $gaps] x0 nx ranges
+    lassign [terminal_candidates $signals $pads $ranges] terminals regions
+    lassign [gap_joins $terminals $ranges $gaps $gap_rows $pins] terminals joins
+    set gap_pins [gap_pin_boxes $joins $pins]
+
+    # Joins and their pins are drawn before routing, so that the parts'
+    # wiring keeps its distance from them
+    foreach join $joins {
+        lassign $join net ca cb row
+        lassign [vusa::route::xy $ca $row] xa y
+        lassign [vusa::route::xy $cb $row] xb
+        vusa::draw::rect m1 {*}[vusa::route::wire_box m1 $xa $y $xb $y] $net
+    }
+    dict for {net box} $gap_pins {
+        vusa::draw::rect m1 {*}$box $net
+    }
+    vusa::route::obstacles
+
+    set nodes [pin_nodes $width $x0 $nx]
+    set terminals [pin_candidates $terminals $pins $gap_pins $ranges $nodes]
+
+    # Nets with most terminals first, each kept within its part
+    set order [lsort -integer -decreasing -index 1 [lmap key [lsort [dict keys $terminals]] {
+        list $key [llength [dict get $terminals $key]]
+    }]]
+    set nets [dict create]
+    set bounds [dict create]
+    foreach entry $order {
+        set key [lindex $entry 0]
+        dict set nets $key [dict get $terminals $key]
+        dict set bounds $key [lindex $ranges [lindex [split $key @] 1]]
+    }
+    return [route_closed $width $nets $bounds $regions $joins $gap_pins]
+}
+
+# Resets the router's lattice for a slice and returns {x0 nx ranges}, the
+# parts of the slice as lattice column ranges split at the gaps
+proc vusa::slice::lattice {width gaps} {
     set rows $vusa::columns::rows
     set pitch_x $vusa::columns::half
     set x0 [expr {[vusa::template::get activ_margin] + $vusa::columns::reach - $pitch_x}]
@@ -142,7 +179,6 @@ proc vusa::slice::route_rows {width signals pads pins gaps gap_rows} {
     set nx [expr {int(floor(($width - 2 * $x0) / $pitch_x + 1e-6)) + 1}]
     vusa::route::reset $x0 $nx $rows $pitch_x
 
-    # Parts of the slice as column ranges, split at the gaps
     set ranges {}
     set lo 0
     foreach gap $gaps {
@@ -153,8 +189,12 @@ proc vusa::slice::route_rows {width signals pads pins gaps gap_rows} {
         set lo $cb
     }
     lappend ranges [list $lo [expr {$nx - 1}]]
+    return [list $x0 $nx $ranges]
+}
 
-    # Candidates of every terminal by net and part
+# Candidate nodes of every contact and gate contact, by net and part, and
+# what each candidate node draws
+proc vusa::slice::terminal_candidates {signals pads ranges} {
     set terminals [dict create]
     set regions [dict create]
     foreach signal $signals {
@@ -177,9 +217,13 @@ proc vusa::slice::route_rows {width signals pads pins gaps gap_rows} {
         }
         dict lappend terminals $net@[part_of $ranges [lindex $candidates 0 0 1]] $candidates
     }
+    return [list $terminals $regions]
+}
 
-    # A net in two neighbouring parts crosses the gap between them on a row
-    # of its own: each part's piece ends at its side of the gap
+# A net in two neighbouring parts crosses the gap between them on a row of
+# its own: each part's piece ends at its side of the gap. Returns the
+# terminals with the join ends added, and the joins.
+proc vusa::slice::gap_joins {terminals ranges gaps gap_rows pins} {
     set joins {}
     for {set k 0} {$k < [llength $gaps]} {incr k} {
         set right [expr {$k + 1}]
@@ -203,9 +247,14 @@ proc vusa::slice::route_rows {width signals pads pins gaps gap_rows} {
             lappend joins [list $net $ca $cb $row]
         }
     }
+    return [list $terminals $joins]
+}
 
-    # A pin is offered at the lattice node nearest each Metal2 track
-    # crossing, on the rows that lie on a Metal1 track
+# A pin is offered at the lattice node nearest each Metal2 track crossing,
+# on the rows that lie on a Metal1 track
+proc vusa::slice::pin_nodes {width x0 nx} {
+    set rows $vusa::columns::rows
+    set pitch_x $vusa::columns::half
     set pin_nodes {}
     set track_x [vusa::template::get m2_track_x]
     set track_y [vusa::template::get m1_track_y]
@@ -222,8 +271,14 @@ proc vusa::slice::route_rows {width signals pads pins gaps gap_rows} {
             lappend pin_nodes [list [list m1 $i $j] [expr {$track >= $x ? "pr" : "pl"}] $track]
         }
     }
-    # A pin in the gap is a box over the track crossing nearest the middle
-    # of its join, large enough for a via; the pin rows keep it compact
+    return $pin_nodes
+}
+
+# A pin in the gap is a box over the track crossing nearest the middle of
+# its join, large enough for a via; the pin rows keep it compact
+proc vusa::slice::gap_pin_boxes {joins pins} {
+    set track_x [vusa::template::get m2_track_x]
+    set track_y [vusa::template::get m1_track_y]
     set gap_pins {}
     foreach join $joins {
         lassign $join net ca cb row
@@ -242,20 +297,12 @@ proc vusa::slice::route_rows {width signals pads pins gaps gap_rows} {
     if {[llength $clash]} {
         return -code error "vusa: route: pin [lindex $clash 0] comes within M1.b of the join of [lindex $clash 1]"
     }
+    return $gap_pins
+}
 
-    # Joins and their pins are drawn before routing, so that the parts'
-    # wiring keeps its distance from them
-    foreach join $joins {
-        lassign $join net ca cb row
-        lassign [vusa::route::xy $ca $row] xa y
-        lassign [vusa::route::xy $cb $row] xb
-        vusa::draw::rect m1 {*}[vusa::route::wire_box m1 $xa $y $xb $y] $net
-    }
-    dict for {net box} $gap_pins {
-        vusa::draw::rect m1 {*}$box $net
-    }
-    vusa::route::obstacles
-
+# Each pin not in a gap takes the pin nodes of the last part that its net
+# is in
+proc vusa::slice::pin_candidates {terminals pins gap_pins ranges pin_nodes} {
     foreach net $pins {
         if {[dict exists $gap_pins $net]} continue
         # A pin keeps off the nodes that its own net's contacts and pads may
@@ -286,25 +333,17 @@ proc vusa::slice::route_rows {width signals pads pins gaps gap_rows} {
             }
         }
         if {![llength $candidates]} {
-            return -code error "vusa: pin $net: no lattice node of its part lies on a Metal2 track crossing"
+            return -code error "vusa: route: pin $net: no lattice node of its part lies on a Metal2 track crossing"
         }
     }
+    return $terminals
+}
 
-    # Nets with most terminals first, each kept within its part
-    set order [lsort -integer -decreasing -index 1 [lmap key [lsort [dict keys $terminals]] {
-        list $key [llength [dict get $terminals $key]]
-    }]]
-    set nets [dict create]
-    set bounds [dict create]
-    foreach entry $order {
-        set key [lindex $entry 0]
-        dict set nets $key [dict get $terminals $key]
-        dict set bounds $key [lindex $ranges [lindex [split $key @] 1]]
-    }
-
-    # A gap of one net that cannot be filled, or a piece that cannot grow
-    # to its minimum area, makes the nodes there dearer for every net, and
-    # the slice is routed again
+# Routes, draws and closes the slice. A gap of one net that cannot be
+# filled, or a piece that cannot grow to its minimum area, makes the nodes
+# there dearer for every net, and the slice is routed again.
+proc vusa::slice::route_closed {width nets bounds regions joins gap_pins} {
+    variable closing_attempts
     set base $vusa::draw::shapes
     for {set attempt 1} {1} {incr attempt} {
         set vusa::draw::shapes $base

@@ -68,8 +68,8 @@ adders of uneven width with their RTL over every input.
 ---------------------------
 
 The core is sized from a utilization of 40 % with a margin of 17.5 um
-for the supply ring. In the run of Section 5 the die is 114.3 um square,
-with 20 rows of 164 CoreSite sites (0.48 x 3.78 um).
+for the supply ring. In the run of Section 5 the die is 111.8 um square,
+with 19 rows of 159 CoreSite sites (0.48 x 3.78 um).
 
 The slices carry no well ties, so ``vusa_tap_1`` is placed by the flow's
 TAPCELL_TCL (``blocks/demo/tapcell.tcl``):
@@ -81,7 +81,7 @@ TAPCELL_TCL (``blocks/demo/tapcell.tcl``):
 
 ``tapcell`` lays its taps in a checkerboard, twice the distance apart
 inside a row, so every row gets a tap every 36 um and one at each end.
-The run of Section 5 placed 44 taps and 40 end caps. The kit's fill
+The run of Section 5 placed 42 taps and 38 end caps. The kit's fill
 cells carry ties of their own, so a block with fill beside every slice
 would pass LU.a and LU.b whatever the tap command; the test block
 ``dense`` of Section 6 abuts the slices and checks the tap command
@@ -114,7 +114,7 @@ listed below. ``make block`` checks each Vusa count against the RTL's
      - 3
      - explicit
    * - ``vusa_tap_1``
-     - 84
+     - 80
      - ``tapcell``
    * - ``sg13g2_dfrbpq_1``
      - 37
@@ -123,7 +123,7 @@ listed below. ``make block`` checks each Vusa count against the RTL's
      - 37
      - flip-flop reset ties
    * - ``sg13g2_buf_1``, ``sg13g2_buf_4``
-     - 38, 15
+     - 42, 9
      - timing repair and clock tree
 
 4. Flow Settings
@@ -177,9 +177,8 @@ flow log stays in ``build/block/NAME/flow.log``.
 ----------
 
 The figures below come from ``make block`` and ``make block-kit`` on the
-cells and sources of commit aea5ed4, on 2026-12-21. At that commit the
-mirror adder was 27 sites (12.96 um) wide, the SR-CPL adder 43 and the
-latch 17, against 18, 48 and 15 sites in the present views. The kit-gate
+cells and sources of commit a03bf2a, on 2026-12-21, with the mirror adder
+18 sites, the SR-CPL adder 43 and the latch 15 sites wide. The kit-gate
 block is the same RTL with the platform's own synthesis (no adder map and
 the default Kogge-Stone carry map), so its explicit slices and latches
 stay. Area and instance count are the flow's standard-cell figures, taps
@@ -200,19 +199,19 @@ comparison is not a CI gate.
      - Kit-gate
      - Unit
    * - Die (square)
-     - 114.3
-     - 120.4
+     - 111.8
+     - 120.0
      - um
    * - Standard-cell area
-     - 3730.4
-     - 4169.5
+     - 3492.7
+     - 4084.2
      - um2
    * - Standard-cell instances
-     - 225
-     - 301
+     - 219
+     - 299
      -
    * - Synthesised 8-bit adder
-     - 391.9 (8 slices)
+     - 261.3 (8 slices)
      - 787.4 (76 gates)
      - um2
    * - Worst setup slack, slow corner
@@ -220,39 +219,47 @@ comparison is not a CI gate.
      - 0.000
      - ns
    * - Worst setup slack of flip-flops and outputs, slow corner
-     - 1.782
-     - 2.906
+     - 2.208
+     - 2.988
      - ns
    * - Worst setup slack of flip-flops and outputs, typical corner
-     - 3.008
-     - 3.538
+     - 3.258
+     - 3.549
      - ns
    * - Worst hold slack, slow corner
-     - 0.278
-     - 0.278
+     - 0.225
+     - 0.222
      - ns
    * - Total power (flow report, typical)
-     - 0.650
-     - 0.665
+     - 0.603
+     - 0.622
      - mW
 
-The adder on slices takes half the area of the kit's prefix adder, and
-the demo block is 10.5 % smaller in standard-cell area. The slice ripple
-chain is 1.12 ns slower at the slow corner. Each mirror slice buffers
-both outputs, so every bit adds two gate delays (about 0.2 ns at the
-typical corner) to the carry path, while the kit's prefix network
-resolves all eight carries in a few levels.
+The kit-gate adder figure (76 gates, 787.4 um2) was counted on the run of
+commit aea5ed4 and not counted again; the kit's gates and the synthesis
+script have not changed since. The adder on slices takes a third of the
+area of the kit's prefix adder, and the demo block is 14.5 % smaller in
+standard-cell area. The slice ripple chain is 0.78 ns slower at the slow
+corner. Each mirror slice buffers both outputs, so every bit adds two gate
+delays to the carry path, while the kit's prefix network resolves all
+eight carries in a few levels.
 
-The slack figures were compared once with the flow's own report: the
-flow's final report at the typical corner gives a worst slack of 0.00 ns
-on the same latch input (``hold[2].latch``, from ``p_reg[0]``). The
-3.008 ns at the typical corner sums by hand from the path that OpenSTA
-reports for ``s[7]``: a 5.000 ns period plus 0.220 ns of capture clock
-latency, less 0.117 ns of setup, less an arrival of 2.096 ns (0.217 ns
-of launch clock latency, 0.187 ns from clock to Q, seven carry hops of
-0.198 to 0.205 ns and 0.278 ns to the last sum) gives 3.007 ns, within
-rounding. The script's own tests move the period by 1 ns and check that
-setup slack moves by exactly 1 ns while hold slack stays.
+At commit aea5ed4, with the mirror adder 27 sites, the SR-CPL adder 43
+and the latch 17 sites wide, the same runs gave a demo block of 114.3 um
+square and 3730.4 um2 with a slow-corner slack of 1.782 ns and 0.650 mW,
+against 120.4 um, 4169.5 um2, 2.906 ns and 0.665 mW for the kit-gate
+block.
+
+The slack figures were compared once, on the run of commit aea5ed4, with
+the flow's own report: the flow's final report at the typical corner gives
+a worst slack of 0.00 ns on the same latch input (``hold[2].latch``, from
+``p_reg[0]``). The 3.008 ns at the typical corner sums by hand from the
+path that OpenSTA reports for ``s[7]``: a 5.000 ns period plus 0.220 ns of
+capture clock latency, less 0.117 ns of setup, less an arrival of 2.096 ns
+(0.217 ns of launch clock latency, 0.187 ns from clock to Q, seven carry
+hops of 0.198 to 0.205 ns and 0.278 ns to the last sum) gives 3.007 ns,
+within rounding. The script's own tests move the period by 1 ns and check
+that setup slack moves by exactly 1 ns while hold slack stays.
 
 6. Test Blocks
 --------------
@@ -306,11 +313,12 @@ rule decks, and prints the count of every rule. The kit's fill macros
 fill only inside a seal ring, so the script draws a temporary EdgeSeal
 frame around the block and removes it before the decks run.
 
-In the whole CI run pinned to two cores at commit aea5ed4, all 31
-antenna rules and 32 of the 37 density rules give zero on the demo block.
+In the ``make shuttle`` run on the demo block of Section 5 (commit
+a03bf2a), all 31 antenna rules and 32 of the 37 density rules give zero.
 The global minimum metal densities of Metal1 to Metal5 are missed even
-after the kit's fill, as listed below. Each stands as a ``plan:shuttle:`` row of the pending
-list, which ``make shuttle`` reads as its list of allowed violations.
+after the kit's fill, as listed below. Each stands as a ``plan:shuttle:``
+row of the pending list, which ``make shuttle`` reads as its list of
+allowed violations.
 
 .. list-table::
    :header-rows: 1
@@ -322,21 +330,21 @@ list, which ``make shuttle`` reads as its list of allowed violations.
      - Minimum
    * - M1.j
      - 1
-     - 31.5 %
+     - 32.9 %
      - 35 %
    * - M2.j
      - 1
-     - 21.9 %
+     - 22.3 %
      - 35 %
    * - M3.j
      - 1
-     - 21.0 %
+     - 21.1 %
      - 35 %
    * - M4.j
      - 1
-     - 28.1 %
+     - 30.7 %
      - 35 %
    * - M5.j
      - 1
-     - 32.8 %
+     - 31.8 %
      - 35 %

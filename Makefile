@@ -30,7 +30,7 @@ SETS       := $(notdir $(patsubst %/,%,$(dir $(wildcard tests/cases/extremes/*/v
 set_cell    = $(basename $(notdir $(wildcard tests/cases/extremes/$(1)/vusa_*.tcl)))
 set_ports   = $(if $(filter vusa_latch%,$(call set_cell,$(1))),D CLK QN VDD VSS,A B CI S CO VDD VSS)
 
-.PHONY: all views lib signoff extremes test unit commit-views lef-cuts block block-kit blocks shuttle clean FORCE
+.PHONY: all views lib signoff extremes refusals test unit commit-views lef-cuts block block-kit blocks shuttle clean FORCE
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -75,22 +75,48 @@ $(EXT)/%.built: tests/cases/extremes/%.tcl $(GENERATORS) $(NETLISTERS) tcl/views
 	touch $@
 
 # One set: build, then drc, lvs and abutment beside the tap and the kit's
-# cells. A set named in tests/cases/extremes/misses may fail and is then
-# printed as a listed miss.
+# cells, each timed apart. A set named in tests/cases/extremes/misses may
+# fail and is then printed as a listed miss.
 extreme-%: FORCE $(BUILD)/gds/vusa_tap_1.gds $(BUILD)/lef/vusa_tap_1.lef $(BUILD)/spice/vusa_tap_1.spice $(BUILD)/verilog/vusa_tap_1.v
-	@cell=$(call set_cell,$*); \
-	if $(MAKE) --no-print-directory $(EXT)/$*/$$cell.built && \
-	   signoff run signoff/extremes.toml --only drc,lvs,abutment -D set=$* -D cell=$$cell \
+	@cell=$(call set_cell,$*); mkdir -p $(EXT); rm -f $(EXT)/$*.build_time $(EXT)/$*.signoff_time; \
+	if /usr/bin/time -f "%U %S" -o $(EXT)/$*.build_time \
+	       $(MAKE) --no-print-directory $(EXT)/$*/$$cell.built && \
+	   /usr/bin/time -f "%U %S" -o $(EXT)/$*.signoff_time \
+	       signoff run signoff/extremes.toml --only drc,lvs,abutment -D set=$* -D cell=$$cell \
 	       -D ports="$(call set_ports,$*)" \
 	       > $(EXT)/$*.signoff 2>&1; then \
-	    tail -1 $(EXT)/$*.signoff; echo "extremes: $* passed"; \
+	    tail -1 $(EXT)/$*.signoff; result="passed"; \
 	elif grep -qx "$*" tests/cases/extremes/misses; then \
-	    tail -3 $(EXT)/$*.signoff 2>/dev/null; echo "extremes: $* failed, a listed miss"; \
+	    tail -3 $(EXT)/$*.signoff 2>/dev/null; result="failed, a listed miss"; \
 	else \
 	    cat $(EXT)/$*.signoff 2>/dev/null; echo "extremes: $* failed"; exit 1; \
-	fi
+	fi; \
+	for part in build signoff; do \
+	    tail -1 $(EXT)/$*.$${part}_time 2>/dev/null | awk -v part=$$part \
+	        '{ printf "extremes: $* %s %.2f core-minutes\n", part, ($$1 + $$2) / 60 }'; \
+	done; \
+	echo "extremes: $* $$result"
 
 extremes: $(SETS:%=extreme-%)
+
+# Refusal cases: each dict one grid step wider than a type's widest test
+# dict must be refused by the generator for its width, drawn as the build
+# draws a cell
+REFUSALS := $(notdir $(patsubst %/,%,$(dir $(wildcard tests/cases/dicts/*_past_widest/vusa_*.tcl))))
+
+refusal-%: FORCE
+	@dict=$$(ls tests/cases/dicts/$*/vusa_*.tcl); rm -rf $(BUILD)/refusals/$*; mkdir -p $(BUILD)/refusals/$*; \
+	if (cd $(BUILD)/refusals/$* && VUSA_DICT=$(abspath .)/$$dict VUSA_BUILD=$(abspath $(BUILD)/refusals/$*) \
+	        /usr/bin/time -f "%U %S" -o time $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $(abspath tcl/layout.tcl) \
+	        </dev/null >magic.log 2>&1); then \
+	    echo "refusals: $* was drawn, not refused"; exit 1; \
+	fi; \
+	if ! grep -q "within [0-9]* sites\|over the [0-9]* sites between two taps" $(BUILD)/refusals/$*/magic.log; then \
+	    tail -5 $(BUILD)/refusals/$*/magic.log; echo "refusals: $* failed for another reason"; exit 1; \
+	fi; \
+	tail -1 $(BUILD)/refusals/$*/time | awk '{ printf "refusals: $* refused, %.2f core-minutes\n", ($$1 + $$2) / 60 }'
+
+refusals: $(REFUSALS:%=refusal-%)
 
 FORCE:
 
@@ -274,7 +300,7 @@ unit:
 	$(PYTHON_EXE) -m unittest discover -s tests -p 'test_*.py'
 
 test: unit
-	$(MAKE) lef-cuts extremes blocks shuttle
+	$(MAKE) lef-cuts extremes refusals blocks shuttle
 	$(MAKE) signoff
 
 clean:

@@ -413,3 +413,44 @@ are listed below.
      - 0.20 um, 0.21 um
    * - Metal2 minimum area
      - 0.144 um2
+
+6.8 Widest Widths
+~~~~~~~~~~~~~~~~~
+
+Validation accepts widths up to four fingers, but a slice must route
+within 72 sites, so the widest widths differ by slice type. Each adder
+type's widest test dict was found once by ``tests/cases/extremes/widest.tcl``
+(2026-12-21, generator of commit d2729ff), which raises all six widths of
+the library dict together in steps of 0.005 um and bisects between the
+library dict, which draws, and the first step placed over 72 sites at
+0.51 um. The widths below draw, and the step one grid step wider is
+refused. Bisection assumes that no wider step draws again, which the
+search does not check.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 12 14
+
+   * - Slice type
+     - Widest w_xor and w_andor {n p} (um)
+     - Widest w_mux {n p} (um)
+     - Sites
+     - Pitch (um)
+   * - DPL adder
+     - {0.800 0.980}
+     - {0.880 1.080}
+     - 48
+     - 0.82
+   * - SR-CPL adder
+     - {0.880 1.060}
+     - {0.960 1.160}
+     - 44
+     - 0.82
+
+One step wider, the DPL adder ({0.805 0.985} and {0.885 1.085}) and the
+SR-CPL adder ({0.885 1.065} and {0.970 1.165}) place within 72 sites at
+every pitch but do not route at any, so the generator refuses them. Both
+pairs are test sets of CI, the widest drawn and checked like every width
+test dict, the next refused by ``make refusals``. The mirror adder and the
+latch have no width keys, and their widest dicts are those of drive 4: 37
+sites at 0.82 um and 18 sites at 0.51 um.

@@ -41,7 +41,7 @@ Template, and each slice in a design note of its own under `doc/cells/`.
 Two commands serve a new user, run from the top of the repository:
 
     make          # build every view and run the sign-off
-    make test     # unit tests, width test dicts, blocks, shuttle checks, sign-off
+    make test     # unit tests, width test dicts and refusals, blocks, shuttle checks, sign-off
     make lib      # extraction and characterisation alone
     make block    # the demo block through OpenROAD-flow-scripts, with its checks
     make blocks   # the demo block and the three test blocks, each judged

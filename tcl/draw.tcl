@@ -136,3 +136,25 @@ proc vusa::draw::paint {} {
         ::magic::port use $use
     }
 }
+
+# Fresh Magic cell holding the shapes drawn so far, its bounding box the
+# slice's outline
+proc vusa::draw::magic_cell {name width} {
+    drc off
+    load $name -silent
+    select top cell
+    erase *
+    paint
+    box 0um 0um ${width}um [vusa::template::get height]um
+    property FIXED_BBOX [box values]
+}
+
+# Magic's full rule check of the top cell, as {why boxes ...}
+proc vusa::draw::magic_drc {} {
+    drc style drc(full)
+    drc on
+    select top cell
+    drc check
+    drc catchup
+    return [drc listall why]
+}

@@ -20,25 +20,13 @@ proc vusa::layout_main {dict_path build} {
     file mkdir [file join $build mag] [file join $build gds raw] [file join $build lef]
     cd [file join $build mag]
     file delete -force $name.mag
-    drc off
-    load $name -silent
-    select top cell
-    erase *
-    vusa::draw::paint
-
-    box 0um 0um ${width}um [vusa::template::get height]um
-    property FIXED_BBOX [box values]
+    vusa::draw::magic_cell $name $width
     property LEFclass CORE
     property LEFsite CoreSite
     property LEFsymmetry "X Y"
 
     # Quick rule check in Magic; the sign-off deck stays the judge
-    drc style drc(full)
-    drc on
-    select top cell
-    drc check
-    drc catchup
-    set errors [drc listall why]
+    set errors [vusa::draw::magic_drc]
     puts "vusa: $name: width [format %.2f $width] um, Magic DRC [expr {[llength $errors] / 2}] rule groups"
     if {[dict exists $result sites]} {
         puts "vusa: $name: [dict get $result sites] sites, [dict get $result transistors] transistors,\

@@ -350,32 +350,27 @@ proc vusa::route::crowd {use i j net} {
 # Holding a use also presses on every use of a nearby node that it
 # conflicts with, so that the crowd at a node is read in one step
 proc vusa::route::hold {net use i j delta} {
-    variable held
-    variable pressure
     variable table
-    set key $use,$i,$j
-    set entry [expr {[info exists held($key)] ? $held($key) : {}}]
+    tally held $use,$i,$j $net $delta
+    foreach {other di k} $table($use,$j) {
+        tally pressure $other,[expr {$i + $di}],$k $net $delta
+    }
+}
+
+# Adds delta to a net's count under one key of a namespace array of
+# NET -> count dicts, dropping counts and keys that reach zero
+proc vusa::route::tally {name key net delta} {
+    variable $name
+    upvar 0 $name counts
+    set entry [expr {[info exists counts($key)] ? $counts($key) : {}}]
     dict incr entry $net $delta
     if {[dict get $entry $net] <= 0} {
         dict unset entry $net
     }
     if {[dict size $entry]} {
-        set held($key) $entry
+        set counts($key) $entry
     } else {
-        unset -nocomplain held($key)
-    }
-    foreach {other di k} $table($use,$j) {
-        set near $other,[expr {$i + $di}],$k
-        set entry [expr {[info exists pressure($near)] ? $pressure($near) : {}}]
-        dict incr entry $net $delta
-        if {[dict get $entry $net] <= 0} {
-            dict unset entry $net
-        }
-        if {[dict size $entry]} {
-            set pressure($near) $entry
-        } else {
-            unset -nocomplain pressure($near)
-        }
+        unset -nocomplain counts($key)
     }
 }
 

@@ -14,22 +14,9 @@ proc drc_slice {case} {
     set width  [dict get $result width]
     puts "drc_slice: width [format %.2f $width] pitch [dict get $result pitch]"
 
-    # Fresh cell, painted and bounded as the product's cells are
-    drc off
-    load $name -silent
-    select top cell
-    erase *
-    vusa::draw::paint
-    box 0um 0um ${width}um [vusa::template::get height]um
-    property FIXED_BBOX [box values]
-
-    # Full rule check
-    drc style drc(full)
-    drc on
-    select top cell
-    drc check
-    drc catchup
-    set errors [drc listall why]
+    # Fresh cell, painted, bounded and checked as the product's cells are
+    vusa::draw::magic_cell $name $width
+    set errors [vusa::draw::magic_drc]
     foreach {why boxes} $errors {
         puts "drc_slice: why [llength $boxes] $why"
     }

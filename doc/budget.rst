@@ -121,6 +121,144 @@ The width test dicts still take 1.5 times their share in this run. The
 same stage was measured at 39.4 core-minutes at commit 6280863, with the
 same fifteen sets; the cause of the difference was not looked into.
 
+1.1 Width Test Dicts
+~~~~~~~~~~~~~~~~~~~~
+
+Each width test set is drawn by its own Magic build and then judged by a
+sign-off run of its own, and ``make extremes`` prints the core-minutes of
+both apart. The figures below come from the whole CI run on a fresh clone
+at commit 1afcd23 (2026-12-21, pinned to cores 2 to 7 while the two-core
+run of Section 2 took cores 0 and 1). A set that is not drawn has no
+sign-off run. The two refusal cases of ``make refusals`` are drawn the
+same way and must be refused.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 16 18 18 22
+
+   * - Set
+     - Kind
+     - Build (core-min)
+     - Sign-off (core-min)
+     - Result
+   * - smallest
+     - width set
+     - 0.37
+     - 0.59
+     - passed
+   * - draw1
+     - width set
+     - 2.29
+     - -
+     - listed miss
+   * - draw2
+     - width set
+     - 3.27
+     - -
+     - listed miss
+   * - draw3
+     - width set
+     - 3.49
+     - -
+     - listed miss
+   * - draw4
+     - width set
+     - 3.99
+     - -
+     - listed miss
+   * - review1
+     - width set
+     - 0.57
+     - -
+     - listed miss
+   * - review2
+     - width set
+     - 3.27
+     - -
+     - listed miss
+   * - largest
+     - width set
+     - 3.20
+     - -
+     - listed miss
+   * - dpl_widest
+     - width set
+     - 0.53
+     - 0.52
+     - passed
+   * - srcpl_smallest
+     - width set
+     - 0.51
+     - 0.60
+     - passed
+   * - srcpl_draw1
+     - width set
+     - 0.43
+     - 0.56
+     - passed
+   * - srcpl_draw2
+     - width set
+     - 0.01
+     - -
+     - listed miss
+   * - srcpl_largest
+     - width set
+     - 2.26
+     - -
+     - listed miss
+   * - srcpl_widest
+     - width set
+     - 0.45
+     - 0.58
+     - passed
+   * - mirror_largest
+     - width set
+     - 0.35
+     - 0.54
+     - passed
+   * - latch_largest
+     - width set
+     - 0.03
+     - 0.45
+     - passed
+   * - latch_dynamic
+     - width set
+     - 0.02
+     - 0.42
+     - passed
+   * - dpl_past_widest
+     - refusal
+     - 1.72
+     - -
+     - refused
+   * - srcpl_past_widest
+     - refusal
+     - 2.15
+     - -
+     - refused
+
+The eighteen sets and two refusal cases took 33.2 core-minutes against
+their share of 8: 25.0 in the builds, 4.3 in the sign-off runs and 3.9 in
+the refusals. The eight sets that are not routed within 72 sites take
+22.3 of the 25.0, because each tries every pitch of the list, and the
+last pitch runs 60 passes of each of two orders and five orders of gap
+rows before it gives up. A set that routes takes half a core-minute to
+build. The test dicts stand over their share as the row
+``plan:budget:test_dicts``.
+
+1.2 Blocks at Stage 4b
+~~~~~~~~~~~~~~~~~~~~~~
+
+In the same run at commit 1afcd23, with the redrawn cells, the four CI
+blocks took 3.0 (demo), 3.0 (probe with taps every 18 um), 3.0 (dense) and
+3.2 core-minutes (probe with taps every 36 um), 12.2 in all against the
+routed block's share of 10, half the 24.3 of commit aea5ed4 on two
+cores. The mirror adder, nine of the demo's slices, is now 18 sites wide
+against 27; which part of the flow got faster was not looked into. The
+blocks stand over their share as the row ``plan:budget:block``. The
+characteriser made its 170 runs in 11.31 core-minutes, and the shuttle
+checks took 0.13.
+
 2. Whole CI Run
 ---------------
 
@@ -152,9 +290,28 @@ plus system time of the whole run.
      - 2,010
      - 33.5
      - 65.3
+   * - d2729ff
+     - 2 (``taskset -c 0,1``)
+     - 1,780
+     - 29.7
+     - 58.4
+   * - 1afcd23
+     - 6 (``taskset -c 2-7``)
+     - 1,030
+     - 17.2
+     - 65.9
 
 The run at aea5ed4 holds the four routed blocks and the shuttle checks,
 and stays inside the 60 minutes that CI allows on a 2-core machine. Other
 work ran on the remaining cores of the machine during the two-core runs.
 The eight-core run costs more core-minutes than the two-core run of the
 same commit; the cause was not looked into.
+
+The runs of stage 4b (2026-12-21) hold the redrawn cells. The two-core
+run at d2729ff ended in 29.7 minutes, inside the 60 that CI allows on a
+2-core machine, while the six-core run of the next commits and two
+widest-width searches ran on the other cores. Commit 1afcd23 added the two
+widest test sets and the two refusal cases, about 6 core-minutes by the
+figures of Section 1.1, which the two-core run does not hold. Its
+characteriser took 12.04 core-minutes and its four blocks 12.9 (demo 3.5,
+dense 3.6, probe18 2.8, probe36 3.0).

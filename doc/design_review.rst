@@ -350,11 +350,15 @@ stage 4b on.
        that the budget assumed.
      - The whole CI is also timed pinned to two cores at every stage. The
        test dicts keep every check and every set, and the router of stage
-       4b must bring their cost to their share.
-     - The two-core run of the build budget document (its Section 2), taken
-       again at this stage with the blocks in CI. The test dicts and the
-       blocks stand over their shares as the rows
-       ``plan:budget:test_dicts`` and ``plan:budget:block``.
+       4b, with its fixed pass count, was to bring their cost to their
+       share.
+     - The two-core run of the build budget document (its Section 2): 29.7
+       minutes and 58.4 core-minutes at commit d2729ff. The test dicts,
+       each set's build timed apart from its sign-off run, took 33.2
+       core-minutes at commit 1afcd23, most of it in the eight sets that
+       the router does not finish, and stand over their share as
+       ``plan:budget:test_dicts``; the blocks stand as
+       ``plan:budget:block``.
    * - D3
      - H
      - ``tapcell`` lays taps in a checkerboard and none at row ends without

@@ -448,7 +448,7 @@ kit (two sg13g2_xor2_1, one sg13g2_a22oi_1 and one sg13g2_inv_1).
      - 45.36
 
 The area of vusa_fa_dpl_1 is its cell area in the committed Liberty
-(views/lib/vusa_typ_1p20V_25C.lib), which its datasheet gives in Section 3.
+at the typical corner, which its datasheet gives in Section 3.
 The shipped-gate area is the sum of the kit cells' LEF sizes.
 
 The slice is 1.9 times the area of the shipped-gate adder and misses its
@@ -456,6 +456,11 @@ area goal of 28 sites (50.81 um2), which stands as the pending row
 vusa:goals:vusa_fa_dpl_1.area_um2. It is drawn at 0.82 um, the last pitch
 of the list, because its best placements of 30, 36 and 42 sites at 0.51,
 0.61 and 0.71 um did not route (``make views`` at commit 2b7185f).
+
+The widest widths that the generator draws when all six widths of the
+dict rise together are w_xor and w_andor {0.800 0.980} um and w_mux
+{0.880 1.080} um, 48 sites at 0.82 um; one grid step wider the slice does
+not route at any pitch and is refused (Slice Template, Section 6.8).
 
 6. Timing and Power
 -------------------

@@ -314,7 +314,7 @@ sg13g2_a22oi_1 and one sg13g2_inv_1).
      - 45.36
 
 The areas of the slices are the cell areas of the committed Liberty
-(views/lib/vusa_typ_1p20V_25C.lib), which each cell's datasheet gives in
+at the typical corner, which each cell's datasheet gives in
 its Section 3. The shipped-gate area is the sum of the kit cells' LEF
 sizes. The mirror adder is 0.72 times the area of the shipped-gate adder.
 At the kit's gate pitch of 0.51 um it meets its area goal of 20 sites

@@ -280,6 +280,11 @@ vusa:goals:vusa_fa_srcpl_1.area_um2. It is drawn at 0.82 um, the last
 pitch of the list, because its best placements of 27, 32 and 37 sites at
 0.51, 0.61 and 0.71 um did not route (``make views`` at commit 2b7185f).
 
+The widest widths that the generator draws when all six widths of the
+dict rise together are w_xor and w_andor {0.880 1.060} um and w_mux
+{0.960 1.160} um, 44 sites at 0.82 um; one grid step wider the slice does
+not route at any pitch and is refused (Slice Template, Section 6.8).
+
 5. Timing and Power
 -------------------
 

@@ -248,7 +248,7 @@ the build drew 2.979 um2 of Metal2 (build log of ``make views`` at commit
 
 The slice is 15 sites (7.20 um) wide and 27.216 um2 in area at the kit's
 gate pitch of 0.51 um. The area is the cell area of the committed Liberty
-(views/lib/vusa_typ_1p20V_25C.lib), which the datasheet of
+at the typical corner, which the datasheet of
 vusa_latch_c2mos_1 gives in its Section 3. The kit's sg13g2_dlhq_1 latch is
 17 sites (30.84 um2) wide, so the slice is two sites narrower. It misses
 its area goal of 14 sites (25.41 um2) by one site, which stands as the

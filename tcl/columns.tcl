@@ -38,10 +38,13 @@ proc vusa::columns::configure {value} {
 
 # A group is {gate NET n {LEFT RIGHT WIDTH} p {LEFT RIGHT WIDTH}}, either side
 # optional, WIDTH the total of the transistor. Wide transistors become equal
-# fingers in neighbouring columns, alternating source and drain.
+# fingers in neighbouring columns, alternating source and drain, and the
+# columns of one group carry its index as their unit.
 proc vusa::columns::expand {name groups} {
     set columns {}
+    set unit -1
     foreach group $groups {
+        incr unit
         set gate [dict get $group gate]
         set count 1
         set split {}
@@ -54,15 +57,17 @@ proc vusa::columns::expand {name groups} {
         }
         set part [expr {[dict exists $group part] ? [dict get $group part] : 0}]
         set key [expr {[dict exists $group key] ? [dict get $group key] : ""}]
+        # A split column folds as mirrored pairs, so both sides need the
+        # same finger count
         set pgate $gate
         if {[dict exists $group pgate]} {
             set pgate [dict get $group pgate]
-            if {$count > 1 || [dict size $split] != 2} {
-                return -code error "vusa: $name: split gate $gate/$pgate needs one finger of nMOS and one of pMOS"
+            if {[dict size $split] != 2 || [lindex [dict get $split n] 2] != [lindex [dict get $split p] 2]} {
+                return -code error "vusa: $name: split gate $gate/$pgate needs as many fingers of nMOS as of pMOS"
             }
         }
         for {set k 0} {$k < $count} {incr k} {
-            set column [dict create gate $gate pgate $pgate part $part finger $k fingers $count key $key]
+            set column [dict create gate $gate pgate $pgate part $part finger $k fingers $count key $key unit $unit]
             dict for {side entry} $split {
                 lassign $entry left right fingers finger
                 if {$k >= $fingers} continue
@@ -242,7 +247,9 @@ proc vusa::columns::place {columns {pins {}}} {
     foreach side {n p} {
         set chain {}
         set part [dict get [lindex $columns 0] part]
+        set index -1
         foreach column $columns x $xs {
+            incr index
             if {[dict get $column part] != $part} {
                 set terminals [concat $terminals [chain $side $chain $inner]]
                 set chain {}
@@ -258,7 +265,9 @@ proc vusa::columns::place {columns {pins {}}} {
                 set terminals [concat $terminals [chain $side $chain $inner]]
                 set chain {}
             }
-            lappend chain [list $x $left $right $finger]
+            # Columns made without expand stand each as a unit of its own
+            set unit [expr {[dict exists $column unit] ? [dict get $column unit] : "c$index"}]
+            lappend chain [list $x $left $right $finger $unit]
         }
         set terminals [concat $terminals [chain $side $chain $inner]]
     }
@@ -393,8 +402,8 @@ proc vusa::columns::split_gate {columns index x} {
 }
 
 # Diffusion of one chain of abutting transistors. Returns its contact
-# regions as {net band x ybottom ytop}, the y range being the Activ already
-# drawn there.
+# regions as {net band x ybottom ytop units}, the y range being the Activ
+# already drawn there and units those of the devices on either side.
 proc vusa::columns::chain {side chain inner} {
     variable half
     variable pitch
@@ -421,12 +430,12 @@ proc vusa::columns::chain {side chain inner} {
     }
 
     # Left end, shared regions between gates, right end
-    lassign [lindex $chain 0] x left right finger
+    lassign [lindex $chain 0] x left right finger unit
     set offset [expr {[narrow $finger] ? $pitch : $half}]
-    lappend regions [list $left $side [vusa::draw::snap [expr {$x - $offset}]] {*}[span $side $finger]]
+    lappend regions [list $left $side [vusa::draw::snap [expr {$x - $offset}]] {*}[span $side $finger] [list $unit]]
     for {set k 1} {$k < [llength $chain]} {incr k} {
-        lassign [lindex $chain [expr {$k - 1}]] xa - net fa
-        lassign [lindex $chain $k] xb - - fb
+        lassign [lindex $chain [expr {$k - 1}]] xa - net fa ua
+        lassign [lindex $chain $k] xb - - fb ub
         lassign [span $side [expr {min($fa, $fb)}]] y1 y2
         vusa::draw::rect $layer $xa $y1 $xb $y2
 
@@ -437,11 +446,11 @@ proc vusa::columns::chain {side chain inner} {
         if {$xb - $xa > $pitch + 1e-6 && ![narrow [expr {min($fa, $fb)}]]} {
             set x [expr {$fa >= $fb ? $xa + $half : $xb - $half}]
         }
-        lappend regions [list $net $side [vusa::draw::snap $x] $y1 $y2]
+        lappend regions [list $net $side [vusa::draw::snap $x] $y1 $y2 [lsort -unique [list $ua $ub]]]
     }
-    lassign [lindex $chain end] x left right finger
+    lassign [lindex $chain end] x left right finger unit
     set offset [expr {[narrow $finger] ? $pitch : $half}]
-    lappend regions [list $right $side [vusa::draw::snap [expr {$x + $offset}]] {*}[span $side $finger]]
+    lappend regions [list $right $side [vusa::draw::snap [expr {$x + $offset}]] {*}[span $side $finger] [list $unit]]
     return $regions
 }
 

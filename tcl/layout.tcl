@@ -9,6 +9,7 @@ foreach file {params.tcl draw.tcl columns.tcl order.tcl route.tcl slice.tcl} {
 }
 
 proc vusa::layout_main {dict_path build} {
+    set vusa::slice::progress puts
     set d [vusa::params::load $dict_path]
     set name [dict get $d name]
     set type [dict get $d cell]

@@ -14,7 +14,10 @@
 #           counting once
 # A net spans its terminals, both ends included: diffusion contacts at
 # column -/+ 1/2, gates at the column. A net of one terminal, such as the
-# inner node of a series pair, spans nothing.
+# inner node of a series pair, spans nothing. The search ranks by one more
+# item ahead of these, the split columns that stand beside a finger too
+# wide for their pads, so that such an order is kept only where no other
+# was found.
 
 namespace eval vusa::order {
     variable criteria {width peak total gates}
@@ -35,6 +38,7 @@ namespace eval vusa::order {
     variable given         {}
     variable piece
     variable links
+    variable narrow
     variable top           {}
     variable places        0
 }
@@ -279,6 +283,43 @@ proc vusa::order::score {order} {
     return [measure [encode $order]]
 }
 
+# Whether each column's fingers leave room for the pads of a split column
+# beside it
+proc vusa::order::narrow_flags {columns} {
+    lmap column $columns {
+        set width {n 0.0 p 0.0}
+        foreach side {n p} {
+            if {[dict exists $column $side]} {
+                dict set width $side [lindex [dict get $column $side] 2]
+            }
+        }
+        vusa::columns::split_fits [dict get $width n] [dict get $width p]
+    }
+}
+
+# Split columns of flat columns that stand beside, or are, a column too
+# wide for their pads, within one part
+proc vusa::order::clash {flat flags} {
+    set count 0
+    set size [llength $flags]
+    for {set k 0} {$k < $size} {incr k} {
+        lassign [lrange $flat [expr {7 * $k}] [expr {7 * $k + 2}]] part gate pgate
+        if {$gate == $pgate} continue
+        foreach other [list [expr {$k - 1}] $k [expr {$k + 1}]] {
+            if {$other < 0 || $other >= $size || [lindex $flat [expr {7 * $other}]] != $part} continue
+            if {![lindex $flags $other]} {
+                incr count
+                break
+            }
+        }
+    }
+    return $count
+}
+
+proc vusa::order::clashes {order} {
+    return [clash [encode $order] [narrow_flags $order]]
+}
+
 proc vusa::order::width_units {order} {
     return [lindex [walk {} [encode $order]] 0]
 }
@@ -301,14 +342,17 @@ proc vusa::order::rank {orders} {
 # best when it earns a place
 proc vusa::order::evaluate {parts} {
     variable piece
+    variable narrow
     variable scored
-    set flat {}
+    set flat  {}
+    set flags {}
     foreach codes $parts {
         foreach code $codes {
             lappend flat {*}$piece($code)
+            lappend flags {*}$narrow($code)
         }
     }
-    set score [measure $flat]
+    set score [list [clash $flat $flags] {*}[measure $flat]]
     incr scored
     record $score $parts
     return $score
@@ -497,13 +541,16 @@ proc vusa::order::prepare {columns} {
     variable given
     variable piece
     variable links
+    variable narrow
     variable top
 
     set flat [encode $columns]
+    set flags [narrow_flags $columns]
     set given_columns $columns
     set units [blocks $columns]
     array unset piece
     array unset links
+    array unset narrow
     set given {}
     set part  -1
     set code  0
@@ -517,6 +564,8 @@ proc vusa::order::prepare {columns} {
         }
         set piece($code) $ahead
         set piece([expr {$code + 1}]) $behind
+        set narrow($code) [lmap index $unit {lindex $flags $index}]
+        set narrow([expr {$code + 1}]) [lreverse $narrow($code)]
         set signals {}
         foreach {number gate pgate nl nr pl pr} $ahead {
             foreach net [list $gate $pgate $nl $nr $pl $pr] {

@@ -58,7 +58,18 @@ proc vusa::params::load {path} {
     if {$failed} {
         return -code error -errorcode VUSA_DICT "vusa: $name: dict file $path is garbled: $message"
     }
-    return [complete $name $raw]
+    set d [complete $name $raw]
+
+    # A width test set is drawn under a name of its own, so that sets of
+    # one cell can share a library; the dict is still checked against the
+    # name of its file
+    if {[info exists ::env(VUSA_NAME)] && $::env(VUSA_NAME) ne ""} {
+        if {![regexp {^vusa_t_[a-z0-9_]+$} $::env(VUSA_NAME)]} {
+            return -code error -errorcode VUSA_DICT "vusa: $name: VUSA_NAME $::env(VUSA_NAME) is not a test cell name vusa_t_..."
+        }
+        dict set d name $::env(VUSA_NAME)
+    }
+    return $d
 }
 
 # ----------------------------------------------------------------------------

@@ -26,7 +26,7 @@ namespace eval vusa::route {
     variable history_step 1.0
     variable checkpoint_pass  6
     variable checkpoint_nodes 30
-    variable uses_all {m1 m2 v1 vt cv ch pl pr}
+    variable uses_all {m1 m2 v1 vt cv ch pl pr st}
 }
 
 # ----------------------------------------------------------------------------
@@ -244,6 +244,7 @@ proc vusa::route::use_boxes {use x y} {
         pl { return [pin_boxes $x $y [expr {$x - [pin_reach]}]] }
         pr { return [pin_boxes $x $y [expr {$x + [pin_reach]}]] }
         ch { return [list m1 [list [expr {$x - $e}] [expr {$y - $c}] [expr {$x + $e}] [expr {$y + $c}]]] }
+        st { return [list m1 [vusa::fold::stub_box $x $y]] }
     }
 }
 
@@ -657,7 +658,7 @@ proc vusa::route::all {nets bounds_given {checkpoint 1}} {
         foreach terminal $terminals {
             foreach candidate $terminal {
                 lassign $candidate node use
-                if {$use in {cv ch}} {
+                if {$use in {cv ch st}} {
                     set reserved([lindex $node 1],[lindex $node 2]) $net
                 }
             }
@@ -750,7 +751,7 @@ proc vusa::route::chosen {routed} {
     dict for {net paths} $routed {
         foreach item [held_by $paths $net] {
             lassign $item use i j
-            if {$use ni {cv ch pl pr}} continue
+            if {$use ni {cv ch pl pr st}} continue
             lappend found [list $net {*}[xy $i $j] $use]
         }
     }

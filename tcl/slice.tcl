@@ -2,8 +2,13 @@
 # slice.tcl   Rails, contacts, routing and pins of a row slice
 # ----------------------------------------------------------------------------
 
+source [file join [file dirname [info script]] fold.tcl]
+
 namespace eval vusa::slice {
     variable closing_attempts 4
+
+    # Command that prints the build's progress lines, none by default
+    variable progress {}
     variable gap_orders {
         {2 4 3 5 1 6 0 7} {4 2 5 3 1 6 0 7} {3 2 4 5 1 6 0 7} {2 3 4 5 1 6 0 7}
         {4 5 2 3 1 6 0 7}
@@ -112,7 +117,7 @@ proc vusa::slice::inner_off {signals pads pins} {
 
 # The gap rows are tried in a fixed list of orders, because a crowded slice
 # can route with one and not with another
-proc vusa::slice::route {width signals pads pins gaps} {
+proc vusa::slice::route {width signals pads fixed pins gaps} {
     variable gap_orders
     set start $vusa::draw::shapes
     # Every order of gap rows is tried at the last pitch of the list only,
@@ -121,7 +126,7 @@ proc vusa::slice::route {width signals pads pins gaps} {
     set orders [lrange $gap_orders 0 [expr {![llength $gaps] ? 0 : ($last ? "end" : 1)}]]
     foreach order $orders {
         set vusa::draw::shapes $start
-        if {![catch {route_rows $width $signals $pads $pins $gaps $order} result]} {
+        if {![catch {route_rows $width $signals $pads $fixed $pins $gaps $order} result]} {
             return $result
         }
         if {![string match "vusa: route:*" $result]} {
@@ -131,9 +136,9 @@ proc vusa::slice::route {width signals pads pins gaps} {
     return -code error "$result, with every order of gap rows"
 }
 
-proc vusa::slice::route_rows {width signals pads pins gaps gap_rows} {
+proc vusa::slice::route_rows {width signals pads fixed pins gaps gap_rows} {
     lassign [lattice $width $gaps] x0 nx ranges
-    lassign [terminal_candidates $signals $pads $ranges] terminals regions
+    lassign [terminal_candidates $signals $pads $fixed $ranges] terminals regions
     lassign [gap_joins $terminals $ranges $gaps $gap_rows $pins] terminals joins
     set gap_pins [gap_pin_boxes $joins $pins]
 
@@ -192,9 +197,9 @@ proc vusa::slice::lattice {width gaps} {
     return [list $x0 $nx $ranges]
 }
 
-# Candidate nodes of every contact and gate contact, by net and part, and
-# what each candidate node draws
-proc vusa::slice::terminal_candidates {signals pads ranges} {
+# Candidate nodes of every contact, gate contact and folded device's strap,
+# by net and part, and what each candidate node draws
+proc vusa::slice::terminal_candidates {signals pads fixed ranges} {
     set terminals [dict create]
     set regions [dict create]
     foreach signal $signals {
@@ -215,6 +220,11 @@ proc vusa::slice::terminal_candidates {signals pads ranges} {
             lappend candidates [list $node cv]
             dict set regions $net,[lindex $node 1],[lindex $node 2] pad
         }
+        dict lappend terminals $net@[part_of $ranges [lindex $candidates 0 0 1]] $candidates
+    }
+    foreach terminal $fixed {
+        set net [lindex $terminal 0]
+        set candidates [vusa::fold::candidates $terminal]
         dict lappend terminals $net@[part_of $ranges [lindex $candidates 0 0 1]] $candidates
     }
     return [list $terminals $regions]
@@ -423,6 +433,10 @@ proc vusa::slice::draw_routing {routed regions joins gap_pins} {
             set box [vusa::route::pin_box $x $y [expr {$track_x * round($x / $track_x)}]]
             vusa::draw::rect m1 {*}$box $net
             lappend placed [list $net $box]
+            continue
+        }
+        if {$use eq "st"} {
+            vusa::draw::rect m1 {*}[vusa::fold::stub_box $x $y] $net
             continue
         }
         set node [vusa::route::node m1 $x $y]
@@ -742,21 +756,24 @@ proc vusa::slice::candidates {columns} {
 }
 
 # Draws a slice from its column groups at the least pitch of the
-# template's list that routes, and returns {width W pins {...}}
+# template's list that routes, and returns {width W pins {...}}. Every
+# order is placed before any is routed: a slice whose best placement at
+# the first pitch is over the sites between two taps is refused there,
+# and one whose every order puts wide fingers beside a split gate stops
+# with VUSA_PLACE, since the pads do not depend on the pitch.
 proc vusa::slice::build {name groups pins} {
     variable scored
     set columns [vusa::columns::expand $name $groups]
     set orders [candidates $columns]
     set passes 0
-    set least ""
     set tried {}
+    set first [lindex [vusa::template::get pitches] 0]
     foreach pitch [vusa::template::get pitches] {
         vusa::columns::configure $pitch
+        set placed {}
+        set least ""
         foreach order $orders {
             vusa::draw::reset
-            set vusa::route::count 0
-            # An order that puts wide fingers beside a split gate has no
-            # room for its pads and is passed over
             if {[catch {vusa::columns::place $order $pins} placement options]} {
                 if {[dict get $options -errorcode] ne "VUSA_PLACE"} {
                     return -options $options $placement
@@ -768,7 +785,24 @@ proc vusa::slice::build {name groups pins} {
             if {$least eq "" || $width < [lindex $least 0]} {
                 set least [list $width $order]
             }
+            lappend placed [list $order $width]
+        }
+        if {$pitch == $first && ![llength $placed]} {
+            vusa::draw::reset
+            return -code error -errorcode VUSA_PLACE "vusa: $name: [lindex $tried end 1] in every order"
+        }
+        if {$pitch == $first && [catch {check_width $name {*}$least} message]} {
+            vusa::draw::reset
+            return -code error -errorcode VUSA_WIDE $message
+        }
+
+        foreach item $placed {
+            lassign $item order width
             if {[catch {check_width $name $width $order}]} continue
+            progress "vusa: $name: routing [expr {int(round($width / [vusa::template::get site_width]))}] sites at $pitch um"
+            vusa::draw::reset
+            set vusa::route::count 0
+            set placement [vusa::columns::place $order $pins]
             set failed [catch {draw $name $placement $pins} result options]
             incr passes $vusa::route::count
             if {!$failed} {
@@ -780,15 +814,18 @@ proc vusa::slice::build {name groups pins} {
             }
             lappend tried [list $pitch $result]
         }
-        if {$pitch == [lindex [vusa::template::get pitches] 0] && ![llength $tried]} {
-            vusa::draw::reset
-            return -code error -errorcode VUSA_WIDE [catch_width $name {*}$least]
-        }
     }
     vusa::draw::reset
     set last [lindex $tried end]
-    return -code error "vusa: $name: not routed at any pitch of the list within\
+    return -code error -errorcode VUSA_ROUTE "vusa: $name: not routed at any pitch of the list within\
         [vusa::template::get sites_max] sites after $passes net routings; last at [lindex $last 0] um: [lindex $last 1]"
+}
+
+proc vusa::slice::progress {line} {
+    variable progress
+    if {[llength $progress]} {
+        {*}$progress $line
+    }
 }
 
 proc vusa::slice::transistors {groups} {
@@ -803,17 +840,13 @@ proc vusa::slice::transistors {groups} {
     return $count
 }
 
-proc vusa::slice::catch_width {name width columns} {
-    catch {check_width $name $width $columns} message
-    return $message
-}
-
 # Rails, contacts, routing and pins of one placement
 proc vusa::slice::draw {name placement pins} {
     set width [dict get $placement width]
     frame $width
-    set signals [inner_off [terminals [dict get $placement terminals]] [dict get $placement pads] $pins]
-    set placed [route $width $signals [dict get $placement pads] $pins [dict get $placement gaps]]
+    lassign [vusa::fold::claim [dict get $placement terminals]] regions fixed
+    set signals [inner_off [terminals $regions] [concat [dict get $placement pads] $fixed] $pins]
+    set placed [route $width $signals [dict get $placement pads] $fixed $pins [dict get $placement gaps]]
     foreach pin $placed {
         lassign $pin net box
         vusa::draw::port $net $box [expr {$net in {S CO QN Y} ? "output" : "input"}] signal

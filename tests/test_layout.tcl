@@ -387,7 +387,7 @@ test layout-4.15 {every use conflicts with itself on the same node of every row}
         }
     }
     list [llength [array names vusa::route::table]] $missing
-} -result [list [expr {8 * 8}] {}]
+} -result [list [expr {9 * 8}] {}]
 
 test layout-4.16 {table is symmetric over every use and row} -setup $table_setup -body {
     set lopsided {}
@@ -924,13 +924,18 @@ test layout-13.5 {split column with a finger too wide fails} -body {
     split_column 0.60 0.60
 } -returnCodes error -match glob -result {vusa: split gate B/XN: fingers too wide*}
 
-test layout-13.6 {split column of two fingers fails} -body {
+test layout-13.6 {split column of two nMOS fingers and one pMOS finger fails} -body {
     vusa::columns::expand vusa_t [list [dict create gate B pgate XN n {XN A 1.20} p {X VDD 0.60}]]
-} -returnCodes error -result {vusa: vusa_t: split gate B/XN needs one finger of nMOS and one of pMOS}
+} -returnCodes error -result {vusa: vusa_t: split gate B/XN needs as many fingers of nMOS as of pMOS}
 
 test layout-13.7 {split column without its pMOS fails} -body {
     vusa::columns::expand vusa_t [list [dict create gate B pgate XN n {XN A 0.42}]]
-} -returnCodes error -result {vusa: vusa_t: split gate B/XN needs one finger of nMOS and one of pMOS}
+} -returnCodes error -result {vusa: vusa_t: split gate B/XN needs as many fingers of nMOS as of pMOS}
+
+test layout-13.12 {split column of two fingers each folds as a mirrored pair} -body {
+    set columns [vusa::columns::expand vusa_t [list [dict create gate B pgate XN n {XN A 1.04} p {X VDD 1.80}]]]
+    lmap column $columns {list [dict get $column gate] [dict get $column pgate] [dict get $column n] [dict get $column p]}
+} -result {{B XN {XN A 0.52} {X VDD 0.9}} {B XN {A XN 0.52} {VDD X 0.9}}}
 
 # ----------------------------------------------------------------------------
 # Gate spacing
@@ -1187,6 +1192,130 @@ test layout-17.11 {three-gate stack: gates 0.51 apart, all at the 0.51 pitch} -b
     set result [vusa::slice::build $name $groups $pins]
     list [dict get $result pitch] [dict get $result transistors] [gate_steps $vusa::draw::shapes]
 } -result {0.51 6 {0.510 0.510}}
+
+# ----------------------------------------------------------------------------
+# Folded devices
+# ----------------------------------------------------------------------------
+
+# Regions of a group list placed at one pitch, then claimed; returns the
+# claimed regions as {net x y} read back from the contacts drawn, and the
+# terminals for the router
+proc folded {groups {pitch 0.51}} {
+    set placement [placed $groups {} $pitch]
+    vusa::slice::lattice [dict get $placement width] [dict get $placement gaps]
+    set start [llength $vusa::draw::shapes]
+    lassign [vusa::fold::claim [dict get $placement terminals]] rest fixed
+    set contacts {}
+    foreach shape [lrange $vusa::draw::shapes $start end] {
+        lassign $shape layer x1 y1 x2 y2 net
+        if {$layer in {ndc pdc}} {
+            lappend contacts [list $net [format %.3f [expr {($x1 + $x2) / 2}]] [format %.3f [expr {($y1 + $y2) / 2}]]]
+        }
+    }
+    return [list [lsort -index 1 -real $contacts] $fixed [llength $rest]]
+}
+
+# Metal1 boxes of a net that reach across every x given, on one height
+proc strap_over {net y xs} {
+    set found 0
+    foreach shape [on_layer $vusa::draw::shapes m1 $net] {
+        lassign $shape - x1 y1 x2 y2
+        if {$y1 > $y + 1e-6 || $y2 < $y - 1e-6} continue
+        set all 1
+        foreach x $xs {
+            if {$x < $x1 - 1e-6 || $x > $x2 + 1e-6} {
+                set all 0
+            }
+        }
+        incr found $all
+    }
+    return $found
+}
+
+set inv2   {{gate A n {VSS Y 1.48} p {VDD Y 2.24}}}
+set inv3   {{gate A n {VSS Y 2.22} p {VDD Y 3.36}}}
+set pass2n {{gate A n {B Y 1.48}}}
+
+test layout-18.1 {contact heights: 0.48 + 0.15 and 0.34 above it, 3.30 - 0.15 and 0.34 below it} -body {
+    list [vusa::fold::heights n] [vusa::fold::heights p]
+} -result {{0.630 0.970} {3.150 2.810}}
+
+test layout-18.2 {straps of the n band touch row 0.52 and stub to 1.26, of the p band 3.26 and 2.52} -body {
+    vusa::columns::configure 0.51
+    lmap band {n p} {lmap j [vusa::fold::rows $band] {lindex $rows $j}}
+} -result {{0.52 1.26} {3.26 2.52}}
+
+test layout-18.3 {a stub is a contact's Metal1 wide and runs from its row to the inner strap} -body {
+    vusa::columns::configure 0.51
+    list [vusa::fold::stub_box 1.0 1.26] [vusa::fold::stub_box 1.0 2.52]
+} -result {{0.87 0.89 1.13 1.34} {0.87 2.44 1.13 2.89}}
+
+test layout-18.4 {two-finger inverter: fingers one pitch apart, supplies outer, the output inner} -body {
+    lassign [folded $inv2] contacts fixed rest
+    list [gate_steps $vusa::draw::shapes] $contacts $rest [lmap terminal $fixed {lrange $terminal 0 2}]
+} -result {0.510 {{VSS 0.260 0.630} {VDD 0.260 3.150} {Y 0.770 0.970} {Y 0.770 2.810} {VSS 1.280 0.630} {VDD 1.280 3.150}} 0 {{Y stub n} {Y stub p}}}
+
+test layout-18.5 {three-finger inverter: the output's two contacts of each band share one strap} -body {
+    lassign [folded $inv3] contacts fixed
+    set ys {}
+    foreach item $contacts {
+        if {[lindex $item 0] eq "Y"} {
+            lappend ys [lindex $item 1]
+        }
+    }
+    list [gate_steps $vusa::draw::shapes] [lsort -unique $ys] \
+        [strap_over Y 0.97 [lsort -unique $ys]] [strap_over Y 2.81 [lsort -unique $ys]]
+} -result {{0.510 0.510} {0.770 1.790} 1 1}
+
+test layout-18.6 {folded pass device: the end net strapped on the outer height, reached along row 0.52} -body {
+    lassign [folded $pass2n] contacts fixed
+    set outer [lindex $fixed 0]
+    set candidates [vusa::fold::candidates $outer]
+    list $contacts [lrange $outer 0 2] [lsort -unique [lmap c $candidates {lindex $c 0 2}]] \
+        [lsort -unique [lmap c $candidates {lindex $c 1}]] [llength $candidates] [strap_over B 0.63 {0.26 1.28}]
+} -result {{{B 0.260 0.630} {Y 0.770 0.970} {B 1.280 0.630}} {B outer n} 0 m1 5 1}
+
+test layout-18.7 {fingers of 0.64 take both heights, of 0.635 they are left to the router} -body {
+    list [lindex [folded {{gate A n {B Y 1.28}}}] 2] [lindex [folded {{gate A n {B Y 1.27}}}] 2]
+} -result {0 3}
+
+test layout-18.8 {a shared end too narrow for its height stays with the router, the rest is folded} -body {
+    # The neighbour's 0.42 finger leaves the shared region at 0.57 to 0.99,
+    # under the outer height's 0.63 - 0.15
+    lassign [folded {{gate C n {X B 0.42}} {gate A n {B Y 1.48}}}] contacts fixed rest
+    list [lmap item $contacts {lindex $item 0}] $rest
+} -result {{Y B} 2}
+
+test layout-18.9 {a single-finger device folds nothing} -body {
+    lassign [folded {{gate A n {B Y 0.96}}}] contacts fixed rest
+    list $contacts $fixed $rest
+} -result {{} {} 2}
+
+test layout-18.10 {regions whose nets do not alternate are left to the router} -body {
+    set regions {{A n 0.26 0.48 1.22 0} {B n 0.77 0.48 1.22 0} {C n 1.28 0.48 1.22 0}}
+    vusa::columns::configure 0.51
+    vusa::draw::reset
+    lindex [vusa::fold::claim $regions] 1
+} -result {}
+
+# Magic's full rules on folded slices: inverters of two and three fingers,
+# a NAND with two-finger pMOS, folded pass devices between signal nets and
+# a two-finger split-gate pair
+foreach case {inv2 inv3 nand2_p2 pass2 split2} {
+    test layout-18.11.$case "$case built, painted and checked in Magic breaks no rule but LU.a and LU.b" -body {
+        lassign [magic_drc [file join $cases $case.tcl]] code output
+        set report [drc_report $output]
+        list $code [extra_rules $report]
+    } -result {0 {}}
+}
+
+test layout-18.12 {two- and three-finger inverters and the NAND draw at the 0.51 pitch with adjacent fingers} -body {
+    lmap case {inv2 inv3 nand2_p2} {
+        lassign [read_case [file join $cases $case.tcl]] name groups pins
+        set result [vusa::slice::build $name $groups $pins]
+        list [dict get $result pitch] [lsort -unique [gate_steps $vusa::draw::shapes]]
+    }
+} -result {{0.51 0.510} {0.51 0.510} {0.51 {0.510 1.020}}}
 
 # ----------------------------------------------------------------------------
 # Contacts left off

@@ -445,6 +445,67 @@ test order-3.14 {the best is never worse than the hand-written order} -body {
     set worse
 } -result {}
 
+test order-3.15 {the fingers of every unit of a folded DPL set stand side by side in every order} -body {
+    set d [vusa::params::load [file join $root tests cases extremes draw3 vusa_fa_dpl_1.tcl]]
+    set columns [slice_of $d]
+    set split {}
+    foreach order [vusa::order::search $columns 600] {
+        set seen {}
+        set last ""
+        foreach column $order {
+            set unit [dict get $column unit]
+            if {$unit ne $last && $unit in $seen} {
+                lappend split $unit
+            }
+            lappend seen $unit
+            set last $unit
+        }
+    }
+    list [expr {[llength $columns] > [llength [lsort -unique [lmap c $columns {dict get $c unit}]]]}] $split
+} -result {1 {}}
+
+# ----------------------------------------------------------------------------
+# Split columns beside wide fingers
+# ----------------------------------------------------------------------------
+
+# A split column and a plain one of a given nMOS and pMOS width
+proc split_pair {n p {first split}} {
+    set split [dict create gate B pgate XN part 0 finger 0 fingers 1 key "" n {XN A 0.42} p {X VDD 0.60}]
+    set plain [dict create gate C pgate C part 0 finger 0 fingers 1 key "" n [list A Q $n] p [list VDD Q $p]]
+    expr {$first eq "split" ? [list $split $plain] : [list $plain $split]}
+}
+
+test order-5.1 {a neighbour of n 0.56 and p 0.98 leaves room, on either side} -body {
+    list [vusa::order::clashes [split_pair 0.56 0.98]] [vusa::order::clashes [split_pair 0.56 0.98 plain]]
+} -result {0 0}
+
+test order-5.2 {a neighbour of n 0.565 is one clash, on either side} -body {
+    list [vusa::order::clashes [split_pair 0.565 0.98]] [vusa::order::clashes [split_pair 0.565 0.98 plain]]
+} -result {1 1}
+
+test order-5.3 {a neighbour of p 0.985 is one clash, on either side} -body {
+    list [vusa::order::clashes [split_pair 0.56 0.985]] [vusa::order::clashes [split_pair 0.56 0.985 plain]]
+} -result {1 1}
+
+test order-5.4 {a wide column in the next part is no neighbour} -body {
+    set order [split_pair 0.90 1.20]
+    lset order 1 [dict replace [lindex $order 1] part 1]
+    vusa::order::clashes $order
+} -result 0
+
+test order-5.5 {a split column with wide fingers on both sides counts once} -body {
+    set order [split_pair 0.90 1.20 plain]
+    lappend order [lindex $order 0]
+    vusa::order::clashes $order
+} -result 1
+
+test order-5.6 {the search puts no wide finger beside a split column of srcpl_draw2, whose given order does} -body {
+    set d [vusa::params::load [file join $root tests cases extremes srcpl_draw2 vusa_fa_srcpl_1.tcl]]
+    set columns [slice_of $d]
+    set orders [vusa::order::search $columns 600]
+    list [expr {[vusa::order::clashes $columns] > 0}] [lmap order $orders {vusa::order::clashes $order}]
+} -result {1 {0 0 0}}
+
 # ----------------------------------------------------------------------------
 # Garbled input
 # ----------------------------------------------------------------------------

@@ -328,6 +328,34 @@ test params-4.7 {dict file running open} -setup {
     list [message {vusa::params::load $path}] [file exists $marker]
 } -match glob -result {{vusa: vusa_fa_dpl_1: dict file * is garbled: *open*} 0}
 
+# A width test set takes its test name from VUSA_NAME
+proc load_as {name path} {
+    global env
+    set env(VUSA_NAME) $name
+    try {
+        return [vusa::params::load $path]
+    } finally {
+        unset env(VUSA_NAME)
+    }
+}
+
+test params-4.8 {VUSA_NAME gives a set its test name} -body {
+    set d [load_as vusa_t_draw1 [file join $root tests cases extremes draw1 vusa_fa_dpl_1.tcl]]
+    list [dict get $d name] [dict get $d w_xor]
+} -result {vusa_t_draw1 {0.485 1.820}}
+
+test params-4.9 {a test name without the vusa_t_ prefix fails} -body {
+    load_as vusa_fa_dpl_2 [file join $root cells vusa_fa_dpl_1.tcl]
+} -returnCodes error -result {vusa: vusa_fa_dpl_1: VUSA_NAME vusa_fa_dpl_2 is not a test cell name vusa_t_...}
+
+test params-4.10 {a dict is still checked against the name of its file} -body {
+    load_as vusa_t_wrong [file join $cases wrong_drive vusa_fa_dpl_2.tcl]
+} -returnCodes error -match glob -result {vusa: vusa_fa_dpl_2: key *}
+
+test params-4.11 {an empty VUSA_NAME leaves the name of the file} -body {
+    dict get [load_as "" [file join $root cells vusa_fa_dpl_1.tcl]] name
+} -result vusa_fa_dpl_1
+
 # ----------------------------------------------------------------------------
 # Error messages
 # ----------------------------------------------------------------------------

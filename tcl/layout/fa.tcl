@@ -113,15 +113,16 @@ proc vusa::fa::dpl {d} {
 }
 
 # SR-CPL: XOR and XNOR from four nMOS passes, restored to full swing by a
-# cross-coupled pMOS pair. Where one finger of each fits, the pMOS pair
-# stands over two of the passes on split gates. The carry half takes A_N
-# and B_N from the sum half and makes its own CI_N2, because the slice
-# with one CI_N for both halves does not route.
-proc vusa::fa::srcpl {d} {
+# cross-coupled pMOS pair. Where the fingers fit the pads and split is
+# set, the pMOS pair stands over two of the passes on split gates, folded
+# as mirrored pairs; otherwise it takes columns of its own. The carry half
+# takes A_N and B_N from the sum half and makes its own CI_N2, because the
+# slice with one CI_N for both halves does not route.
+proc vusa::fa::srcpl {d {split 1}} {
     lassign [dict get $d w_xor] xn xp
-    lassign [vusa::params::split $d w_xor n] nfingers
-    lassign [vusa::params::split $d w_xor p] pfingers
-    if {$nfingers == 1 && $pfingers == 1 && [vusa::columns::split_fits $xn $xp]} {
+    lassign [vusa::params::split $d w_xor n] nfingers nfinger
+    lassign [vusa::params::split $d w_xor p] pfingers pfinger
+    if {$split && $nfingers == $pfingers && [vusa::columns::split_fits $nfinger $pfinger]} {
         set xor [list \
             [split_gate B   [list XN A $xn] XN [list X   VDD $xp] w_xor] \
             [split_gate B_N [list A  X $xn] X  [list VDD XN  $xp] w_xor] \
@@ -149,11 +150,26 @@ proc vusa::fa::layout {d} {
     if {$style eq "mirror"} {
         return [vusa::slice::build $name [mirror $d] {A B CI S CO}]
     }
+    set failed [catch {vusa::slice::build $name [parts [$style $d]] {A B CI S CO}} result options]
+    if {!$failed} {
+        return $result
+    }
+
+    # No order leaves room for the split pads beside wide fingers, so the
+    # restoring pair takes columns of its own
+    if {$style ne "srcpl" || [dict get $options -errorcode] ne "VUSA_PLACE"} {
+        return -options $options $result
+    }
+    return [vusa::slice::build $name [parts [srcpl $d 0]] {A B CI S CO}]
+}
+
+# Column groups of the two halves, numbered as parts
+proc vusa::fa::parts {halves} {
     set groups {}
-    foreach part {0 1} list [$style $d] {
+    foreach part {0 1} list $halves {
         foreach group $list {
             lappend groups [dict replace $group part $part]
         }
     }
-    return [vusa::slice::build $name $groups {A B CI S CO}]
+    return $groups
 }

@@ -22,7 +22,7 @@ namespace eval vusa::route {
     variable keep_off 4.0
     variable press_first  0.5
     variable press_growth 1.6
-    variable press_growth_last 1.3
+    variable press_growth_last 1.12
     variable history_step 1.0
     variable checkpoint_pass  6
     variable checkpoint_nodes 30

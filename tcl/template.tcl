@@ -36,7 +36,7 @@ namespace eval vusa::template {
         pad_row         3 \
         contact_width   0.30 \
         route_passes    40 \
-        last_passes     60 \
+        last_passes     100 \
         route_orders    2 \
     ]
 

@@ -241,20 +241,33 @@ proc vusa::slice::gap_joins {terminals ranges gaps gap_rows pins} {
             lassign [split $key @] net part
             expr {$part == $k && [dict exists $terminals $net@$right] ? $net : [continue]}
         }]]
-        if {[llength $cross] > [llength $gap_rows]} {
-            return -code error "vusa: route: [llength $cross] nets cross gap $k, rows for [llength $gap_rows]"
-        }
         set ca [lindex $ranges $k 1]
         set cb [lindex $ranges $right 0]
 
-        # Pins first, on the rows nearest a Metal1 track
+        # Pins first, on the rows nearest a Metal1 track. A row whose join
+        # would come near a shape of another net already drawn, such as a
+        # folded device's fixed contact at the edge of a part, is passed over.
         set cross [concat [lmap net $cross {expr {$net in $pins ? $net : [continue]}}] \
                           [lmap net $cross {expr {$net in $pins ? [continue] : $net}}]]
-        foreach net $cross row $gap_rows {
-            if {$net eq ""} break
-            dict lappend terminals $net@$k [list [list [list m1 $ca $row] m1]]
-            dict lappend terminals $net@$right [list [list [list m1 $cb $row] m1]]
-            lappend joins [list $net $ca $cb $row]
+        set rows $gap_rows
+        foreach net $cross {
+            set taken ""
+            foreach row $rows {
+                lassign [vusa::route::xy $ca $row] xa y
+                lassign [vusa::route::xy $cb $row] xb
+                set near [vusa::route::drawn_near [list m1 [vusa::route::wire_box m1 $xa $y $xb $y]]]
+                if {[llength [lsearch -all -inline -not -exact $near $net]] == 0} {
+                    set taken $row
+                    break
+                }
+            }
+            if {$taken eq ""} {
+                return -code error "vusa: route: [llength $cross] nets cross gap $k, no free row for $net"
+            }
+            set rows [lsearch -all -inline -not -exact $rows $taken]
+            dict lappend terminals $net@$k [list [list [list m1 $ca $taken] m1]]
+            dict lappend terminals $net@$right [list [list [list m1 $cb $taken] m1]]
+            lappend joins [list $net $ca $cb $taken]
         }
     }
     return [list $terminals $joins]

@@ -1298,6 +1298,42 @@ test layout-18.10 {regions whose nets do not alternate are left to the router} -
     lindex [vusa::fold::claim $regions] 1
 } -result {}
 
+# Gap joins beside a shape already drawn: two parts with a gap from
+# lattice column 4 to 8, and one net crossing it
+proc gap_rows_taken {drawn} {
+    vusa::columns::configure 0.51
+    vusa::draw::reset
+    vusa::route::reset 0.26 13 [vusa::template::get rows] 0.255
+    foreach shape $drawn {
+        vusa::draw::rect {*}$shape
+    }
+    set terminals [dict create A@0 {{{{m1 1 3} m1}}} A@1 {{{{m1 10 3} m1}}}]
+    lassign [vusa::slice::gap_joins $terminals {{0 4} {8 12}} {{1.28 1.535 1.79}} {1 2 3} {}] - joins
+    lmap join $joins {lindex $join 3}
+}
+
+test layout-18.13 {a gap join takes the first row of its order when nothing is drawn there} -body {
+    gap_rows_taken {}
+} -result 1
+
+test layout-18.14 {a gap join passes over a row beside a fixed contact of another net} -body {
+    # A contact's Metal1 at the outer height, its edge 0.145 from the join's end
+    gap_rows_taken {{m1 1.15 0.55 1.41 0.71 X}}
+} -result 2
+
+test layout-18.15 {a join beside a shape of its own net keeps its row} -body {
+    gap_rows_taken {{m1 1.15 0.55 1.41 0.71 A}}
+} -result 1
+
+test layout-18.16 {more crossing nets than free rows fail at once} -body {
+    vusa::columns::configure 0.51
+    vusa::draw::reset
+    vusa::route::reset 0.26 13 [vusa::template::get rows] 0.255
+    vusa::draw::rect m1 1.15 0.55 1.41 0.71 X
+    set terminals [dict create A@0 {{{{m1 1 3} m1}}} A@1 {{{{m1 10 3} m1}}} B@0 {{{{m1 2 3} m1}}} B@1 {{{{m1 11 3} m1}}}]
+    vusa::slice::gap_joins $terminals {{0 4} {8 12}} {{1.28 1.535 1.79}} {1 0} {}
+} -returnCodes error -result {vusa: route: 2 nets cross gap 0, no free row for A}
+
 # Magic's full rules on folded slices: inverters of two and three fingers,
 # a NAND with two-finger pMOS, folded pass devices between signal nets and
 # a two-finger split-gate pair

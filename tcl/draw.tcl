@@ -18,6 +18,7 @@ namespace eval vusa::draw {
         m1_width        0.16 \
         m2_width        0.20 \
         m1_space        0.18 \
+        m1_space_run    0.22 \
         m2_space        0.21 \
         via_space       0.21 \
         m1_area         0.09 \

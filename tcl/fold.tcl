@@ -5,7 +5,7 @@
 # The fingers of a folded device alternate two nets. Contacts of the net
 # next to the rail sit at the outer height, where a Metal1 strap over them
 # touches the band's outer routing row; contacts of the other net sit one
-# contact and M1.b further in, strapped the same way, and reach the inner
+# contact and M1.e further in, strapped the same way, and reach the inner
 # routing row through a short stub that the router places. A supply takes
 # the outer height and joins its rail directly. The fingers then add
 # columns but no net to the channel between the bands, as in
@@ -13,10 +13,12 @@
 
 namespace eval vusa::fold {}
 
-# Contact heights {outer inner} of a band
+# Contact heights {outer inner} of a band. The two straps can run side by
+# side for more than 1 um, so they keep the 0.22 um of M1.e and not the
+# 0.18 um of M1.b.
 proc vusa::fold::heights {band} {
     set keep [expr {[vusa::draw::r cont] / 2.0 + [vusa::draw::r cont_activ]}]
-    set step [expr {[vusa::draw::r cont] + [vusa::draw::r m1_space]}]
+    set step [expr {[vusa::draw::r cont] + [vusa::draw::r m1_space_run]}]
     if {$band eq "n"} {
         set outer [expr {[lindex [vusa::template::get ngate_y] 0] + $keep}]
         return [list [vusa::draw::snap $outer] [vusa::draw::snap [expr {$outer + $step}]]]

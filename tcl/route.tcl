@@ -17,8 +17,10 @@ namespace eval vusa::route {
 
     # Step costs per lattice step, and per via
     variable cost [dict create m1_x 1.0 m1_y 1.2 m2_x 1.6 m2_y 1.0 via 1.0]
-    # Nets routed since the caller last cleared it
+    # Nets routed since the caller last cleared it, and since the slice's
+    # build began, which the template's route_budget bounds
     variable count 0
+    variable spent 0
     variable keep_off 4.0
     variable press_first  0.5
     variable press_growth 1.6
@@ -447,6 +449,7 @@ proc vusa::route::search {net tree targets press} {
 
     array set best {}
     array set from {}
+    array set priced {}
     set queue {}
     foreach node $tree {
         set best($node) 0.0
@@ -487,7 +490,15 @@ proc vusa::route::search {net tree targets press} {
             } else {
                 set use $nlayer
             }
-            set unit [price $use $ni $nj $net $press]
+            # Prices stand still while one net searches, so each use of a
+            # node is priced once
+            set key $use,$ni,$nj
+            if {[info exists priced($key)]} {
+                set unit $priced($key)
+            } else {
+                set unit [price $use $ni $nj $net $press]
+                set priced($key) $unit
+            }
             if {$unit < 0} continue
             set total [expr {$spent + $step * $unit}]
             if {[info exists best($next)] && $best($next) <= $total + 1e-9} continue
@@ -689,6 +700,10 @@ proc vusa::route::all {nets bounds_given {checkpoint 1}} {
         foreach net [concat [lrange $names $shift end] [lrange $names 0 [expr {$shift - 1}]]] {
             set terminals [dict get $nets $net]
             incr vusa::route::count
+            if {[incr vusa::route::spent] > [vusa::template::get route_budget]} {
+                return -code error -errorcode VUSA_BUDGET \
+                    "vusa: route: the slice's [vusa::template::get route_budget] net routings are spent"
+            }
             if {[dict exists $routed $net]} {
                 release $net [dict get $routed $net]
             }

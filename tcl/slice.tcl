@@ -126,11 +126,11 @@ proc vusa::slice::route {width signals pads fixed pins gaps} {
     set orders [lrange $gap_orders 0 [expr {![llength $gaps] ? 0 : ($last ? "end" : 1)}]]
     foreach order $orders {
         set vusa::draw::shapes $start
-        if {![catch {route_rows $width $signals $pads $fixed $pins $gaps $order} result]} {
+        if {![catch {route_rows $width $signals $pads $fixed $pins $gaps $order} result options]} {
             return $result
         }
-        if {![string match "vusa: route:*" $result]} {
-            return -code error $result
+        if {![string match "vusa: route:*" $result] || [dict get $options -errorcode] eq "VUSA_BUDGET"} {
+            return -options $options $result
         }
     }
     return -code error "$result, with every order of gap rows"
@@ -780,6 +780,7 @@ proc vusa::slice::build {name groups pins} {
     set orders [candidates $columns]
     set passes 0
     set tried {}
+    set vusa::route::spent 0
     set first [lindex [vusa::template::get pitches] 0]
     foreach pitch [vusa::template::get pitches] {
         vusa::columns::configure $pitch
@@ -821,6 +822,12 @@ proc vusa::slice::build {name groups pins} {
             if {!$failed} {
                 return [dict merge $result [dict create pitch $pitch orders $scored \
                     passes $passes tried [llength $tried] transistors [transistors $groups]]]
+            }
+            if {[dict get $options -errorcode] eq "VUSA_BUDGET"} {
+                vusa::draw::reset
+                set before [expr {[llength $tried] ? "; before that at [lindex $tried end 0] um: [lindex $tried end 1]" : ""}]
+                return -code error -errorcode VUSA_ROUTE "vusa: $name: not routed within the\
+                    [vusa::template::get route_budget] net routings of a slice, spent at $pitch um$before"
             }
             if {![string match "vusa: route:*" $result] && ![string match "vusa: *under the minimum area*" $result]} {
                 return -options $options $result

@@ -1236,9 +1236,9 @@ set inv2   {{gate A n {VSS Y 1.48} p {VDD Y 2.24}}}
 set inv3   {{gate A n {VSS Y 2.22} p {VDD Y 3.36}}}
 set pass2n {{gate A n {B Y 1.48}}}
 
-test layout-18.1 {contact heights: 0.48 + 0.15 and 0.34 above it, 3.30 - 0.15 and 0.34 below it} -body {
+test layout-18.1 {contact heights: 0.48 + 0.15 and 0.16 + 0.22 above it, 3.30 - 0.15 and 0.38 below it} -body {
     list [vusa::fold::heights n] [vusa::fold::heights p]
-} -result {{0.630 0.970} {3.150 2.810}}
+} -result {{0.630 1.010} {3.150 2.770}}
 
 test layout-18.2 {straps of the n band touch row 0.52 and stub to 1.26, of the p band 3.26 and 2.52} -body {
     vusa::columns::configure 0.51
@@ -1248,12 +1248,12 @@ test layout-18.2 {straps of the n band touch row 0.52 and stub to 1.26, of the p
 test layout-18.3 {a stub is a contact's Metal1 wide and runs from its row to the inner strap} -body {
     vusa::columns::configure 0.51
     list [vusa::fold::stub_box 1.0 1.26] [vusa::fold::stub_box 1.0 2.52]
-} -result {{0.87 0.89 1.13 1.34} {0.87 2.44 1.13 2.89}}
+} -result {{0.87 0.93 1.13 1.34} {0.87 2.44 1.13 2.85}}
 
 test layout-18.4 {two-finger inverter: fingers one pitch apart, supplies outer, the output inner} -body {
     lassign [folded $inv2] contacts fixed rest
     list [gate_steps $vusa::draw::shapes] $contacts $rest [lmap terminal $fixed {lrange $terminal 0 2}]
-} -result {0.510 {{VSS 0.260 0.630} {VDD 0.260 3.150} {Y 0.770 0.970} {Y 0.770 2.810} {VSS 1.280 0.630} {VDD 1.280 3.150}} 0 {{Y stub n} {Y stub p}}}
+} -result {0.510 {{VSS 0.260 0.630} {VDD 0.260 3.150} {Y 0.770 1.010} {Y 0.770 2.770} {VSS 1.280 0.630} {VDD 1.280 3.150}} 0 {{Y stub n} {Y stub p}}}
 
 test layout-18.5 {three-finger inverter: the output's two contacts of each band share one strap} -body {
     lassign [folded $inv3] contacts fixed
@@ -1264,7 +1264,7 @@ test layout-18.5 {three-finger inverter: the output's two contacts of each band 
         }
     }
     list [gate_steps $vusa::draw::shapes] [lsort -unique $ys] \
-        [strap_over Y 0.97 [lsort -unique $ys]] [strap_over Y 2.81 [lsort -unique $ys]]
+        [strap_over Y 1.01 [lsort -unique $ys]] [strap_over Y 2.77 [lsort -unique $ys]]
 } -result {{0.510 0.510} {0.770 1.790} 1 1}
 
 test layout-18.6 {folded pass device: the end net strapped on the outer height, reached along row 0.52} -body {
@@ -1273,10 +1273,10 @@ test layout-18.6 {folded pass device: the end net strapped on the outer height, 
     set candidates [vusa::fold::candidates $outer]
     list $contacts [lrange $outer 0 2] [lsort -unique [lmap c $candidates {lindex $c 0 2}]] \
         [lsort -unique [lmap c $candidates {lindex $c 1}]] [llength $candidates] [strap_over B 0.63 {0.26 1.28}]
-} -result {{{B 0.260 0.630} {Y 0.770 0.970} {B 1.280 0.630}} {B outer n} 0 m1 5 1}
+} -result {{{B 0.260 0.630} {Y 0.770 1.010} {B 1.280 0.630}} {B outer n} 0 m1 5 1}
 
-test layout-18.7 {fingers of 0.64 take both heights, of 0.635 they are left to the router} -body {
-    list [lindex [folded {{gate A n {B Y 1.28}}}] 2] [lindex [folded {{gate A n {B Y 1.27}}}] 2]
+test layout-18.7 {fingers of 0.68 take both heights, of 0.675 they are left to the router} -body {
+    list [lindex [folded {{gate A n {B Y 1.36}}}] 2] [lindex [folded {{gate A n {B Y 1.35}}}] 2]
 } -result {0 3}
 
 test layout-18.8 {a shared end too narrow for its height stays with the router, the rest is folded} -body {
@@ -1334,6 +1334,47 @@ test layout-18.16 {more crossing nets than free rows fail at once} -body {
     vusa::slice::gap_joins $terminals {{0 4} {8 12}} {{1.28 1.535 1.79}} {1 0} {}
 } -returnCodes error -result {vusa: route: 2 nets cross gap 0, no free row for A}
 
+# Pairs of Metal1 shapes of different nets nearer than 0.22 um along a
+# parallel run of more than 1 um (M1.e of the kit's deck, which Magic's
+# rules apply only to lines over 0.3 um)
+proc long_runs {shapes} {
+    set metal [needed $shapes m1]
+    set found {}
+    foreach a $metal {
+        lassign $a - ax1 ay1 ax2 ay2 anet
+        foreach b $metal {
+            lassign $b - bx1 by1 bx2 by2 bnet
+            if {[string compare $anet $bnet] >= 0} continue
+            set run_x [expr {min($ax2, $bx2) - max($ax1, $bx1)}]
+            set run_y [expr {min($ay2, $by2) - max($ay1, $by1)}]
+            set gap_y [expr {max($by1 - $ay2, $ay1 - $by2)}]
+            set gap_x [expr {max($bx1 - $ax2, $ax1 - $bx2)}]
+            if {($run_x > 1.0 + 1e-6 && $gap_y > 1e-6 && $gap_y < 0.22 - 1e-6)
+                    || ($run_y > 1.0 + 1e-6 && $gap_x > 1e-6 && $gap_x < 0.22 - 1e-6)} {
+                lappend found [list $a $b]
+            }
+        }
+    }
+    return $found
+}
+
+test layout-18.17 {long-run check: straps 0.18 apart over 1.02 um are found, 0.22 apart or 0.98 um long are not} -body {
+    list [llength [long_runs {{m1 0 0 1.02 0.16 A} {m1 0 0.34 1.02 0.50 B}}]] \
+         [llength [long_runs {{m1 0 0.34 1.02 0.50 B} {m1 0 0 1.02 0.16 A}}]] \
+         [llength [long_runs {{m1 0 0 1.02 0.16 A} {m1 0 0.38 1.02 0.54 B}}]] \
+         [llength [long_runs {{m1 0 0 0.98 0.16 A} {m1 0 0.34 0.98 0.50 B}}]]
+} -result {1 1 0 0}
+
+test layout-18.18 {folded pass devices of three fingers at 0.82 um keep M1.e between their straps} -setup {
+    set saved [vusa::template::get pitches]
+    dict set vusa::template::t pitches 0.82
+} -body {
+    set result [vusa::slice::build vusa_t_pass3 {{gate A n {B Y 2.22} p {B Y 3.36}} {gate Y n {VSS C 0.50} p {VDD C 0.74}}} {A B C}]
+    list [dict get $result pitch] [long_runs $vusa::draw::shapes]
+} -cleanup {
+    dict set vusa::template::t pitches $saved
+} -result {0.82 {}}
+
 # Magic's full rules on folded slices: inverters of two and three fingers,
 # a NAND with two-finger pMOS, folded pass devices between signal nets and
 # a two-finger split-gate pair
@@ -1352,6 +1393,33 @@ test layout-18.12 {two- and three-finger inverters and the NAND draw at the 0.51
         list [dict get $result pitch] [lsort -unique [gate_steps $vusa::draw::shapes]]
     }
 } -result {{0.51 0.510} {0.51 0.510} {0.51 {0.510 1.020}}}
+
+# ----------------------------------------------------------------------------
+# Routing budget
+# ----------------------------------------------------------------------------
+
+proc with_budget {count script} {
+    set saved [vusa::template::get route_budget]
+    dict set vusa::template::t route_budget $count
+    try {
+        uplevel 1 $script
+    } finally {
+        dict set vusa::template::t route_budget $saved
+    }
+}
+
+test layout-19.1 {a slice that needs more net routings than its budget is a routing failure, nothing drawn} -body {
+    lassign [read_case [file join $cases nand3.tcl]] name groups pins
+    set code [with_budget 3 {catch {vusa::slice::build $name $groups $pins} message options}]
+    list $code [dict get $options -errorcode] [llength $vusa::draw::shapes] $message
+} -result {1 VUSA_ROUTE 0 {vusa: vusa_t_nand3: not routed within the 3 net routings of a slice, spent at 0.51 um}}
+
+test layout-19.2 {the same slice routes within a budget of its own count, and not one less} -body {
+    lassign [read_case [file join $cases nand3.tcl]] name groups pins
+    set used [dict get [vusa::slice::build $name $groups $pins] passes]
+    list [with_budget $used {catch {vusa::slice::build $name $groups $pins}}] \
+         [with_budget [expr {$used - 1}] {catch {vusa::slice::build $name $groups $pins}}]
+} -result {0 1}
 
 # ----------------------------------------------------------------------------
 # Contacts left off

@@ -10,16 +10,18 @@
 # w_mux from the library dict cells/vusa_fa_STYLE_1.tcl and raises each by
 # k grid steps of 0.005 um, then rounds each up to the next width that
 # splits into legal fingers, so that every step is a dict the generator
-# accepts. Step 0, the library dict, draws. The first step whose placement
-# at the first pitch of the list is already over 72 sites is refused. The
-# search bisects between the two, drawing each middle step, until a step
-# that draws stands next to one that is refused; the first becomes the set
-# STYLE_widest and the second tests/cases/dicts/STYLE_past_widest.
-# Bisection assumes that no step past a refused one draws, which the
-# search does not check.
+# accepts. The search first finds, by placement alone, the first step that
+# the build refuses, whose best placement at the first pitch of the list
+# is over 72 sites; it becomes tests/cases/dicts/STYLE_past_widest. Step 0,
+# the library dict, draws, and the search then bisects between step 0 and
+# the refused step, drawing each middle step, until a step that draws
+# stands next to one that does not. The first becomes the set
+# STYLE_widest; the second, where it is not the refused step, is the
+# routing cliff and becomes tests/cases/dicts/STYLE_cliff. Bisection
+# assumes that no step past one that fails draws, which the search does
+# not check.
 #
-# Each step is drawn as the Magic build draws it (tests/as_built.tcl). A
-# drawn step takes about a minute, one not routed at any pitch up to four.
+# Each step is drawn as the Magic build draws it (tests/as_built.tcl).
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname [file dirname $here]]]
@@ -71,8 +73,10 @@ proc widths {raw} {
 # Search
 # ----------------------------------------------------------------------------
 
-# Placement width in sites at the first pitch, without routing
-proc placed_sites {raw} {
+# Whether the build refuses a step: the build places every order at the
+# first pitch and refuses the step there, before any routing, so its first
+# call to draw stands for a step that is not refused
+proc refused {raw} {
     global cell root
     set d [vusa::params::complete $cell $raw]
     set child [interp create]
@@ -81,39 +85,44 @@ proc placed_sites {raw} {
         foreach file {params.tcl draw.tcl columns.tcl order.tcl route.tcl slice.tcl layout/fa.tcl} {
             source [file join $root tcl $file]
         }
-        proc ::vusa::slice::build {name groups pins} {
-            vusa::columns::configure [lindex [vusa::template::get pitches] 0]
-            set columns [vusa::columns::expand $name $groups]
-            set width [dict get [vusa::columns::place $columns $pins] width]
-            return [dict create sites [expr {int(round($width / [vusa::template::get site_width]))}]]
+        proc ::vusa::slice::draw {name placement pins} {
+            return -code error -errorcode VUSA_PLACED "placed"
         }
     }
-    # An order that crowds a split gate places nothing; such a step counts
-    # as inside the row, since a later pitch or order may still draw it
-    if {[$child eval [list catch [list vusa::fa::layout $d] result options]]} {
-        set code [$child eval {dict get $options -errorcode}]
-        set message [$child eval {set result}]
-        interp delete $child
-        if {$code ne "VUSA_PLACE"} {
-            error $message
-        }
-        return 0
-    }
-    set sites [dict get [$child eval {set result}] sites]
+    $child eval [list catch [list vusa::fa::layout $d] result options]
+    set code [$child eval {dict get $options -errorcode}]
+    set message [$child eval {set result}]
     interp delete $child
-    return $sites
+    switch $code {
+        VUSA_WIDE   { return 1 }
+        VUSA_PLACED { return 0 }
+    }
+    error "widest: $message"
 }
 
+# Refused step, by placement alone
 set high 1
-while {[placed_sites [member $high]] <= [vusa::template::get sites_max]} {
+while {![refused [member $high]]} {
     set high [expr {2 * $high}]
     if {$high > $steps_max} {
-        puts stderr "widest: no step up to $steps_max is placed over the row"
+        puts stderr "widest: no step up to $steps_max is refused"
         exit 1
     }
 }
-puts "step $high: placed over [vusa::template::get sites_max] sites at the first pitch"
+set low [expr {$high / 2}]
+while {$high - $low > 1} {
+    set step [expr {($low + $high) / 2}]
+    if {[refused [member $step]]} {
+        set high $step
+    } else {
+        set low $step
+    }
+}
+set past $high
+puts "step $past: [widths [member $past]]: refused, the first step placed over [vusa::template::get sites_max] sites"
+flush stdout
 
+# Widest step that draws
 lassign [draw_as_built [vusa::params::complete $cell [member 0]]] drawn result
 if {!$drawn} {
     puts stderr "widest: step 0, the library widths, does not draw: $result"
@@ -121,6 +130,8 @@ if {!$drawn} {
 }
 set low 0
 set kept $result
+set high $past
+set cliff ""
 while {$high - $low > 1} {
     set step [expr {($low + $high) / 2}]
     set raw [member $step]
@@ -130,8 +141,9 @@ while {$high - $low > 1} {
         set low $step
         set kept $result
     } else {
-        puts "step $step: [widths $raw]: refused: $result"
+        puts "step $step: [widths $raw]: not drawn: $result"
         set high $step
+        set cliff $result
     }
     flush stdout
 }
@@ -139,5 +151,9 @@ while {$high - $low > 1} {
 write_adder_dict [file join $here ${style}_widest $cell.tcl] widest.tcl \
     "step $low, [dict get $kept sites] sites at [dict get $kept pitch] um" [member $low]
 write_adder_dict [file join $root tests cases dicts ${style}_past_widest $cell.tcl] widest.tcl \
-    "step $high, refused" [member $high]
-puts "${style}_widest: step $low; ${style}_past_widest: step $high"
+    "step $past, refused before routing" [member $past]
+if {$high < $past} {
+    write_adder_dict [file join $root tests cases dicts ${style}_cliff $cell.tcl] widest.tcl \
+        "step $high, not routed" [member $high]
+}
+puts "${style}_widest: step $low; ${style}_cliff: step $high; ${style}_past_widest: step $past"

@@ -1486,6 +1486,39 @@ test layout-11.6 {drive 4 at the largest widths is refused in one line, nothing 
     list $code [dict get $options -errorcode] [llength [split $message \n]] [llength $vusa::draw::shapes] $message
 } -result {1 VUSA_WIDE 1 0 {vusa: vusa_fa_dpl_4: slice would be 82 sites (39.36 um), over the 72 sites between two taps; reduce w_andor}}
 
+# Each refusal case of the widest-width search is refused at the first
+# pitch before the router is ever called
+proc refused_unrouted {path} {
+    rename ::vusa::route::all ::vusa::route::all_counted
+    set ::routings 0
+    proc ::vusa::route::all {args} {
+        incr ::routings
+        uplevel 1 [list ::vusa::route::all_counted {*}$args]
+    }
+    try {
+        set d [vusa::params::load $path]
+        set code [catch {vusa::[dict get $d cell]::layout $d} message options]
+    } finally {
+        rename ::vusa::route::all {}
+        rename ::vusa::route::all_counted ::vusa::route::all
+    }
+    set errorcode [expr {[dict exists $options -errorcode] ? [dict get $options -errorcode] : ""}]
+    list $code $errorcode $::routings $message
+}
+
+test layout-11.12 {the DPL refusal case is refused for its width before any routing} -body {
+    refused_unrouted [file join $root tests cases dicts dpl_past_widest vusa_fa_dpl_1.tcl]
+} -result {1 VUSA_WIDE 0 {vusa: vusa_fa_dpl_1: slice would be 74 sites (35.52 um), over the 72 sites between two taps; reduce w_andor}}
+
+test layout-11.13 {the SR-CPL refusal case is refused for its width before any routing} -body {
+    refused_unrouted [file join $root tests cases dicts srcpl_past_widest vusa_fa_srcpl_1.tcl]
+} -result {1 VUSA_WIDE 0 {vusa: vusa_fa_srcpl_1: slice would be 78 sites (37.44 um), over the 72 sites between two taps; reduce w_xor}}
+
+test layout-11.14 {the counting stand-in sees the router called for a dict that draws} -body {
+    lassign [refused_unrouted [file join $root tests cases dicts latch_drawn vusa_latch_c2mos_1.tcl]] code - routings
+    list $code [expr {$routings > 0}]
+} -result {0 1}
+
 # Gates that share no net, each a diffusion break (1.02) from the last.
 # The outer gates keep 0.11 + 0.405 = 0.515 to the sides, so n gates take
 # 1.03 + (n - 1) x 1.02: 33 take 33.67 um (71 sites), 34 take 34.69 um

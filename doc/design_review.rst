@@ -357,8 +357,9 @@ stage 4b on.
        each set's build timed apart from its sign-off run, took 33.2
        core-minutes at commit 1afcd23, most of it in the eight sets that
        the router does not finish, and stand over their share as
-       ``plan:budget:test_dicts``; the blocks stand as
-       ``plan:budget:block``.
+       ``plan:budget:test_dicts``. Row E1 carries the finding on.
+       The blocks, at 12.8 core-minutes in the budget table, stand within
+       their share of 13.
    * - D3
      - H
      - ``tapcell`` lays taps in a checkerboard and none at row ends without
@@ -403,5 +404,81 @@ stage 4b on.
        72 sites, found once and committed, with a refusal case one grid
        step wider.
      - The width test dicts of the alternative-structure adders and their
-       refusal cases (Slice Template, Section 6.8),
+       refusal cases (Slice Template, Section 6.9),
        drawn, checked and refused in CI.
+
+5. Findings of the Fourth Review
+--------------------------------
+
+The fourth review concerned folded devices, routing by windows, the
+refusals and the budget of stage 4c. Its rows E1 to E4 are covered from
+stage 4c on.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 5 30 32 28
+
+   * - ID
+     - Sev
+     - Failing case
+     - Fix
+     - Covered by
+   * - E1
+     - H
+     - Every width set that routes costs at least 0.89 core-minutes for an
+       adder, so with the sets still to come the shares sum past 100, and
+       the test-dict row of the pending list would hold back every
+       release.
+     - The shares follow measured cost per item times the count of items.
+       The width sets are judged together, one sign-off run a group of
+       sets (DPL adders, SR-CPL adders, the others), and a set's build
+       stops after 12000 net routings.
+     - ``make budget`` (``scripts/budget.py`` on the budget table, with
+       its tests), which fails where a share is passed without a pending
+       row that gives the figure. The test dicts come to 46.0
+       core-minutes against 14 and stand as ``plan:budget:test_dicts``,
+       most of it in the six DPL sets that do not route and the two
+       routing cliffs.
+   * - E2
+     - M
+     - The two refusal cases past the widest sets placed within 72 sites
+       and were routing failures, and ``make refusals`` passed them
+       because its pattern matched the routing-failure message too.
+     - The build places every order before it routes any and refuses a
+       slice whose best placement at the first pitch is over 72 sites. The
+       refusal case of each type is the first step of the widest search
+       that is refused, and the step past the widest set that draws is a
+       routing cliff of its own.
+     - ``make refusals``, which requires the 72-site message and no
+       routing line in the log of each refusal case and the
+       routing-failure message for each cliff, with the tests of those
+       rules and the layout tests that the refusal cases never reach the
+       router.
+   * - E3
+     - M
+     - A folded pass transistor between two signal nets needs two straps,
+       and at 0.51 um a second strap on row 0.52 comes within 0.11 um of
+       contacts on row 0.84 (M1.b).
+     - The fingers of a folded transistor take fixed contacts at two
+       heights off the routing rows, the outer net strapped to its routing
+       row and the inner net reached by a routed stub. The heights stand
+       0.38 um apart because the straps run side by side for more than
+       1 um, where M1.e asks 0.22 um. A transistor with a finger under
+       0.68 um is left to the router.
+     - The layout tests of folded inverters, a NAND with folded pMOS,
+       folded pass devices and a split-gate pair, each drawn and passed by
+       Magic's rules, and the check of M1.e on a three-finger pass device
+       at 0.82 um, which Magic's rules leave out. draw2 and draw4 run in CI
+       and stay listed misses, because their DPL sum halves do not route;
+       the SR-CPL sets with folded devices route.
+   * - E4
+     - M
+     - srcpl_draw2 stopped in placement at every pitch, because the order
+       search did not know the pad limit beside a split column.
+     - The order score counts the split columns beside fingers too wide
+       for their pads ahead of every other item, and the SR-CPL adder is
+       drawn again with the restoring pair in columns of its own where
+       every order still clashes.
+     - The order tests of the clash count on either side, and srcpl_draw2,
+       which is drawn in 65 sites at 0.82 um and passes drc, lvs and
+       abutment in the SR-CPL group of ``make extremes``.

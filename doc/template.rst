@@ -208,9 +208,11 @@ A column holds one gate net with an optional nMOS below and an optional
 pMOS above it. Each transistor is given by the nets on its left and right
 diffusion and by its total width. A transistor wider than one finger
 becomes equal fingers in neighbouring columns, with source and drain
-alternating. The order of the columns is chosen by the order search
-(Section 6.2), and the columns are placed from left to right at one gate
-pitch, taken in turn from the list below until the slice routes.
+alternating, and the order search moves these columns as one unit
+(Section 6.4 describes how they are contacted). The order of the columns
+is chosen by the order search (Section 6.2), and the columns are placed
+from left to right at one gate pitch, taken in turn from the list below
+until the slice routes.
 
 .. list-table::
    :header-rows: 1
@@ -257,16 +259,23 @@ gate), such as a pass transistor with a restoring pMOS above it. Its poly
 is cut between the bands, and each gate takes its contact on the row next
 to the pad row on its own side (y = 1.26 um for the nMOS, 2.10 um for the
 pMOS). The fingers of the column and of its neighbours must leave Cnt.e to
-those contacts, and an order that places wider fingers beside a split gate
-is passed over.
+those contacts, which allows fingers of at most 0.56 um (n) and 0.98 um
+(p). A split column of two or more fingers folds as mirrored pairs, and
+its nMOS and pMOS must then have the same finger count. The order search
+ranks an order that places a wider finger beside a split column behind
+every order that does not (Section 6.2). Where every order of a slice
+still does, the build stops before routing with the message that the
+fingers are too wide for the pad rows, and the SR-CPL adder is then drawn
+again with its restoring pMOS pair in columns of its own.
 
 6.2 Column Order
 ~~~~~~~~~~~~~~~~
 
 The order of the columns is not written by the slice type. A search scores
 2000 orders from a fixed seed without routing them and keeps the best two.
-An order is scored, most important first, by its width in pitches (shared
-diffusion on both bands), by the most signal nets over one cut between
+An order is scored, most important first, by the count of split columns
+that stand beside a finger too wide for their pads, by its width in
+pitches (shared diffusion on both bands), by the most signal nets over one cut between
 neighbouring columns, by those nets summed over all cuts, and by the count
 of gate contacts, a run of gates of one net counting once. The order
 written in the layout procedure is scored too. The best order is routed
@@ -294,14 +303,16 @@ spacing that M1.e asks beside a wide rail.
      - Use
    * - 0
      - 0.52
-     - routing, nMOS contacts on a dogbone from 0.61 um
+     - routing, nMOS contacts on a dogbone from 0.61 um, the outer strap of
+       a folded nMOS
    * - 1
      - 0.84
      - nMOS contact row, VSS contacts
    * - 2
      - 1.26
      - routing, split-gate and gate contacts where the fingers leave room,
-       nMOS contacts on a dogbone from 0.74 um
+       nMOS contacts on a dogbone from 0.74 um, stubs to the inner strap of
+       a folded nMOS
    * - 3
      - 1.68
      - gate contacts, always available
@@ -311,13 +322,14 @@ spacing that M1.e asks beside a wide rail.
    * - 5
      - 2.52
      - routing, pMOS contacts inside a finger of 0.93 um or more, or on a
-       dogbone from 0.61 um
+       dogbone from 0.61 um, stubs to the inner strap of a folded pMOS
    * - 6
      - 2.94
      - pMOS contact row, VDD contacts
    * - 7
      - 3.26
-     - routing, pMOS contacts on a dogbone from 0.61 um
+     - routing, pMOS contacts on a dogbone from 0.61 um, the outer strap of
+       a folded pMOS
 
 A dogbone keeps nMOS Activ between y = 0.36 and 1.44 um and pMOS Activ
 between 2.06 and 3.42 um, which holds pSD.d and Act.b to the tap strips of
@@ -335,6 +347,46 @@ those of its column. Supply contacts are fixed on the contact rows (VSS on
 0.84 um, VDD on 2.94 um) and strapped to their rail with 0.16 um of
 Metal1. Contacts and gate contacts carry their Metal1 endcaps along y.
 
+The fingers of a folded transistor alternate two nets, and their contacts
+are fixed before routing at two heights 0.34 um apart, as in the kit's
+sg13g2_inv_4, so that the fingers add columns but no net to the channel
+between the bands. The heights are given below. The outer net is the
+supply where the transistor has one, and otherwise the net at both ends
+of the fingers. Its contacts sit at the outer height, a supply strapped
+straight to its rail and a signal joined by a Metal1 strap that touches
+the band's outer routing row, where the router reaches it. The contacts of
+the inner net sit one contact and M1.b further in, joined by a strap of
+their own, and the router reaches that strap through a Metal1 stub from
+the next routing row, as wide as a contact's Metal1, on one contact of its
+choice. Contacts at these heights carry their endcaps along x.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Band
+     - Outer height (um)
+     - Inner height (um)
+     - Outer strap reached on
+     - Stub from
+   * - nMOS
+     - 0.63
+     - 0.97
+     - row 0 (0.52 um)
+     - row 2 (1.26 um)
+   * - pMOS
+     - 3.15
+     - 2.81
+     - row 7 (3.26 um)
+     - row 5 (2.52 um)
+
+Both heights fit inside a finger of 0.64 um or more. A transistor with a
+narrower finger between its own fingers is left to the router, whose
+contacts then stand on the band's contact row as for a single finger. A
+region at the end of the fingers that a neighbour shares is left to the
+router too where the neighbour's finger is too narrow for its height, or
+where a folded neighbour has already fixed it.
+
 6.5 Routing
 ~~~~~~~~~~~
 
@@ -347,8 +399,14 @@ that another net holds costs more in each pass, by a factor that rises
 price for good. Each pass starts one net further down the list. A slice
 routes when no node is shared. A placement still sharing more than 30
 nodes after 6 passes is given up, and one still sharing any after 40
-passes is not routed; at the last pitch of the list every placement runs
-60 passes and the price rises 1.3 times a pass.
+passes is not routed. At the last pitch of the list every placement runs
+100 passes and the price rises 1.12 times a pass. At that rate the width
+test sets draw1, srcpl_draw2 and srcpl_largest route, which did not route
+in 60 passes with the price rising 1.3 times a pass (tclsh runs of the
+generator at commit 1a5cb33). Every slice's build stops after 12000 net
+routings in all, over every pitch and order, and the slice is then a
+routing failure. The width test sets that route took at most 9320 (draw1,
+in the two-core CI run at commit 8c4c337).
 
 A lattice step along x costs 1.0 on Metal1 and 1.6 on Metal2, and a step
 along y costs 1.2 on Metal1 and 1.0 on Metal2. A via costs 1.0. Metal1 on
@@ -414,43 +472,80 @@ are listed below.
    * - Metal2 minimum area
      - 0.144 um2
 
-6.8 Widest Widths
+6.8 Refusals and Routing Failures
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The build places every candidate order at every pitch before it routes
+any. A slice whose best placement at the first pitch of the list is wider
+than 72 sites is refused there, before any routing, with a message that
+gives its sites, its width and the dict key whose transistors take the
+most columns, for example ``slice would be 74 sites (35.52 um), over the
+72 sites between two taps; reduce w_andor``. Nothing is drawn. A slice
+that places within 72 sites and is not routed at any pitch of the list,
+or within its net routings, is a routing failure, reported as ``not
+routed`` with the last reason of the router, and never as a refusal. A
+slice whose every order puts wide fingers beside a split column stops
+before routing with the message that the fingers are too wide for the pad
+rows.
+
+6.9 Widest Widths
 ~~~~~~~~~~~~~~~~~
 
-Validation accepts widths up to four fingers, but a slice must route
-within 72 sites, so the widest widths differ by slice type. Each adder
-type's widest test dict was found once by ``tests/cases/extremes/widest.tcl``
-(2026-12-21, generator of commit d2729ff), which raises all six widths of
-the library dict together in steps of 0.005 um and bisects between the
-library dict, which draws, and the first step placed over 72 sites at
-0.51 um. The widths below draw, and the step one grid step wider is
-refused. Bisection assumes that no wider step draws again, which the
+Validation accepts widths up to four fingers, but a slice must fit 72
+sites and route, so the widest widths differ by slice type. Each adder
+type's widths were searched once by ``tests/cases/extremes/widest.tcl``
+(generator of commit 4b52f82), which raises all six widths of the library
+dict together in steps of 0.005 um. The search first finds by placement
+alone the first step that the build refuses, then bisects between the
+library dict, which draws, and that step. The results are given below.
+Bisection assumes that no step past one that fails draws again, which the
 search does not check.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 26 26 12 14
+   :widths: 18 16 22 22 22
 
    * - Slice type
-     - Widest w_xor and w_andor {n p} (um)
-     - Widest w_mux {n p} (um)
-     - Sites
-     - Pitch (um)
+     - Step
+     - w_xor and w_andor {n p} (um)
+     - w_mux {n p} (um)
+     - Result
    * - DPL adder
-     - {0.800 0.980}
-     - {0.880 1.080}
-     - 48
-     - 0.82
-   * - SR-CPL adder
+     - 92
      - {0.880 1.060}
      - {0.960 1.160}
-     - 44
-     - 0.82
+     - widest drawn, 48 sites at 0.82 um
+   * - DPL adder
+     - 93
+     - {0.885 1.065}
+     - {0.970 1.165}
+     - routing cliff, not routed within its 12000 net routings
+   * - DPL adder
+     - 388
+     - {2.360 2.540}
+     - {2.440 2.640}
+     - refused, 74 sites at 0.51 um
+   * - SR-CPL adder
+     - 92
+     - {0.880 1.060}
+     - {0.960 1.160}
+     - widest drawn, 44 sites at 0.82 um
+   * - SR-CPL adder
+     - 93
+     - {0.885 1.065}
+     - {0.970 1.165}
+     - routing cliff, not routed within its 12000 net routings
+   * - SR-CPL adder
+     - 388
+     - {2.360 2.540}
+     - {2.440 2.640}
+     - refused, 78 sites at 0.51 um
 
-One step wider, the DPL adder ({0.805 0.985} and {0.885 1.085}) and the
-SR-CPL adder ({0.885 1.065} and {0.970 1.165}) place within 72 sites at
-every pitch but do not route at any, so the generator refuses them. Both
-pairs are test sets of CI, the widest drawn and checked like every width
-test dict, the next refused by ``make refusals``. The mirror adder and the
-latch have no width keys, and their widest dicts are those of drive 4: 37
-sites at 0.82 um and 18 sites at 0.51 um.
+Every row is a case of CI. The widest sets are width test sets, drawn and
+checked like every other, the cliffs must fail as routing failures, and
+the refused steps must be refused before routing (``make refusals``). The
+steps between a cliff and the refused step place within 72 sites at the
+first pitch, and steps 97 and 194, the only ones of them tried, did not
+route. The
+mirror adder and the latch have no width keys, and their widest dicts are
+those of drive 4: 37 sites at 0.82 um and 18 sites at 0.51 um.

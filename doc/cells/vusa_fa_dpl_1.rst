@@ -395,8 +395,8 @@ one band holds them two pitches (1.64 um) apart. The CI gates of columns 2
 and 3 and of columns 18 and 19, and the A gates of columns 12 and 13, each
 share one poly bar and one gate contact. The supply contacts of the
 inverters are strapped to the rails, and all other nets are routed on
-Metal1 and Metal2. The build drew 13.636 um2 of Metal2 (build log of
-``make views`` at commit 2b7185f).
+Metal1 and Metal2. The build drew 15.188 um2 of Metal2 (build log of
+``make views`` at commit a3fd803).
 
 5.2 Gap and Crossing Nets
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -455,12 +455,14 @@ The slice is 1.9 times the area of the shipped-gate adder and misses its
 area goal of 28 sites (50.81 um2), which stands as the pending row
 vusa:goals:vusa_fa_dpl_1.area_um2. It is drawn at 0.82 um, the last pitch
 of the list, because its best placements of 30, 36 and 42 sites at 0.51,
-0.61 and 0.71 um did not route (``make views`` at commit 2b7185f).
+0.61 and 0.71 um did not route (``make views`` at commit a3fd803).
 
 The widest widths that the generator draws when all six widths of the
-dict rise together are w_xor and w_andor {0.800 0.980} um and w_mux
-{0.880 1.080} um, 48 sites at 0.82 um; one grid step wider the slice does
-not route at any pitch and is refused (Slice Template, Section 6.8).
+dict rise together are w_xor and w_andor {0.880 1.060} um and w_mux
+{0.960 1.160} um, 48 sites at 0.82 um. One grid step wider the slice is
+not routed within its net routings, and it is refused for its width only
+at w_xor and w_andor {2.360 2.540} um, where it would be 74 sites at
+0.51 um (Slice Template, Section 6.9).
 
 6. Timing and Power
 -------------------

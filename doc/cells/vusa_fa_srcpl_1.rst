@@ -228,16 +228,19 @@ Neighbouring columns share a contact in twelve places and stand one pitch
 apart there. In the four other places a diffusion break in at least one
 band holds them two pitches (1.64 um) apart. The CI gates of columns 2 and
 3 and those of columns 16 and 17 each share one poly bar and one gate
-contact. The build drew 13.853 um2 of Metal2 (build log of ``make views``
-at commit 2b7185f).
+contact. The build drew 12.820 um2 of Metal2 (build log of ``make views``
+at commit a3fd803).
 
 Columns 5 and 6 have split gates. Their poly is cut between the bands, the
 nMOS gate (B or B_N) takes its contact on the row at y = 1.26 um and the
 pMOS gate (XN or X) on the row at y = 2.10 um. This needs fingers of at
 most 0.56 um nMOS and 0.98 um pMOS in the column and in both its
-neighbours, and an order that places wider fingers there is passed over.
-With wider w_xor the generator puts the restoring pair and the passes in
-columns of their own.
+neighbours. The order search ranks an order that places wider fingers
+there behind every order that does not, and where no order of a dict
+leaves room, the generator draws it again with the restoring pair in
+columns of its own. With wider w_xor it puts the restoring pair and the
+passes in columns of their own from the start, and w_xor fingers of two
+on each side fold as mirrored pairs of split columns.
 
 The gap between the halves is formed by the lattice columns at x = 10.51,
 10.92 and 11.33 um. A, B, CI, A_N and B_N cross it on Metal1 rows of
@@ -278,12 +281,14 @@ the area of the shipped-gate adder and misses its area goal of 28 sites
 (50.81 um2), which stands as the pending row
 vusa:goals:vusa_fa_srcpl_1.area_um2. It is drawn at 0.82 um, the last
 pitch of the list, because its best placements of 27, 32 and 37 sites at
-0.51, 0.61 and 0.71 um did not route (``make views`` at commit 2b7185f).
+0.51, 0.61 and 0.71 um did not route (``make views`` at commit a3fd803).
 
 The widest widths that the generator draws when all six widths of the
 dict rise together are w_xor and w_andor {0.880 1.060} um and w_mux
-{0.960 1.160} um, 44 sites at 0.82 um; one grid step wider the slice does
-not route at any pitch and is refused (Slice Template, Section 6.8).
+{0.960 1.160} um, 44 sites at 0.82 um. One grid step wider the slice is
+not routed within its net routings, and it is refused for its width only
+at w_xor and w_andor {2.360 2.540} um, where it would be 78 sites at
+0.51 um (Slice Template, Section 6.9).
 
 5. Timing and Power
 -------------------

@@ -25,9 +25,14 @@ the cells still to come, is kept as open rows in `signoff/pending`.
 
 The generator places each slice's transistor columns in an order that it
 searches for itself, at the least gate pitch of the list 0.51, 0.61, 0.71
-and 0.82 um at which its router finishes, 0.51 um being the kit's own. The
-alternative-structure adders route only at 0.82 um so far, so both stand
-over their area goals in `signoff/pending`.
+and 0.82 um at which its router finishes, 0.51 um being the kit's own. A
+transistor wider than one finger is folded into adjacent fingers whose
+contacts are strapped inside their own band. The alternative-structure
+adders route only at 0.82 um so far, so both stand over their area goals
+in `signoff/pending`. A dict whose slice would be wider than 72 sites at
+the first pitch is refused before any routing, with the width and the key
+to reduce; one that places within 72 sites and does not route is reported
+as not routed.
 
 Slices sit in the rows of the kit's CoreSite (0.48 x 3.78 um) and abut the
 kit's own cells. They carry no well ties, so every row of slices needs a
@@ -41,12 +46,13 @@ Template, and each slice in a design note of its own under `doc/cells/`.
 Two commands serve a new user, run from the top of the repository:
 
     make          # build every view and run the sign-off
-    make test     # unit tests, width test dicts and refusals, blocks, shuttle checks, sign-off
+    make test     # unit tests, budget, width test dicts and refusals, blocks, shuttle checks, sign-off
     make lib      # extraction and characterisation alone
     make block    # the demo block through OpenROAD-flow-scripts, with its checks
     make blocks   # the demo block and the three test blocks, each judged
     make shuttle  # kit fill, density and antenna decks on the demo block
     make block-kit  # the demo RTL with the platform's own adder mapping
+    make budget   # each CI stage's measured cost per item times its items, against its share
 
 Views land as follows. Built files go to `build/` and are never committed.
 The committed views under `views/` are copies that the sign-off holds equal

@@ -3,263 +3,248 @@ Build Budget
 
 The budget of the build is kept in core-minutes, the CPU time summed over
 all processes, so that it holds on machines with any number of cores. The
-budget of each stage is set in Vusa Architecture, Section 10, and the
-whole of CI must stay within 100 core-minutes.
+whole of CI must stay within 100 core-minutes, and within 60 minutes on a
+machine of two cores.
 
-1. Measured Stages
+1. Shares
+---------
+
+Each stage's share follows from its measured cost of one item times the
+count of items that the library will hold after stage 7 (Vusa
+Architecture, Section 10). The committed table ``doc/budget.csv`` gives,
+for each stage, the cost of one item, the run that measured it, where its
+items are counted and its share. ``make budget`` multiplies each cost by
+the count of items committed now and fails where a stage passes its share
+without a row of ``signoff/pending`` that states the figure, or where such
+a row stands under a stage within its share. The table as committed gives
+the figures below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 10 14 10 18
+
+   * - Stage
+     - Cost per item (core-min)
+     - Items
+     - Figure (core-min)
+     - Share
+     - Measured by
+   * - Unit tests
+     - 0.73
+     - 1
+     - 0.7
+     - 2
+     - ``make unit`` at a3fd803
+   * - Layout, schematic, LEF, Verilog and datasheet of every cell
+     - 0.25
+     - 5
+     - 1.2
+     - 4
+     - ``make views`` at a3fd803
+   * - Width test sets, refusal cases and routing cliffs
+     - 1.92
+     - 21
+     - 40.3
+     - 14
+     - two-core CI at 68e0829
+   * - ``signoff extract`` of every cell
+     - 0.01
+     - 5
+     - 0.1
+     - 2
+     - ``signoff extract`` at a3fd803
+   * - Characterisation, two corners
+     - 3.59
+     - 5
+     - 17.9
+     - 45
+     - two-core CI at 68e0829
+   * - Routed blocks
+     - 4.88
+     - 4
+     - 19.5
+     - 13
+     - two-core CI at 68e0829
+   * - Column tests
+     - 0
+     - 0
+     - 0.0
+     - 4
+     - no column yet
+   * - Sign-off run with its faults and benches
+     - 9.42
+     - 1
+     - 9.4
+     - 16
+     - two-core CI at 68e0829
+   * - Total
+     -
+     -
+     - 89.2
+     - 100
+     -
+
+Two stages pass their shares and stand as pending rows. The width test
+dicts (``plan:budget:test_dicts``) spend most of their cost in the six DPL
+sets that the router does not finish and in the two routing cliffs, each
+of which runs until its 12000 net routings are spent (Slice Template,
+Section 6.5). The routed blocks (``plan:budget:block``) took 19.5
+core-minutes, against 12.9 in the two-core run at commit d2729ff; the
+cause of the rise was not looked into. The total is within 100.
+
+2. Measured Stages
 ------------------
 
-Each stage below was timed with ``/usr/bin/time`` around its make target
-(``make -j6``, pinned to six of the eight cores) in a fresh clone of the
-repository at commit 45fa9ad, on 2026-12-20, one stage after the other.
-The core-minutes are user plus system time.
+The figures of this section come from the whole CI run on a fresh clone of
+commit 68e0829, pinned to two cores (``taskset -c 0,1``) with the machine
+otherwise idle, where ``make`` prints the user and system time of each
+width test set, each group's sign-off run, each refusal case, each block,
+the characteriser, the shuttle checks and the sign-off run. The unit
+tests took 0.73 core-minutes and the views 1.24 in separate runs of
+``make unit`` and ``make views`` at commit a3fd803.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 22 14 14 16
+   :widths: 50 25 25
 
    * - Stage
-     - Make target
-     - Wall (s)
      - Core-minutes
-     - Budget
-   * - Unit tests (Tcl and Python)
-     - ``make unit``
-     - 27.3
-     - 0.46
-     - 2
-   * - Layout, schematic, LEF, Verilog and datasheets of every cell
-     - ``make views``
-     - 19.7
-     - 0.81
-     - 4
-   * - Width test dicts, drc, lvs and abutment
-     - ``make extremes``
-     - 175.0
-     - 11.8
-     - 8
-   * - Extraction and characterisation, two corners
-     - ``make lib``
-     - 132.6
-     - 12.8
-     - 37
-   * - Sign-off run with its faults
-     - ``make signoff``
-     - 68.4
-     - 4.75
-     - 34
-
-The five stages sum to 30.6 core-minutes. The budget of extraction (2)
-and of characterisation (35) are given together, because one make target
-runs both.
-
-The routed blocks and the shuttle checks came later and are timed inside
-the whole CI run pinned to two cores of Section 2 (commit aea5ed4), where
-each block prints the user and system time of its flow run. Each flow runs
-with two threads.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 34 22 14 14 16
-
-   * - Stage
-     - Make target
-     - Wall (s)
-     - Core-minutes
-     - Budget
-   * - Demo block
-     - ``make block``
-     - 323
-     - 5.4
-     - 10 (all blocks)
-   * - Dense test block
-     - ``make blocks``
-     - 318
-     - 5.2
-     -
-   * - Block probe, taps every 18 um
-     - ``make blocks``
-     - 282
-     - 4.4
-     -
-   * - Block probe, taps every 36 um
-     - ``make blocks``
-     - 457
-     - 9.3
-     -
+     - Items
+   * - Width test sets, builds
+     - 30.2
+     - 17 sets
+   * - Width test sets, sign-off runs
+     - 3.2
+     - 3 groups
+   * - Refusal cases and routing cliffs
+     - 6.8
+     - 4 cases
+   * - Characterisation (170 ngspice runs)
+     - 17.95
+     - 5 cells
+   * - Routed blocks (demo 5.1, dense 5.1, probe18 4.9, probe36 4.4)
+     - 19.5
+     - 4 blocks
    * - Kit fill, density and antenna decks
-     - ``make shuttle``
-     - 20
-     - 0.17
-     -
+     - 0.23
+     - 1 block
+   * - Sign-off run with its 8 faults
+     - 9.42
+     - 1 run
 
-The four blocks take 24.3 core-minutes against the routed block's share of
-10, and stand as the row ``plan:budget:block``. Pin access, which global
-and detailed routing each run once, takes most of a block's time. Run
-alone on one thread on the placed demo block, pin access took 118 s with
-the library's LEFs, 97 s with the Via1 rectangles left out and 169 s with
-the pins' GatPoly moved into the obstructions, so it follows the many
-Metal1 shapes of each pin rather than the cuts. The probe with taps every
-36 um costs most. In the same run its detailed router needed six passes
-over stubborn tiles (the probe with taps every 18 um needed none) to clear
-a short and a spacing violation on Metal3 between VDD and the output pins
-``co`` and ``s[5]`` at x = 106.6 um, near the die edge.
+2.1 Width Test Sets
+~~~~~~~~~~~~~~~~~~~
 
-The characteriser made 170 ngspice runs in that stage, 82 in the probe
-pass and 88 in the grid pass, and summed them to 12.65 core-minutes. That
-is well under half of the characterisation's share of 35, which leaves
-room for the cells still to come. The three adders account for most of
-it: every pin has two side states of each sense, so the slowest and the
-fastest state of each sense together are all of them, and every state
-runs the full 7 x 7 grid. The latch's setup, hold and pulse width
-searches run 14 bisection steps at each of their 16 or 8 points. In whole
-CI runs the same 170 runs summed to 12.91 core-minutes pinned to two cores
-(commit 45fa9ad) and to 17.03 core-minutes on all eight cores (commit
-118da07), so the figure was higher when every core of the machine ran.
-
-The width test dicts still take 1.5 times their share in this run. The
-same stage was measured at 39.4 core-minutes at commit 6280863, with the
-same fifteen sets; the cause of the difference was not looked into.
-
-1.1 Width Test Dicts
-~~~~~~~~~~~~~~~~~~~~
-
-Each width test set is drawn by its own Magic build and then judged by a
-sign-off run of its own, and ``make extremes`` prints the core-minutes of
-both apart. The figures below come from the whole CI run on a fresh clone
-at commit 1afcd23 (2026-12-21, pinned to cores 2 to 7 while the two-core
-run of Section 2 took cores 0 and 1). A set that is not drawn has no
-sign-off run. The two refusal cases of ``make refusals`` are drawn the
-same way and must be refused.
+Each width test set is drawn by its own Magic build under its test name
+(``vusa_t_SET``), and the sets of one group, the DPL adders, the SR-CPL
+adders and the others, are then judged together by one sign-off run of
+drc, lvs and abutment beside the tap and the kit's cells. The three runs
+took 0.99 (DPL, 3 sets drawn), 1.42 (SR-CPL, 5 sets) and 0.81
+core-minutes (others, 3 sets), where a run of each set on its own had
+cost 0.42 to 0.60 in the CI run at commit 1afcd23. The builds and cases
+are listed below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 26 16 18 18 22
+   :widths: 26 14 18 42
 
-   * - Set
-     - Kind
+   * - Set or case
+     - Group
      - Build (core-min)
-     - Sign-off (core-min)
      - Result
-   * - smallest
-     - width set
-     - 0.37
-     - 0.59
-     - passed
-   * - draw1
-     - width set
-     - 2.29
-     - -
-     - listed miss
-   * - draw2
-     - width set
-     - 3.27
-     - -
-     - listed miss
-   * - draw3
-     - width set
-     - 3.49
-     - -
-     - listed miss
-   * - draw4
-     - width set
-     - 3.99
-     - -
-     - listed miss
-   * - review1
-     - width set
-     - 0.57
-     - -
-     - listed miss
-   * - review2
-     - width set
-     - 3.27
-     - -
-     - listed miss
-   * - largest
-     - width set
-     - 3.20
-     - -
-     - listed miss
    * - dpl_widest
-     - width set
-     - 0.53
-     - 0.52
-     - passed
-   * - srcpl_smallest
-     - width set
+     - dpl
+     - 0.84
+     - drawn, 48 sites at 0.82 um
+   * - draw1
+     - dpl
+     - 2.47
+     - drawn, 55 sites at 0.82 um
+   * - draw2
+     - dpl
+     - 4.35
+     - not routed, a listed miss
+   * - draw3
+     - dpl
+     - 3.31
+     - not routed, a listed miss
+   * - draw4
+     - dpl
+     - 4.57
+     - not routed, a listed miss
+   * - largest
+     - dpl
+     - 3.02
+     - not routed, a listed miss
+   * - review1
+     - dpl
+     - 0.84
+     - not routed, a listed miss
+   * - review2
+     - dpl
+     - 3.56
+     - not routed, a listed miss
+   * - smallest
+     - dpl
      - 0.51
-     - 0.60
-     - passed
+     - drawn, 48 sites at 0.82 um
    * - srcpl_draw1
-     - width set
-     - 0.43
-     - 0.56
-     - passed
+     - srcpl
+     - 1.41
+     - drawn, 48 sites at 0.82 um
    * - srcpl_draw2
-     - width set
-     - 0.01
-     - -
-     - listed miss
+     - srcpl
+     - 1.47
+     - drawn, 65 sites at 0.82 um
    * - srcpl_largest
-     - width set
-     - 2.26
-     - -
-     - listed miss
+     - srcpl
+     - 1.69
+     - drawn, 70 sites at 0.82 um
+   * - srcpl_smallest
+     - srcpl
+     - 0.53
+     - drawn, 43 sites at 0.82 um
    * - srcpl_widest
-     - width set
-     - 0.45
-     - 0.58
-     - passed
-   * - mirror_largest
-     - width set
-     - 0.35
-     - 0.54
-     - passed
-   * - latch_largest
-     - width set
-     - 0.03
-     - 0.45
-     - passed
+     - srcpl
+     - 0.62
+     - drawn, 44 sites at 0.82 um
    * - latch_dynamic
-     - width set
-     - 0.02
-     - 0.42
-     - passed
+     - other
+     - 0.04
+     - drawn, 8 sites at 0.51 um
+   * - latch_largest
+     - other
+     - 0.05
+     - drawn, 18 sites at 0.51 um
+   * - mirror_largest
+     - other
+     - 0.93
+     - drawn, 37 sites at 0.82 um
    * - dpl_past_widest
      - refusal
-     - 1.72
-     - -
-     - refused
+     - 0.03
+     - refused before routing
    * - srcpl_past_widest
      - refusal
-     - 2.15
-     - -
-     - refused
+     - 0.03
+     - refused before routing
+   * - dpl_cliff
+     - cliff
+     - 3.56
+     - not routed
+   * - srcpl_cliff
+     - cliff
+     - 3.22
+     - not routed
 
-The eighteen sets and two refusal cases took 33.2 core-minutes against
-their share of 8: 25.0 in the builds, 4.3 in the sign-off runs and 3.9 in
-the refusals. The eight sets that are not routed within 72 sites take
-22.3 of the 25.0, because each tries every pitch of the list, and the
-last pitch runs 60 passes of each of two orders and five orders of gap
-rows before it gives up. A set that routes takes half a core-minute to
-build. The test dicts stand over their share as the row
-``plan:budget:test_dicts``.
+A set that routes at 0.82 um costs 0.5 to 2.5 core-minutes to build,
+because the adders are first placed and given up at the three narrower
+pitches. A set that does not route costs 3 to 4.6, and review1, which is
+placed in 77 sites at 0.82 um, is given up after the narrower pitches.
+The refusal cases cost almost nothing, because they are refused before any
+routing.
 
-1.2 Blocks at Stage 4b
-~~~~~~~~~~~~~~~~~~~~~~
-
-In the same run at commit 1afcd23, with the redrawn cells, the four CI
-blocks took 3.0 (demo), 3.0 (probe with taps every 18 um), 3.0 (dense) and
-3.2 core-minutes (probe with taps every 36 um), 12.2 in all against the
-routed block's share of 10, half the 24.3 of commit aea5ed4 on two
-cores. The mirror adder, nine of the demo's slices, is now 18 sites wide
-against 27; which part of the flow got faster was not looked into. The
-blocks stand over their share as the row ``plan:budget:block``. The
-characteriser made its 170 runs in 11.31 core-minutes, and the shuttle
-checks took 0.13.
-
-2. Whole CI Run
+3. Whole CI Run
 ---------------
 
 ``bash .ci/run`` on a fresh clone of main with an empty HOME gave the
@@ -268,7 +253,7 @@ plus system time of the whole run.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 30 18 18 18
+   :widths: 16 34 16 16 18
 
    * - Commit
      - Cores
@@ -300,18 +285,20 @@ plus system time of the whole run.
      - 1,030
      - 17.2
      - 65.9
+   * - 8c4c337
+     - 2 (``taskset -c 0,1``), other work on the rest
+     - 3,253
+     - 54.2
+     - 106.5
+   * - 68e0829
+     - 2 (``taskset -c 0,1``), machine otherwise idle
+     - 2,816
+     - 46.9
+     - 92.0
 
-The run at aea5ed4 holds the four routed blocks and the shuttle checks,
-and stays inside the 60 minutes that CI allows on a 2-core machine. Other
-work ran on the remaining cores of the machine during the two-core runs.
-The eight-core run costs more core-minutes than the two-core run of the
-same commit; the cause was not looked into.
-
-The runs of stage 4b (2026-12-21) hold the redrawn cells. The two-core
-run at d2729ff ended in 29.7 minutes, inside the 60 that CI allows on a
-2-core machine, while the six-core run of the next commits and two
-widest-width searches ran on the other cores. Commit 1afcd23 added the two
-widest test sets and the two refusal cases, about 6 core-minutes by the
-figures of Section 1.1, which the two-core run does not hold. Its
-characteriser took 12.04 core-minutes and its four blocks 12.9 (demo 3.5,
-dense 3.6, probe18 2.8, probe36 3.0).
+The run at 68e0829 holds every stage of stage 4c and ends in 46.9
+minutes, inside the 60 minutes that CI allows on a machine of two cores.
+The run at 8c4c337, whose sets still had 16000 net routings each, took
+54.2 minutes while a widest-width search and a second build ran on the
+other six cores. Other work ran on the remaining cores during the earlier
+two-core runs too.

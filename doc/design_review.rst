@@ -470,9 +470,12 @@ stage 4c on.
      - The layout tests of folded inverters, a NAND with folded pMOS,
        folded pass devices and a split-gate pair, each drawn and passed by
        Magic's rules, and the check of M1.e on a three-finger pass device
-       at 0.82 um, which Magic's rules leave out. draw2 and draw4 run in CI
-       and stay listed misses, because their DPL sum halves do not route;
-       the SR-CPL sets with folded devices route.
+       at 0.82 um, which Magic's rules leave out. draw2 and draw4 run in
+       CI. draw2 routes at 0.82 um in 72 sites with the written order,
+       once the last pitch tries every placement with each order of gap
+       rows in turn. draw4 stays a listed miss, because nets of both its
+       halves are still shared. The SR-CPL sets with folded devices
+       route.
    * - E4
      - M
      - srcpl_draw2 stopped in placement at every pitch, because the order

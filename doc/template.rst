@@ -272,15 +272,17 @@ again with its restoring pMOS pair in columns of its own.
 ~~~~~~~~~~~~~~~~
 
 The order of the columns is not written by the slice type. A search scores
-2000 orders from a fixed seed without routing them and keeps the best two.
+2000 orders from a fixed seed without routing them and keeps the best three.
 An order is scored, most important first, by the count of split columns
 that stand beside a finger too wide for their pads, by its width in
 pitches (shared diffusion on both bands), by the most signal nets over one cut between
 neighbouring columns, by those nets summed over all cuts, and by the count
 of gate contacts, a run of gates of one net counting once. The order
-written in the layout procedure is scored too. The best order is routed
-first and the next best after it, so the same dict always gives the same
-layout. The width that the score reads does not know the whole-pitch
+written in the layout procedure is scored too, and joins the three where
+it is not among them. At each pitch before the last of the list, the best
+two orders that fit 72 sites are routed, best first. The last pitch has
+nothing to fall back on, so up to four are routed there (Section 6.6). The
+same dict always gives the same layout. The width that the score reads does not know the whole-pitch
 contact of fingers under 0.30 um, so for the latch it reads two to four
 pitches less than the placement.
 
@@ -405,8 +407,8 @@ test sets draw1, srcpl_draw2 and srcpl_largest route, which did not route
 in 60 passes with the price rising 1.3 times a pass (tclsh runs of the
 generator at commit 1a5cb33). Every slice's build stops after 12000 net
 routings in all, over every pitch and order, and the slice is then a
-routing failure. The width test sets that route took at most 9320 (draw1,
-in the two-core CI run at commit 8c4c337).
+routing failure. The width test sets that route took at most 8960 (draw2,
+tclsh build of the set with the last-pitch schedule of Section 6.6).
 
 A lattice step along x costs 1.0 on Metal1 and 1.6 on Metal2, and a step
 along y costs 1.2 on Metal1 and 1.0 on Metal2. A via costs 1.0. Metal1 on
@@ -437,8 +439,17 @@ a part within that part. A net used by two neighbouring parts crosses the
 gap on a Metal1 row of its own, pin nets first, and each pin is a Metal1
 box on the crossing wire over the track crossing nearest the middle of the
 gap. The order of the crossing rows is taken from a fixed list of five
-orders, the next being tried when the router does not finish. Only the
-first two are tried at a pitch before the last of the list.
+orders. At a pitch before the last of the list, each placement is routed
+with the first two orders in turn. At the last pitch, every placement is
+routed with the first order before any is routed with the second, and so
+on through the five, so that a wider placement is tried before the
+narrowest takes a third order. The width test sets draw2 and review2
+route this way, with the written order in 72 and 70 sites at 0.82 um,
+after the three narrower placements (68 and 66 sites) failed with the
+first order of crossing rows (tclsh builds of the sets). The narrowest
+placement of draw1 (55 sites), which routed with a later order of
+crossing rows, is now passed over for one of 58 sites that routes with
+the first.
 
 6.7 Area and Spacing Fills
 ~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -13,6 +13,10 @@ namespace eval vusa::slice {
         {2 4 3 5 1 6 0 7} {4 2 5 3 1 6 0 7} {3 2 4 5 1 6 0 7} {2 3 4 5 1 6 0 7}
         {4 5 2 3 1 6 0 7}
     }
+
+    # Index of the one order of gap rows to route with, or "" for the
+    # first two
+    variable gap_round ""
 }
 
 # ----------------------------------------------------------------------------
@@ -119,11 +123,13 @@ proc vusa::slice::inner_off {signals pads pins} {
 # can route with one and not with another
 proc vusa::slice::route {width signals pads fixed pins gaps} {
     variable gap_orders
+    variable gap_round
     set start $vusa::draw::shapes
-    # Every order of gap rows is tried at the last pitch of the list only,
-    # where there is nothing left to fall back on
-    set last [expr {$vusa::columns::pitch == [lindex [vusa::template::get pitches] end]}]
-    set orders [lrange $gap_orders 0 [expr {![llength $gaps] ? 0 : ($last ? "end" : 1)}]]
+    # The last pitch of the list asks for one order of gap rows at a time
+    set orders [lrange $gap_orders 0 [expr {![llength $gaps] ? 0 : 1}]]
+    if {$gap_round ne ""} {
+        set orders [list [lindex $gap_orders $gap_round]]
+    }
     foreach order $orders {
         set vusa::draw::shapes $start
         if {![catch {route_rows $width $signals $pads $fixed $pins $gaps $order} result options]} {
@@ -133,7 +139,10 @@ proc vusa::slice::route {width signals pads fixed pins gaps} {
             return -options $options $result
         }
     }
-    return -code error "$result, with every order of gap rows"
+    if {$gap_round ne ""} {
+        return -code error "$result, with gap rows in order [expr {$gap_round + 1}] of [llength $gap_orders]"
+    }
+    return -code error "$result, with both first orders of gap rows"
 }
 
 proc vusa::slice::route_rows {width signals pads fixed pins gaps gap_rows} {
@@ -765,7 +774,8 @@ proc vusa::slice::candidates {columns} {
     if {$columns ni $orders} {
         lappend orders $columns
     }
-    return [lrange $orders 0 [expr {[vusa::template::get route_orders] - 1}]]
+    set most [expr {max([vusa::template::get route_orders], [vusa::template::get last_orders])}]
+    return [lrange $orders 0 [expr {$most - 1}]]
 }
 
 # Draws a slice from its column groups at the least pitch of the
@@ -810,29 +820,45 @@ proc vusa::slice::build {name groups pins} {
             return -code error -errorcode VUSA_WIDE $message
         }
 
+        # Orders within the sites between two taps, best first. The last
+        # pitch has nothing to fall back on, so it takes more orders, and
+        # each order of gap rows in turn for all of them before the next.
+        set last [expr {$pitch == [lindex [vusa::template::get pitches] end]}]
+        set fits {}
         foreach item $placed {
-            lassign $item order width
-            if {[catch {check_width $name $width $order}]} continue
-            progress "vusa: $name: routing [expr {int(round($width / [vusa::template::get site_width]))}] sites at $pitch um"
-            vusa::draw::reset
-            set vusa::route::count 0
-            set placement [vusa::columns::place $order $pins]
-            set failed [catch {draw $name $placement $pins} result options]
-            incr passes $vusa::route::count
-            if {!$failed} {
-                return [dict merge $result [dict create pitch $pitch orders $scored \
-                    passes $passes tried [llength $tried] transistors [transistors $groups]]]
+            if {![catch {check_width $name [lindex $item 1] [lindex $item 0]}]} {
+                lappend fits $item
             }
-            if {[dict get $options -errorcode] eq "VUSA_BUDGET"} {
+        }
+        set fits [lrange $fits 0 [expr {[vusa::template::get [expr {$last ? "last_orders" : "route_orders"}]] - 1}]]
+        set rounds [expr {$last ? [llength $vusa::slice::gap_orders] : 1}]
+        for {set round 0} {$round < $rounds} {incr round} {
+            foreach item $fits {
+                lassign $item order width
                 vusa::draw::reset
-                set before [expr {[llength $tried] ? "; before that at [lindex $tried end 0] um: [lindex $tried end 1]" : ""}]
-                return -code error -errorcode VUSA_ROUTE "vusa: $name: not routed within the\
-                    [vusa::template::get route_budget] net routings of a slice, spent at $pitch um$before"
+                set placement [vusa::columns::place $order $pins]
+                if {$round > 0 && ![llength [dict get $placement gaps]]} continue
+                progress "vusa: $name: routing [expr {int(round($width / [vusa::template::get site_width]))}] sites at $pitch um"
+                set vusa::route::count 0
+                set vusa::slice::gap_round [expr {$last ? $round : ""}]
+                set failed [catch {draw $name $placement $pins} result options]
+                set vusa::slice::gap_round ""
+                incr passes $vusa::route::count
+                if {!$failed} {
+                    return [dict merge $result [dict create pitch $pitch orders $scored \
+                        passes $passes tried [llength $tried] transistors [transistors $groups]]]
+                }
+                if {[dict get $options -errorcode] eq "VUSA_BUDGET"} {
+                    vusa::draw::reset
+                    set before [expr {[llength $tried] ? "; before that at [lindex $tried end 0] um: [lindex $tried end 1]" : ""}]
+                    return -code error -errorcode VUSA_ROUTE "vusa: $name: not routed within the\
+                        [vusa::template::get route_budget] net routings of a slice, spent at $pitch um$before"
+                }
+                if {![string match "vusa: route:*" $result] && ![string match "vusa: *under the minimum area*" $result]} {
+                    return -options $options $result
+                }
+                lappend tried [list $pitch $result]
             }
-            if {![string match "vusa: route:*" $result] && ![string match "vusa: *under the minimum area*" $result]} {
-                return -options $options $result
-            }
-            lappend tried [list $pitch $result]
         }
     }
     vusa::draw::reset

@@ -1421,6 +1421,62 @@ test layout-19.2 {the same slice routes within a budget of its own count, and no
          [with_budget [expr {$used - 1}] {catch {vusa::slice::build $name $groups $pins}}]
 } -result {0 1}
 
+# Routing attempts of a build whose every routing fails, as {pitch order
+# rows}: the order numbered by first appearance at its pitch, rows the
+# index of the order of gap rows routed with
+proc attempts {path settings} {
+    set saved $vusa::template::t
+    dict for {key value} $settings {
+        dict set vusa::template::t $key $value
+    }
+    rename ::vusa::slice::route_rows ::vusa::slice::route_rows_real
+    set ::attempts {}
+    set ::seen [dict create]
+    proc ::vusa::slice::route_rows {width signals pads fixed pins gaps gap_rows} {
+        set pitch [format %.2f $vusa::columns::pitch]
+        if {![dict exists $::seen $pitch $signals]} {
+            set count [expr {[dict exists $::seen $pitch] ? [dict size [dict get $::seen $pitch]] : 0}]
+            dict set ::seen $pitch $signals $count
+        }
+        set rows [lsearch -exact $vusa::slice::gap_orders $gap_rows]
+        lappend ::attempts [list $pitch [dict get $::seen $pitch $signals] $rows]
+        return -code error "vusa: route: stand-in"
+    }
+    try {
+        set d [vusa::params::load $path]
+        catch {vusa::[dict get $d cell]::layout $d} message
+    } finally {
+        rename ::vusa::slice::route_rows {}
+        rename ::vusa::slice::route_rows_real ::vusa::slice::route_rows
+        set vusa::template::t $saved
+    }
+    return [list $::attempts $message]
+}
+
+set dpl_dict [file join $root cells vusa_fa_dpl_1.tcl]
+
+test layout-19.3 {before the last pitch, the first two orders each route with both first orders of gap rows} -body {
+    lassign [attempts $dpl_dict {pitches {0.71 0.82} last_orders 3}] tries
+    lmap try $tries {expr {[lindex $try 0] == 0.71 ? $try : [continue]}}
+} -result {{0.71 0 0} {0.71 0 1} {0.71 1 0} {0.71 1 1}}
+
+test layout-19.4 {at the last pitch every order takes gap rows in order 1 before any takes order 2} -body {
+    lassign [attempts $dpl_dict {pitches {0.71 0.82} last_orders 3}] tries
+    lrange [lmap try $tries {expr {[lindex $try 0] == 0.82 ? [lrange $try 1 2] : [continue]}}] 0 5
+} -result {{0 0} {1 0} {2 0} {0 1} {1 1} {2 1}}
+
+test layout-19.5 {the last pitch tries as many orders as last_orders allows, each with every order of gap rows} -body {
+    lmap count {2 3} {
+        lassign [attempts $dpl_dict [list pitches 0.82 last_orders $count]] tries
+        list [llength [lsort -unique [lmap try $tries {lindex $try 1}]]] \
+             [lsort -unique [lmap try $tries {lindex $try 2}]] [llength $tries]
+    }
+} -result {{2 {0 1 2 3 4} 10} {3 {0 1 2 3 4} 15}}
+
+test layout-19.6 {a slice not routed at the last pitch names the order of gap rows tried last} -body {
+    lindex [attempts $dpl_dict {pitches 0.82 last_orders 2}] 1
+} -result {vusa: vusa_fa_dpl_1: not routed at any pitch of the list within 72 sites after 0 net routings; last at 0.82 um: vusa: route: stand-in, with gap rows in order 5 of 5}
+
 # ----------------------------------------------------------------------------
 # Contacts left off
 # ----------------------------------------------------------------------------

@@ -281,8 +281,8 @@ of gate contacts, a run of gates of one net counting once. The order
 written in the layout procedure is scored too, and joins the three where
 it is not among them. At each pitch before the last of the list, the best
 two orders that fit 72 sites are routed, best first. The last pitch has
-nothing to fall back on, so up to four are routed there (Section 6.6). The
-same dict always gives the same layout. The width that the score reads does not know the whole-pitch
+nothing to fall back on, so every order that fits is routed there, in the
+sequence of Section 6.6. The same dict always gives the same layout. The width that the score reads does not know the whole-pitch
 contact of fingers under 0.30 um, so for the latch it reads two to four
 pitches less than the placement.
 
@@ -407,8 +407,9 @@ test sets draw1, srcpl_draw2 and srcpl_largest route, which did not route
 in 60 passes with the price rising 1.3 times a pass (tclsh runs of the
 generator at commit 1a5cb33). Every slice's build stops after 12000 net
 routings in all, over every pitch and order, and the slice is then a
-routing failure. The width test sets that route took at most 8960 (draw2,
-tclsh build of the set with the last-pitch schedule of Section 6.6).
+routing failure. The width test sets that route took at most 10000
+(srcpl_largest, tclsh build of the set with the last-pitch sequence of
+Section 6.6).
 
 A lattice step along x costs 1.0 on Metal1 and 1.6 on Metal2, and a step
 along y costs 1.2 on Metal1 and 1.0 on Metal2. A via costs 1.0. Metal1 on
@@ -440,16 +441,15 @@ gap on a Metal1 row of its own, pin nets first, and each pin is a Metal1
 box on the crossing wire over the track crossing nearest the middle of the
 gap. The order of the crossing rows is taken from a fixed list of five
 orders. At a pitch before the last of the list, each placement is routed
-with the first two orders in turn. At the last pitch, every placement is
-routed with the first order before any is routed with the second, and so
-on through the five, so that a wider placement is tried before the
-narrowest takes a third order. The width test sets draw2 and review2
-route this way, with the written order in 72 and 70 sites at 0.82 um,
-after the three narrower placements (68 and 66 sites) failed with the
-first order of crossing rows (tclsh builds of the sets). The narrowest
-placement of draw1 (55 sites), which routed with a later order of
-crossing rows, is now passed over for one of 58 sites that routes with
-the first.
+with the first two orders in turn. At the last pitch, the best placement
+is routed with the first two orders, then the written order, where the
+search did not find it, with the first, then the best placement with the
+other three, and then every other placement with each order in turn. The
+written order keeps each block of the circuit together, where the
+narrower orders of the search crowd the channel between the bands. The
+width test sets draw2 and review2 route with it, in 72 and 70 sites at
+0.82 um, after their best placements (68 and 66 sites) did not route with
+the first order of crossing rows.
 
 6.7 Area and Spacing Fills
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -504,9 +504,13 @@ rows.
 
 Validation accepts widths up to four fingers, but a slice must fit 72
 sites and route, so the widest widths differ by slice type. Each adder
-type's widths were searched once by ``tests/cases/extremes/widest.tcl``
-(generator of commit 4b52f82), which raises all six widths of the library
-dict together in steps of 0.005 um. The search first finds by placement
+type's widths were searched once by ``tests/cases/extremes/widest.tcl``,
+which raises all six widths of the library dict together in steps of
+0.005 um. The DPL adder was searched with the generator of commit
+4b52f82, and its widest set and cliff were drawn again, with the same
+results, once the last pitch took the sequence of routing attempts of
+Section 6.6. The SR-CPL adder was searched again with that sequence, under
+which its old cliff (step 93) routes. The search first finds by placement
 alone the first step that the build refuses, then bisects between the
 library dict, which draws, and that step. The results are given below.
 Bisection assumes that no step past one that fails draws again, which the
@@ -537,15 +541,15 @@ search does not check.
      - {2.440 2.640}
      - refused, 74 sites at 0.51 um
    * - SR-CPL adder
-     - 92
-     - {0.880 1.060}
-     - {0.960 1.160}
-     - widest drawn, 44 sites at 0.82 um
+     - 108
+     - {0.960 1.140}
+     - {1.040 1.240}
+     - widest drawn, 55 sites at 0.82 um
    * - SR-CPL adder
-     - 93
-     - {0.885 1.065}
-     - {0.970 1.165}
-     - routing cliff, not routed within its 12000 net routings
+     - 109
+     - {0.970 1.145}
+     - {1.050 1.245}
+     - routing cliff, over 72 sites at 0.82 um and not routed at 0.71 um
    * - SR-CPL adder
      - 388
      - {2.360 2.540}
@@ -556,7 +560,6 @@ Every row is a case of CI. The widest sets are width test sets, drawn and
 checked like every other, the cliffs must fail as routing failures, and
 the refused steps must be refused before routing (``make refusals``). The
 steps between a cliff and the refused step place within 72 sites at the
-first pitch, and steps 97 and 194, the only ones of them tried, did not
-route. The
-mirror adder and the latch have no width keys, and their widest dicts are
+first pitch. Of them, the DPL search tried steps 97 and 194 and the SR-CPL
+search steps 121, 145 and 194, and none of these routed. The mirror adder and the latch have no width keys, and their widest dicts are
 those of drive 4: 37 sites at 0.82 um and 18 sites at 0.51 um.

@@ -774,8 +774,47 @@ proc vusa::slice::candidates {columns} {
     if {$columns ni $orders} {
         lappend orders $columns
     }
-    set most [expr {max([vusa::template::get route_orders], [vusa::template::get last_orders])}]
-    return [lrange $orders 0 [expr {$most - 1}]]
+    return $orders
+}
+
+# Routing attempts at one pitch among count orders that fit, as {order
+# rows}: rows the index of the one order of gap rows to route with, or ""
+# for the first two in turn. Before the last pitch the best orders route
+# with the first two. The last pitch has nothing to fall back on. Its best
+# order takes the first two orders of gap rows, then the written order,
+# where the search did not find it, takes the first, because it keeps each
+# block of the circuit together where the narrower orders crowd the
+# channel. The best order then takes the other orders of gap rows, and
+# every other order takes each in turn.
+proc vusa::slice::attempts {count written last} {
+    variable gap_orders
+    if {!$last} {
+        set most [expr {min($count, [vusa::template::get route_orders])}]
+        set list {}
+        for {set order 0} {$order < $most} {incr order} {
+            lappend list [list $order ""]
+        }
+        return $list
+    }
+    if {!$count} {
+        return {}
+    }
+    set rows [llength $gap_orders]
+    set list {{0 0} {0 1}}
+    if {$written > 0} {
+        lappend list [list $written 0]
+    }
+    for {set row 2} {$row < $rows} {incr row} {
+        lappend list [list 0 $row]
+    }
+    for {set order 1} {$order < $count} {incr order} {
+        for {set row 0} {$row < $rows} {incr row} {
+            if {[list $order $row] ni $list} {
+                lappend list [list $order $row]
+            }
+        }
+    }
+    return $list
 }
 
 # Draws a slice from its column groups at the least pitch of the
@@ -820,9 +859,7 @@ proc vusa::slice::build {name groups pins} {
             return -code error -errorcode VUSA_WIDE $message
         }
 
-        # Orders within the sites between two taps, best first. The last
-        # pitch has nothing to fall back on, so it takes more orders, and
-        # each order of gap rows in turn for all of them before the next.
+        # Orders within the sites between two taps, best first
         set last [expr {$pitch == [lindex [vusa::template::get pitches] end]}]
         set fits {}
         foreach item $placed {
@@ -830,35 +867,34 @@ proc vusa::slice::build {name groups pins} {
                 lappend fits $item
             }
         }
-        set fits [lrange $fits 0 [expr {[vusa::template::get [expr {$last ? "last_orders" : "route_orders"}]] - 1}]]
-        set rounds [expr {$last ? [llength $vusa::slice::gap_orders] : 1}]
-        for {set round 0} {$round < $rounds} {incr round} {
-            foreach item $fits {
-                lassign $item order width
-                vusa::draw::reset
-                set placement [vusa::columns::place $order $pins]
-                if {$round > 0 && ![llength [dict get $placement gaps]]} continue
-                progress "vusa: $name: routing [expr {int(round($width / [vusa::template::get site_width]))}] sites at $pitch um"
-                set vusa::route::count 0
-                set vusa::slice::gap_round [expr {$last ? $round : ""}]
-                set failed [catch {draw $name $placement $pins} result options]
-                set vusa::slice::gap_round ""
-                incr passes $vusa::route::count
-                if {!$failed} {
-                    return [dict merge $result [dict create pitch $pitch orders $scored \
-                        passes $passes tried [llength $tried] transistors [transistors $groups]]]
-                }
-                if {[dict get $options -errorcode] eq "VUSA_BUDGET"} {
-                    vusa::draw::reset
-                    set before [expr {[llength $tried] ? "; before that at [lindex $tried end 0] um: [lindex $tried end 1]" : ""}]
-                    return -code error -errorcode VUSA_ROUTE "vusa: $name: not routed within the\
-                        [vusa::template::get route_budget] net routings of a slice, spent at $pitch um$before"
-                }
-                if {![string match "vusa: route:*" $result] && ![string match "vusa: *under the minimum area*" $result]} {
-                    return -options $options $result
-                }
-                lappend tried [list $pitch $result]
+        set written [lsearch -exact [lmap item $fits {lindex $item 0}] $columns]
+        foreach attempt [attempts [llength $fits] $written $last] {
+            lassign $attempt fit rows
+            set item [lindex $fits $fit]
+            lassign $item order width
+            vusa::draw::reset
+            set placement [vusa::columns::place $order $pins]
+            if {$rows ne "" && $rows > 0 && ![llength [dict get $placement gaps]]} continue
+            progress "vusa: $name: routing [expr {int(round($width / [vusa::template::get site_width]))}] sites at $pitch um"
+            set vusa::route::count 0
+            set vusa::slice::gap_round $rows
+            set failed [catch {draw $name $placement $pins} result options]
+            set vusa::slice::gap_round ""
+            incr passes $vusa::route::count
+            if {!$failed} {
+                return [dict merge $result [dict create pitch $pitch orders $scored \
+                    passes $passes tried [llength $tried] transistors [transistors $groups]]]
             }
+            if {[dict get $options -errorcode] eq "VUSA_BUDGET"} {
+                vusa::draw::reset
+                set before [expr {[llength $tried] ? "; before that at [lindex $tried end 0] um: [lindex $tried end 1]" : ""}]
+                return -code error -errorcode VUSA_ROUTE "vusa: $name: not routed within the\
+                    [vusa::template::get route_budget] net routings of a slice, spent at $pitch um$before"
+            }
+            if {![string match "vusa: route:*" $result] && ![string match "vusa: *under the minimum area*" $result]} {
+                return -options $options $result
+            }
+            lappend tried [list $pitch $result]
         }
     }
     vusa::draw::reset

@@ -39,7 +39,6 @@ namespace eval vusa::template {
         last_passes     100 \
         route_budget    12000 \
         route_orders    2 \
-        last_orders     4 \
     ]
 
     proc get {key} {

@@ -1456,26 +1456,28 @@ proc attempts {path settings} {
 set dpl_dict [file join $root cells vusa_fa_dpl_1.tcl]
 
 test layout-19.3 {before the last pitch, the first two orders each route with both first orders of gap rows} -body {
-    lassign [attempts $dpl_dict {pitches {0.71 0.82} last_orders 3}] tries
+    lassign [attempts $dpl_dict {pitches {0.71 0.82}}] tries
     lmap try $tries {expr {[lindex $try 0] == 0.71 ? $try : [continue]}}
 } -result {{0.71 0 0} {0.71 0 1} {0.71 1 0} {0.71 1 1}}
 
-test layout-19.4 {at the last pitch every order takes gap rows in order 1 before any takes order 2} -body {
-    lassign [attempts $dpl_dict {pitches {0.71 0.82} last_orders 3}] tries
-    lrange [lmap try $tries {expr {[lindex $try 0] == 0.82 ? [lrange $try 1 2] : [continue]}}] 0 5
-} -result {{0 0} {1 0} {2 0} {0 1} {1 1} {2 1}}
+test layout-19.4 {the last pitch routes the best order with two orders of gap rows, then the written order} -body {
+    set list [vusa::slice::attempts 4 3 1]
+    list [lrange $list 0 7] [llength $list] [llength [lsort -unique $list]]
+} -result {{{0 0} {0 1} {3 0} {0 2} {0 3} {0 4} {1 0} {1 1}} 20 20}
 
-test layout-19.5 {the last pitch tries as many orders as last_orders allows, each with every order of gap rows} -body {
-    lmap count {2 3} {
-        lassign [attempts $dpl_dict [list pitches 0.82 last_orders $count]] tries
-        list [llength [lsort -unique [lmap try $tries {lindex $try 1}]]] \
-             [lsort -unique [lmap try $tries {lindex $try 2}]] [llength $tries]
-    }
-} -result {{2 {0 1 2 3 4} 10} {3 {0 1 2 3 4} 15}}
+test layout-19.5 {a written order that the search found, or a single order, takes no attempt of its own} -body {
+    list [vusa::slice::attempts 2 0 1] [vusa::slice::attempts 2 -1 1] [vusa::slice::attempts 1 -1 1] \
+         [vusa::slice::attempts 0 -1 1]
+} -result {{{0 0} {0 1} {0 2} {0 3} {0 4} {1 0} {1 1} {1 2} {1 3} {1 4}} {{0 0} {0 1} {0 2} {0 3} {0 4} {1 0} {1 1} {1 2} {1 3} {1 4}} {{0 0} {0 1} {0 2} {0 3} {0 4}} {}}
 
-test layout-19.6 {a slice not routed at the last pitch names the order of gap rows tried last} -body {
-    lindex [attempts $dpl_dict {pitches 0.82 last_orders 2}] 1
-} -result {vusa: vusa_fa_dpl_1: not routed at any pitch of the list within 72 sites after 0 net routings; last at 0.82 um: vusa: route: stand-in, with gap rows in order 5 of 5}
+test layout-19.6 {before the last pitch no more orders route than route_orders, whichever is written} -body {
+    list [vusa::slice::attempts 3 2 0] [vusa::slice::attempts 2 1 0] [vusa::slice::attempts 1 -1 0]
+} -result {{{0 {}} {1 {}}} {{0 {}} {1 {}}} {{0 {}}}}
+
+test layout-19.7 {the DPL adder at its last pitch takes its third attempt with another order, and names the gap rows tried last} -body {
+    lassign [attempts $dpl_dict {pitches 0.82}] tries message
+    list [lrange [lmap try $tries {lrange $try 1 2}] 0 3] [llength $tries] $message
+} -result {{{0 0} {0 1} {1 0} {0 2}} 20 {vusa: vusa_fa_dpl_1: not routed at any pitch of the list within 72 sites after 0 net routings; last at 0.82 um: vusa: route: stand-in, with gap rows in order 5 of 5}}
 
 # ----------------------------------------------------------------------------
 # Contacts left off

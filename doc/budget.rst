@@ -42,11 +42,11 @@ the figures below.
      - 4
      - ``make views`` at a3fd803
    * - Width test sets, refusal cases and routing cliffs
-     - 1.92
+     - 1.67
      - 21
-     - 40.3
+     - 35.1
      - 14
-     - two-core CI at 68e0829
+     - two-core CI at 705e822
    * - ``signoff extract`` of every cell
      - 0.01
      - 5
@@ -54,17 +54,17 @@ the figures below.
      - 2
      - ``signoff extract`` at a3fd803
    * - Characterisation, two corners
-     - 3.59
+     - 2.82
      - 5
-     - 17.9
+     - 14.1
      - 45
-     - two-core CI at 68e0829
+     - two-core CI at 705e822
    * - Routed blocks
-     - 4.88
+     - 3.83
      - 4
-     - 19.5
+     - 15.3
      - 13
-     - two-core CI at 68e0829
+     - two-core CI at 705e822
    * - Column tests
      - 0
      - 0
@@ -72,32 +72,33 @@ the figures below.
      - 4
      - no column yet
    * - Sign-off run with its faults and benches
-     - 9.42
+     - 7.60
      - 1
-     - 9.4
+     - 7.6
      - 16
-     - two-core CI at 68e0829
+     - two-core CI at 705e822
    * - Total
      -
      -
-     - 89.2
+     - 74.1
      - 100
      -
 
 Two stages pass their shares and stand as pending rows. The width test
-dicts (``plan:budget:test_dicts``) spend most of their cost in the six DPL
-sets that the router does not finish and in the two routing cliffs, each
-of which runs until its 12000 net routings are spent (Slice Template,
-Section 6.5). The routed blocks (``plan:budget:block``) took 19.5
-core-minutes, against 12.9 in the two-core run at commit d2729ff; the
-cause of the rise was not looked into. The total is within 100.
+dicts (``plan:budget:test_dicts``) spend a third of their cost in the four
+DPL sets that the router does not finish and another tenth in the DPL
+routing cliff, each of which runs until its 12000 net routings are spent
+(Slice Template, Section 6.5). The routed blocks (``plan:budget:block``)
+took 15.3 core-minutes, against 19.5 in the two-core run at commit 68e0829
+and 12.9 in the one at d2729ff. The cause of the spread was not looked
+into. The total is within 100.
 
 2. Measured Stages
 ------------------
 
 The figures of this section come from the whole CI run on a fresh clone of
-commit 68e0829, pinned to two cores (``taskset -c 0,1``) with the machine
-otherwise idle, where ``make`` prints the user and system time of each
+commit 705e822, pinned to two cores (``taskset -c 0,1``) with no other
+build or search running, where ``make`` prints the user and system time of each
 width test set, each group's sign-off run, each refusal case, each block,
 the characteriser, the shuttle checks and the sign-off run. The unit
 tests took 0.73 core-minutes and the views 1.24 in separate runs of
@@ -111,25 +112,25 @@ tests took 0.73 core-minutes and the views 1.24 in separate runs of
      - Core-minutes
      - Items
    * - Width test sets, builds
-     - 30.2
+     - 27.3
      - 17 sets
    * - Width test sets, sign-off runs
-     - 3.2
+     - 4.2
      - 3 groups
    * - Refusal cases and routing cliffs
-     - 6.8
+     - 3.7
      - 4 cases
    * - Characterisation (170 ngspice runs)
-     - 17.95
+     - 14.09
      - 5 cells
-   * - Routed blocks (demo 5.1, dense 5.1, probe18 4.9, probe36 4.4)
-     - 19.5
+   * - Routed blocks (demo 3.7, dense 3.9, probe18 4.0, probe36 3.7)
+     - 15.3
      - 4 blocks
    * - Kit fill, density and antenna decks
-     - 0.23
+     - 0.20
      - 1 block
    * - Sign-off run with its 8 faults
-     - 9.42
+     - 7.60
      - 1 run
 
 2.1 Width Test Sets
@@ -139,7 +140,7 @@ Each width test set is drawn by its own Magic build under its test name
 (``vusa_t_SET``), and the sets of one group, the DPL adders, the SR-CPL
 adders and the others, are then judged together by one sign-off run of
 drc, lvs and abutment beside the tap and the kit's cells. The three runs
-took 0.99 (DPL, 3 sets drawn), 1.42 (SR-CPL, 5 sets) and 0.81
+took 1.43 (DPL, 5 sets drawn), 1.65 (SR-CPL, 5 sets) and 1.07
 core-minutes (others, 3 sets), where a run of each set on its own had
 cost 0.42 to 0.60 in the CI run at commit 1afcd23. The builds and cases
 are listed below.
@@ -154,60 +155,60 @@ are listed below.
      - Result
    * - dpl_widest
      - dpl
-     - 0.84
+     - 0.82
      - drawn, 48 sites at 0.82 um
    * - draw1
      - dpl
-     - 2.47
-     - drawn, 55 sites at 0.82 um
+     - 1.44
+     - drawn, 58 sites at 0.82 um
    * - draw2
      - dpl
-     - 4.35
-     - not routed, a listed miss
+     - 2.08
+     - drawn, 72 sites at 0.82 um
    * - draw3
      - dpl
-     - 3.31
+     - 3.48
      - not routed, a listed miss
    * - draw4
      - dpl
-     - 4.57
+     - 4.48
      - not routed, a listed miss
    * - largest
      - dpl
-     - 3.02
+     - 3.63
      - not routed, a listed miss
    * - review1
      - dpl
-     - 0.84
+     - 0.86
      - not routed, a listed miss
    * - review2
      - dpl
-     - 3.56
-     - not routed, a listed miss
+     - 1.73
+     - drawn, 70 sites at 0.82 um
    * - smallest
      - dpl
-     - 0.51
+     - 0.41
      - drawn, 48 sites at 0.82 um
    * - srcpl_draw1
      - srcpl
-     - 1.41
+     - 1.52
      - drawn, 48 sites at 0.82 um
    * - srcpl_draw2
      - srcpl
-     - 1.47
+     - 1.68
      - drawn, 65 sites at 0.82 um
    * - srcpl_largest
      - srcpl
-     - 1.69
+     - 2.23
      - drawn, 70 sites at 0.82 um
    * - srcpl_smallest
      - srcpl
-     - 0.53
+     - 0.66
      - drawn, 43 sites at 0.82 um
    * - srcpl_widest
      - srcpl
-     - 0.62
-     - drawn, 44 sites at 0.82 um
+     - 1.47
+     - drawn, 55 sites at 0.82 um
    * - latch_dynamic
      - other
      - 0.04
@@ -218,7 +219,7 @@ are listed below.
      - drawn, 18 sites at 0.51 um
    * - mirror_largest
      - other
-     - 0.93
+     - 0.70
      - drawn, 37 sites at 0.82 um
    * - dpl_past_widest
      - refusal
@@ -226,23 +227,24 @@ are listed below.
      - refused before routing
    * - srcpl_past_widest
      - refusal
-     - 0.03
+     - 0.02
      - refused before routing
    * - dpl_cliff
      - cliff
-     - 3.56
+     - 3.33
      - not routed
    * - srcpl_cliff
      - cliff
-     - 3.22
+     - 0.29
      - not routed
 
-A set that routes at 0.82 um costs 0.5 to 2.5 core-minutes to build,
+A set that routes at 0.82 um costs 0.4 to 2.3 core-minutes to build,
 because the adders are first placed and given up at the three narrower
-pitches. A set that does not route costs 3 to 4.6, and review1, which is
-placed in 77 sites at 0.82 um, is given up after the narrower pitches.
-The refusal cases cost almost nothing, because they are refused before any
-routing.
+pitches. A DPL set that does not route costs 3.5 to 4.5, and review1,
+which is placed in 77 sites at 0.82 um, is given up after the narrower
+pitches. So is the SR-CPL cliff, which is placed in over 72 sites at
+0.82 um. The refusal cases cost almost nothing, because they are refused
+before any routing.
 
 3. Whole CI Run
 ---------------
@@ -295,9 +297,16 @@ plus system time of the whole run.
      - 2,816
      - 46.9
      - 92.0
+   * - 705e822
+     - 2 (``taskset -c 0,1``), no other build or search
+     - 2,364
+     - 39.4
+     - 77.1
 
-The run at 68e0829 holds every stage of stage 4c and ends in 46.9
-minutes, inside the 60 minutes that CI allows on a machine of two cores.
+The run at 705e822 holds every stage of stage 4c with the last-pitch
+sequence of routing attempts and ends in 39.4 minutes, inside the 60
+minutes that CI allows on a machine of two cores. The run at 68e0829,
+with six DPL sets not routed against four now, took 46.9.
 The run at 8c4c337, whose sets still had 16000 net routings each, took
 54.2 minutes while a widest-width search and a second build ran on the
 other six cores. Other work ran on the remaining cores during the earlier

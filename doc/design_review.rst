@@ -433,7 +433,8 @@ stage 4c on.
      - The shares follow measured cost per item times the count of items.
        The width sets are judged together, one sign-off run a group of
        sets (DPL adders, SR-CPL adders, the others), and a set's build
-       stops after 12000 net routings.
+       stops after a fixed count of net routings (20000 since the written
+       order takes every order of gap rows at the last pitch).
      - ``make budget`` (``scripts/budget.py`` on the budget table, with
        its tests), which fails where a share is passed without a pending
        row that gives the figure. The test dicts come to 35.1
@@ -471,11 +472,9 @@ stage 4c on.
        folded pass devices and a split-gate pair, each drawn and passed by
        Magic's rules, and the check of M1.e on a three-finger pass device
        at 0.82 um, which Magic's rules leave out. draw2 and draw4 run in
-       CI. draw2 routes at 0.82 um in 72 sites with the written order,
-       once the last pitch tries every placement with each order of gap
-       rows in turn. draw4 stays a listed miss, because nets of both its
-       halves are still shared. The SR-CPL sets with folded devices
-       route.
+       CI. Both route at 0.82 um in 72 sites with the written order, once
+       the last pitch routes the written order with every order of gap
+       rows. The SR-CPL sets with folded devices route.
    * - E4
      - M
      - srcpl_draw2 stopped in placement at every pitch, because the order

@@ -405,11 +405,11 @@ passes is not routed. At the last pitch of the list every placement runs
 100 passes and the price rises 1.12 times a pass. At that rate the width
 test sets draw1, srcpl_draw2 and srcpl_largest route, which did not route
 in 60 passes with the price rising 1.3 times a pass (tclsh runs of the
-generator at commit 1a5cb33). Every slice's build stops after 12000 net
+generator at commit 1a5cb33). Every slice's build stops after 20000 net
 routings in all, over every pitch and order, and the slice is then a
-routing failure. The width test sets that route took at most 10000
-(srcpl_largest, tclsh build of the set with the last-pitch sequence of
-Section 6.6).
+routing failure. The width test sets that route took at most 18000
+(srcpl_largest, ``make extremes`` with the last-pitch sequence of Section
+6.6).
 
 A lattice step along x costs 1.0 on Metal1 and 1.6 on Metal2, and a step
 along y costs 1.2 on Metal1 and 1.0 on Metal2. A via costs 1.0. Metal1 on
@@ -443,13 +443,15 @@ gap. The order of the crossing rows is taken from a fixed list of five
 orders. At a pitch before the last of the list, each placement is routed
 with the first two orders in turn. At the last pitch, the best placement
 is routed with the first two orders, then the written order, where the
-search did not find it, with the first, then the best placement with the
-other three, and then every other placement with each order in turn. The
-written order keeps each block of the circuit together, where the
-narrower orders of the search crowd the channel between the bands. The
-width test sets draw2 and review2 route with it, in 72 and 70 sites at
-0.82 um, after their best placements (68 and 66 sites) did not route with
-the first order of crossing rows.
+search did not find it, with each of the five, then the best placement
+with the other three, and then every other placement with each order in
+turn. The written order keeps each block of the circuit together, where
+the narrower orders of the search crowd the channel between the bands.
+The width test sets draw2, review2, draw4 and largest route with it, in
+72, 70, 72 and 70 sites at 0.82 um, after their best placements (66 to
+68 sites) did not route with the first two orders of crossing rows
+(tclsh builds of the sets). draw4 and largest need the fifth order of
+crossing rows.
 
 6.7 Area and Spacing Fills
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -504,13 +506,16 @@ rows.
 
 Validation accepts widths up to four fingers, but a slice must fit 72
 sites and route, so the widest widths differ by slice type. Each adder
-type's widths were searched once by ``tests/cases/extremes/widest.tcl``,
-which raises all six widths of the library dict together in steps of
-0.005 um. The DPL adder was searched with the generator of commit
-4b52f82, and its widest set and cliff were drawn again, with the same
-results, once the last pitch took the sequence of routing attempts of
-Section 6.6. The SR-CPL adder was searched again with that sequence, under
-which its old cliff (step 93) routes. The search first finds by placement
+type's widths are searched by ``tests/cases/extremes/widest.tcl``, which
+raises all six widths of the library dict together in steps of 0.005 um.
+Both types were searched again for the last-pitch sequence of Section
+6.6, under which the old cliffs (step 93 of both) route. The SR-CPL
+adder was searched with the generator of commit 705e822, whose written
+order took only the first order of crossing rows within 12000 net
+routings, and its widest set and cliff were drawn again by ``make
+extremes`` and ``make refusals`` with the generator that gives the
+written order all five within 20000. The DPL adder was searched with the
+latter. The search first finds by placement
 alone the first step that the build refuses, then bisects between the
 library dict, which draws, and that step. The results are given below.
 Bisection assumes that no step past one that fails draws again, which the
@@ -526,15 +531,15 @@ search does not check.
      - w_mux {n p} (um)
      - Result
    * - DPL adder
-     - 92
-     - {0.880 1.060}
-     - {0.960 1.160}
-     - widest drawn, 48 sites at 0.82 um
+     - 108
+     - {0.960 1.140}
+     - {1.040 1.240}
+     - widest drawn, 60 sites at 0.82 um
    * - DPL adder
-     - 93
-     - {0.885 1.065}
-     - {0.970 1.165}
-     - routing cliff, not routed within its 12000 net routings
+     - 109
+     - {0.970 1.145}
+     - {1.050 1.245}
+     - routing cliff, over 72 sites at 0.82 um and not routed at 0.71 um
    * - DPL adder
      - 388
      - {2.360 2.540}
@@ -560,6 +565,6 @@ Every row is a case of CI. The widest sets are width test sets, drawn and
 checked like every other, the cliffs must fail as routing failures, and
 the refused steps must be refused before routing (``make refusals``). The
 steps between a cliff and the refused step place within 72 sites at the
-first pitch. Of them, the DPL search tried steps 97 and 194 and the SR-CPL
-search steps 121, 145 and 194, and none of these routed. The mirror adder and the latch have no width keys, and their widest dicts are
+first pitch. Both searches tried steps 121, 145 and 194 of them, and none
+of these routed. The mirror adder and the latch have no width keys, and their widest dicts are
 those of drive 4: 37 sites at 0.82 um and 18 sites at 0.51 um.

@@ -782,8 +782,8 @@ proc vusa::slice::candidates {columns} {
 # for the first two in turn. Before the last pitch the best orders route
 # with the first two. The last pitch has nothing to fall back on. Its best
 # order takes the first two orders of gap rows, then the written order,
-# where the search did not find it, takes the first, because it keeps each
-# block of the circuit together where the narrower orders crowd the
+# where the search did not find it, takes each in turn, because it keeps
+# each block of the circuit together where the narrower orders crowd the
 # channel. The best order then takes the other orders of gap rows, and
 # every other order takes each in turn.
 proc vusa::slice::attempts {count written last} {
@@ -802,7 +802,9 @@ proc vusa::slice::attempts {count written last} {
     set rows [llength $gap_orders]
     set list {{0 0} {0 1}}
     if {$written > 0} {
-        lappend list [list $written 0]
+        for {set row 0} {$row < $rows} {incr row} {
+            lappend list [list $written $row]
+        }
     }
     for {set row 2} {$row < $rows} {incr row} {
         lappend list [list 0 $row]

@@ -37,7 +37,7 @@ namespace eval vusa::template {
         contact_width   0.30 \
         route_passes    40 \
         last_passes     100 \
-        route_budget    12000 \
+        route_budget    20000 \
         route_orders    2 \
     ]
 

@@ -1460,10 +1460,10 @@ test layout-19.3 {before the last pitch, the first two orders each route with bo
     lmap try $tries {expr {[lindex $try 0] == 0.71 ? $try : [continue]}}
 } -result {{0.71 0 0} {0.71 0 1} {0.71 1 0} {0.71 1 1}}
 
-test layout-19.4 {the last pitch routes the best order with two orders of gap rows, then the written order} -body {
+test layout-19.4 {the last pitch routes the best order with two orders of gap rows, then the written order with each} -body {
     set list [vusa::slice::attempts 4 3 1]
-    list [lrange $list 0 7] [llength $list] [llength [lsort -unique $list]]
-} -result {{{0 0} {0 1} {3 0} {0 2} {0 3} {0 4} {1 0} {1 1}} 20 20}
+    list [lrange $list 0 9] [llength $list] [llength [lsort -unique $list]]
+} -result {{{0 0} {0 1} {3 0} {3 1} {3 2} {3 3} {3 4} {0 2} {0 3} {0 4}} 20 20}
 
 test layout-19.5 {a written order that the search found, or a single order, takes no attempt of its own} -body {
     list [vusa::slice::attempts 2 0 1] [vusa::slice::attempts 2 -1 1] [vusa::slice::attempts 1 -1 1] \
@@ -1476,8 +1476,8 @@ test layout-19.6 {before the last pitch no more orders route than route_orders, 
 
 test layout-19.7 {the DPL adder at its last pitch takes its third attempt with another order, and names the gap rows tried last} -body {
     lassign [attempts $dpl_dict {pitches 0.82}] tries message
-    list [lrange [lmap try $tries {lrange $try 1 2}] 0 3] [llength $tries] $message
-} -result {{{0 0} {0 1} {1 0} {0 2}} 20 {vusa: vusa_fa_dpl_1: not routed at any pitch of the list within 72 sites after 0 net routings; last at 0.82 um: vusa: route: stand-in, with gap rows in order 5 of 5}}
+    list [lrange [lmap try $tries {lrange $try 1 2}] 0 7] [llength $tries] $message
+} -result {{{0 0} {0 1} {1 0} {1 1} {1 2} {1 3} {1 4} {0 2}} 20 {vusa: vusa_fa_dpl_1: not routed at any pitch of the list within 72 sites after 0 net routings; last at 0.82 um: vusa: route: stand-in, with gap rows in order 5 of 5}}
 
 # ----------------------------------------------------------------------------
 # Contacts left off

@@ -42,11 +42,11 @@ the figures below.
      - 4
      - ``make views`` at a3fd803
    * - Width test sets, refusal cases and routing cliffs
-     - 1.67
+     - 1.848
      - 21
-     - 35.1
+     - 38.8
      - 14
-     - two-core CI at 705e822
+     - two-core CI at ebfb263
    * - ``signoff extract`` of every cell
      - 0.01
      - 5
@@ -54,17 +54,17 @@ the figures below.
      - 2
      - ``signoff extract`` at a3fd803
    * - Characterisation, two corners
-     - 2.82
+     - 3.51
      - 5
-     - 14.1
+     - 17.5
      - 45
-     - two-core CI at 705e822
+     - two-core CI at ebfb263
    * - Routed blocks
-     - 3.83
+     - 4.80
      - 4
-     - 15.3
+     - 19.2
      - 13
-     - two-core CI at 705e822
+     - two-core CI at ebfb263
    * - Column tests
      - 0
      - 0
@@ -72,33 +72,33 @@ the figures below.
      - 4
      - no column yet
    * - Sign-off run with its faults and benches
-     - 7.60
+     - 10.17
      - 1
-     - 7.6
+     - 10.2
      - 16
-     - two-core CI at 705e822
+     - two-core CI at ebfb263
    * - Total
      -
      -
-     - 74.1
+     - 87.8
      - 100
      -
 
 Two stages pass their shares and stand as pending rows. The width test
-dicts (``plan:budget:test_dicts``) spend a third of their cost in the four
-DPL sets that the router does not finish and another tenth in the DPL
-routing cliff, each of which runs until its 12000 net routings are spent
-(Slice Template, Section 6.5). The routed blocks (``plan:budget:block``)
-took 15.3 core-minutes, against 19.5 in the two-core run at commit 68e0829
-and 12.9 in the one at d2729ff. The cause of the spread was not looked
-into. The total is within 100.
+dicts (``plan:budget:test_dicts``) spend 5.4 core-minutes in draw3, the
+one set that runs until its 20000 net routings are spent (Slice Template,
+Section 6.5), and 8.7 in draw4 and largest, which route only after most
+of them. The routed blocks (``plan:budget:block``) took 19.2
+core-minutes, against 15.3 in the two-core run at commit 705e822, 19.5 in
+the one at 68e0829 and 12.9 in the one at d2729ff. The cause of the spread
+was not looked into. The total is within 100.
 
 2. Measured Stages
 ------------------
 
 The figures of this section come from the whole CI run on a fresh clone of
-commit 705e822, pinned to two cores (``taskset -c 0,1``) with no other
-build or search running, where ``make`` prints the user and system time of each
+commit ebfb263, pinned to two cores (``taskset -c 0,1``) with the machine
+otherwise idle, where ``make`` prints the user and system time of each
 width test set, each group's sign-off run, each refusal case, each block,
 the characteriser, the shuttle checks and the sign-off run. The unit
 tests took 0.73 core-minutes and the views 1.24 in separate runs of
@@ -112,25 +112,25 @@ tests took 0.73 core-minutes and the views 1.24 in separate runs of
      - Core-minutes
      - Items
    * - Width test sets, builds
-     - 27.3
+     - 32.6
      - 17 sets
    * - Width test sets, sign-off runs
-     - 4.2
+     - 4.8
      - 3 groups
    * - Refusal cases and routing cliffs
-     - 3.7
+     - 1.4
      - 4 cases
    * - Characterisation (170 ngspice runs)
-     - 14.09
+     - 17.53
      - 5 cells
-   * - Routed blocks (demo 3.7, dense 3.9, probe18 4.0, probe36 3.7)
-     - 15.3
+   * - Routed blocks (demo 4.9, dense 5.0, probe18 4.9, probe36 4.4)
+     - 19.2
      - 4 blocks
    * - Kit fill, density and antenna decks
-     - 0.20
+     - 0.26
      - 1 block
    * - Sign-off run with its 8 faults
-     - 7.60
+     - 10.17
      - 1 run
 
 2.1 Width Test Sets
@@ -140,7 +140,7 @@ Each width test set is drawn by its own Magic build under its test name
 (``vusa_t_SET``), and the sets of one group, the DPL adders, the SR-CPL
 adders and the others, are then judged together by one sign-off run of
 drc, lvs and abutment beside the tap and the kit's cells. The three runs
-took 1.43 (DPL, 5 sets drawn), 1.65 (SR-CPL, 5 sets) and 1.07
+took 2.28 (DPL, 7 sets drawn), 1.68 (SR-CPL, 5 sets) and 0.85
 core-minutes (others, 3 sets), where a run of each set on its own had
 cost 0.42 to 0.60 in the CI run at commit 1afcd23. The builds and cases
 are listed below.
@@ -155,59 +155,59 @@ are listed below.
      - Result
    * - dpl_widest
      - dpl
-     - 0.82
-     - drawn, 48 sites at 0.82 um
+     - 1.90
+     - drawn, 60 sites at 0.82 um
    * - draw1
      - dpl
-     - 1.44
+     - 1.15
      - drawn, 58 sites at 0.82 um
    * - draw2
      - dpl
-     - 2.08
+     - 1.93
      - drawn, 72 sites at 0.82 um
    * - draw3
      - dpl
-     - 3.48
+     - 5.41
      - not routed, a listed miss
    * - draw4
      - dpl
-     - 4.48
-     - not routed, a listed miss
+     - 4.89
+     - drawn, 72 sites at 0.82 um
    * - largest
      - dpl
-     - 3.63
-     - not routed, a listed miss
+     - 3.82
+     - drawn, 70 sites at 0.82 um
    * - review1
      - dpl
-     - 0.86
+     - 0.69
      - not routed, a listed miss
    * - review2
      - dpl
-     - 1.73
+     - 1.92
      - drawn, 70 sites at 0.82 um
    * - smallest
      - dpl
-     - 0.41
+     - 0.55
      - drawn, 48 sites at 0.82 um
    * - srcpl_draw1
      - srcpl
-     - 1.52
-     - drawn, 48 sites at 0.82 um
+     - 1.77
+     - drawn, 49 sites at 0.82 um
    * - srcpl_draw2
      - srcpl
-     - 1.68
+     - 1.61
      - drawn, 65 sites at 0.82 um
    * - srcpl_largest
      - srcpl
-     - 2.23
+     - 3.86
      - drawn, 70 sites at 0.82 um
    * - srcpl_smallest
      - srcpl
-     - 0.66
+     - 0.65
      - drawn, 43 sites at 0.82 um
    * - srcpl_widest
      - srcpl
-     - 1.47
+     - 1.49
      - drawn, 55 sites at 0.82 um
    * - latch_dynamic
      - other
@@ -219,32 +219,32 @@ are listed below.
      - drawn, 18 sites at 0.51 um
    * - mirror_largest
      - other
-     - 0.70
+     - 0.85
      - drawn, 37 sites at 0.82 um
    * - dpl_past_widest
      - refusal
-     - 0.03
+     - 0.02
      - refused before routing
    * - srcpl_past_widest
      - refusal
-     - 0.02
+     - 0.01
      - refused before routing
    * - dpl_cliff
      - cliff
-     - 3.33
+     - 0.97
      - not routed
    * - srcpl_cliff
      - cliff
-     - 0.29
+     - 0.43
      - not routed
 
-A set that routes at 0.82 um costs 0.4 to 2.3 core-minutes to build,
+A set that routes at 0.82 um costs 0.5 to 4.9 core-minutes to build,
 because the adders are first placed and given up at the three narrower
-pitches. A DPL set that does not route costs 3.5 to 4.5, and review1,
-which is placed in 77 sites at 0.82 um, is given up after the narrower
-pitches. So is the SR-CPL cliff, which is placed in over 72 sites at
-0.82 um. The refusal cases cost almost nothing, because they are refused
-before any routing.
+pitches, and the widest sets then try several placements and orders of
+gap rows. draw3, which does not route, costs 5.4. review1 and the two
+cliffs, which are placed in over 72 sites at 0.82 um, are given up after
+the narrower pitches. The refusal cases cost almost nothing, because they
+are refused before any routing.
 
 3. Whole CI Run
 ---------------
@@ -302,11 +302,19 @@ plus system time of the whole run.
      - 2,364
      - 39.4
      - 77.1
+   * - ebfb263
+     - 2 (``taskset -c 0,1``), machine otherwise idle
+     - 2,775
+     - 46.3
+     - 90.7
 
-The run at 705e822 holds every stage of stage 4c with the last-pitch
-sequence of routing attempts and ends in 39.4 minutes, inside the 60
-minutes that CI allows on a machine of two cores. The run at 68e0829,
-with six DPL sets not routed against four now, took 46.9.
+The run at ebfb263 holds every stage of stage 4c with the last-pitch
+sequence of routing attempts and 20000 net routings a slice, and ends in
+46.3 minutes, inside the 60 minutes that CI allows on a machine of two
+cores. Against the run at 705e822 (39.4 minutes), its width test sets
+took 3.7 core-minutes more, and its characterisation, blocks and sign-off
+run 9.9 more with the same cells; the cause of the second was not looked
+into.
 The run at 8c4c337, whose sets still had 16000 net routings each, took
 54.2 minutes while a widest-width search and a second build ran on the
 other six cores. Other work ran on the remaining cores during the earlier

@@ -358,9 +358,9 @@ stage 4b on.
        core-minutes at commit 1afcd23, most of it in the eight sets that
        the router does not finish, and stand over their share as
        ``plan:budget:test_dicts``. Row E1 carries the finding on.
-       The blocks took 15.3 core-minutes in the two-core run at commit
-       705e822 (19.5 at 68e0829), over their share of 13, and stand as
-       ``plan:budget:block``.
+       The blocks took 19.2 core-minutes in the two-core run at commit
+       ebfb263 (15.3 at 705e822, 19.5 at 68e0829), over their share of
+       13, and stand as ``plan:budget:block``.
    * - D3
      - H
      - ``tapcell`` lays taps in a checkerboard and none at row ends without
@@ -437,11 +437,11 @@ stage 4c on.
        order takes every order of gap rows at the last pitch).
      - ``make budget`` (``scripts/budget.py`` on the budget table, with
        its tests), which fails where a share is passed without a pending
-       row that gives the figure. The test dicts come to 35.1
-       core-minutes against 14 (two-core CI at commit 705e822) and stand
-       as ``plan:budget:test_dicts``, 15.7 of it in the four DPL sets that
-       do not route and the DPL routing cliff. The three group sign-off
-       runs took 4.2 core-minutes for thirteen sets.
+       row that gives the figure. The test dicts come to 38.8
+       core-minutes against 14 (two-core CI at commit ebfb263) and stand
+       as ``plan:budget:test_dicts``, 6.1 of it in the two DPL sets that
+       do not route. The three group sign-off runs took 4.8 core-minutes
+       for fifteen sets.
    * - E2
      - M
      - The two refusal cases past the widest sets placed within 72 sites

@@ -442,8 +442,8 @@ box on the crossing wire over the track crossing nearest the middle of the
 gap. The order of the crossing rows is taken from a fixed list of five
 orders. At a pitch before the last of the list, each placement is routed
 with the first two orders in turn. At the last pitch, the best placement
-is routed with the first two orders, then the written order, where the
-search did not find it, with each of the five, then the best placement
+is routed with the first two orders, then the written order, where it is
+not the best placement, with each of the five, then the best placement
 with the other three, and then every other placement with each order in
 turn. The written order keeps each block of the circuit together, where
 the narrower orders of the search crowd the channel between the bands.

@@ -782,7 +782,7 @@ proc vusa::slice::candidates {columns} {
 # for the first two in turn. Before the last pitch the best orders route
 # with the first two. The last pitch has nothing to fall back on. Its best
 # order takes the first two orders of gap rows, then the written order,
-# where the search did not find it, takes each in turn, because it keeps
+# where it is not the best, takes each in turn, because it keeps
 # each block of the circuit together where the narrower orders crowd the
 # channel. The best order then takes the other orders of gap rows, and
 # every other order takes each in turn.

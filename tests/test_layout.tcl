@@ -1465,7 +1465,7 @@ test layout-19.4 {the last pitch routes the best order with two orders of gap ro
     list [lrange $list 0 9] [llength $list] [llength [lsort -unique $list]]
 } -result {{{0 0} {0 1} {3 0} {3 1} {3 2} {3 3} {3 4} {0 2} {0 3} {0 4}} 20 20}
 
-test layout-19.5 {a written order that the search found, or a single order, takes no attempt of its own} -body {
+test layout-19.5 {a written order that is the best order, or is not among them, or a single order, takes no attempts of its own} -body {
     list [vusa::slice::attempts 2 0 1] [vusa::slice::attempts 2 -1 1] [vusa::slice::attempts 1 -1 1] \
          [vusa::slice::attempts 0 -1 1]
 } -result {{{0 0} {0 1} {0 2} {0 3} {0 4} {1 0} {1 1} {1 2} {1 3} {1 4}} {{0 0} {0 1} {0 2} {0 3} {0 4} {1 0} {1 1} {1 2} {1 3} {1 4}} {{0 0} {0 1} {0 2} {0 3} {0 4}} {}}

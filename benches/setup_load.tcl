@@ -1,80 +1,94 @@
 # ----------------------------------------------------------------------------
-# setup_load.tcl   Latch storing just past its setup time into 0.3 pF
+# setup_load.tcl   Clocked latch storing at its stated setup time
 # ----------------------------------------------------------------------------
 
-# Run by signoff once per corner. For each data edge, QN first holds the
-# opposite level, then D moves a picosecond earlier than the setup time
-# that the corner's Liberty states at its smallest transitions, with QN
-# loaded by the largest load of the tables. Prints QN at the end of the
-# run in percent of VDD: the complement of the new data must be held.
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 
-set here [file dirname [file normalize [info script]]]
-source [file join [file dirname $here] char common.tcl]
-source [file join [file dirname $here] char deck.tcl]
+set cell vusa_latch_c2mos_1
 
-set cell  vusa_latch_c2mos_1
-set load  0.3
-set early 0.001
+# Least and largest load of the tables (pF), with the suffix each gives
+# its figures' names
+set bench_loads {0.001 _1ff 0.3 ""}
+
+# Corners of the constraint grid, as {data slew index, clock slew index}
+set grid_corners {{0 0} {3 0} {0 3} {3 3}}
+
+# Clock history before the closing edge: the flat low phase, in which
+# the old level is held, and the flat high phase (ns)
+set clock_low  4.0
+set clock_high 6.0
 
 # ----------------------------------------------------------------------------
-# Setup time from the corner's Liberty
+# Setup times from the corner's Liberty
 # ----------------------------------------------------------------------------
 
-# First value of the rise and fall constraint of D's setup_falling group
-proc setup_times {path cell} {
-    if {![file readable $path]} {
-        error "setup_load: Liberty $path is missing"
-    }
-    set fh [open $path r]
-    set text [read $fh]
-    close $fh
-    set start [string first "cell ($cell)" $text]
-    if {$start < 0} {
-        error "setup_load: $path has no cell $cell"
-    }
-    set text [string range $text $start end]
+# Rise and fall constraint tables of D's setup_falling group, each a list
+# of rows by data slew
+proc setup_tables {path cell} {
+    set text [bench_cell_text setup_load $path $cell]
     set group [string first "timing_type : setup_falling;" $text]
     if {$group < 0} {
         error "setup_load: $cell has no setup_falling group in $path"
     }
     set text [string range $text $group end]
-    set times {}
+    set size [llength $vusa::char::constraint_slews]
+    set tables {}
     foreach edge {rise fall} {
         set table [string first "${edge}_constraint (" $text]
         set values [string first "values (" $text $table]
-        if {$table < 0 || $values < 0
-                || ![regexp -start $values {\A[^"]*"([^,"]+)} $text -> first]} {
+        set close [string first ");" $text $values]
+        if {$table < 0 || $values < 0 || $close < 0} {
             error "setup_load: no ${edge}_constraint values in the setup_falling group of $cell"
         }
-        if {![string is double -strict [string trim $first]]} {
-            error "setup_load: ${edge}_constraint of $cell begins with '$first'"
+        set rows [lmap {-> row} [regexp -all -inline {"([^"]*)"} \
+            [string range $text $values $close]] {split [string map {" " ""} $row] ,}]
+        if {[llength $rows] != $size} {
+            error "setup_load: ${edge}_constraint of $cell has [llength $rows] rows, not $size"
         }
-        dict set times $edge [string trim $first]
+        foreach row $rows {
+            if {[llength $row] != $size} {
+                error "setup_load: ${edge}_constraint of $cell has a row of [llength $row] values, not $size"
+            }
+            foreach value $row {
+                if {![string is double -strict $value]} {
+                    error "setup_load: ${edge}_constraint of $cell holds '$value'"
+                }
+            }
+        }
+        dict set tables $edge $rows
     }
-    return $times
+    return $tables
 }
 
 # ----------------------------------------------------------------------------
 # Deck
 # ----------------------------------------------------------------------------
 
-proc deck {vdd header netlist cell setup edge} {
-    global load early
-    set r     [vusa::char::ramp [lindex $vusa::char::constraint_slews 0]]
+# CLK starts high with D at the old level, so the operating point holds
+# it, and closes once before the edge that the new data must meet. D
+# crosses half supply the stated setup time before CLK does.
+proc deck {vdd header netlist cell setup edge data_slew clock_slew load} {
+    global clock_low clock_high
+    set rd    [vusa::char::ramp $data_slew]
+    set rc    [vusa::char::ramp $clock_slew]
     set old   [expr {$edge eq "rise" ? 0 : $vdd}]
     set new   [expr {$edge eq "rise" ? $vdd : 0}]
-    set clock 3.0
-    set data  [expr {$clock - $setup - $early}]
-    set stop  [expr {$clock + 8.0}]
+    set fall  0.2
+    set rise  [expr {$fall + $rc + $clock_low}]
+    set close [expr {$rise + $rc + $clock_high}]
+    set clock [expr {$close + $rc / 2.0}]
+    set data  [expr {$clock - $setup}]
+    set stop  [expr {$clock + $rc + 8.0}]
     set ports [string tolower [vusa::char::ports $netlist $cell]]
     return [join [list \
-        "* $cell storing D $edge just past its setup time" \
+        "* $cell storing D $edge at its setup time after one clock cycle" \
         ".include $header" ".include $netlist" \
         "xdut $ports $cell" "vvdd vdd 0 $vdd" "vvss vss 0 0" \
         [format "vd d 0 pwl(0 %s %.6gn %s %.6gn %s %.6gn %s)" $old \
-            [expr {$data - $r / 2.0}] $old [expr {$data + $r / 2.0}] $new $stop $new] \
-        [format "vclk clk 0 pwl(0 %s %.6gn %s %.6gn 0 %.6gn 0)" $vdd \
-            [expr {$clock - $r / 2.0}] $vdd [expr {$clock + $r / 2.0}] $stop] \
+            [expr {$data - $rd / 2.0}] $old [expr {$data + $rd / 2.0}] $new $stop $new] \
+        [format "vclk clk 0 pwl(0 %s %.6gn %s %.6gn 0 %.6gn 0 %.6gn %s %.6gn %s %.6gn 0 %.6gn 0)" \
+            $vdd $fall $vdd [expr {$fall + $rc}] $rise [expr {$rise + $rc}] $vdd \
+            $close $vdd [expr {$close + $rc}] $stop] \
         "cl_qn qn 0 ${load}p" \
         ".option $vusa::char::options" \
         [format ".tran 10p %.6gn 0 1n" $stop] \
@@ -82,48 +96,51 @@ proc deck {vdd header netlist cell setup edge} {
         ".end"] \n]
 }
 
+# Level furthest from the one that storing the data of edge must leave
+# on QN: the highest after D rises, the lowest after it falls
+proc worst_level {edge levels} {
+    if {![llength $levels]} {
+        error "setup_load: no QN level to judge"
+    }
+    set sorted [lsort -real $levels]
+    return [expr {$edge eq "rise" ? [lindex $sorted end] : [lindex $sorted 0]}]
+}
+
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
 
-if {![info exists argv0] || [file normalize $argv0] ne [file normalize [info script]]} {
+if {![bench_main [info script]]} {
     return
 }
 
-foreach name {SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
-    if {![info exists env($name)]} {
-        puts stderr "setup_load: $name is not set"
-        exit 1
-    }
-}
-if {![info exists env(PDK_ROOT)]} {
-    set env(PDK_ROOT) /opt/pdk
-}
-set vdd $env(SIGNOFF_VDD)
-set liberty [file join build lib vusa_$env(SIGNOFF_CORNER).lib]
-
 if {[catch {
-    set times [setup_times $liberty $cell]
-    cd $env(SIGNOFF_DIR)
-    if {![file exists .spiceinit]} {
-        set fh [open .spiceinit w]
-        puts -nonewline $fh [vusa::char::spiceinit]
-        close $fh
+    set liberty [bench_start setup_load]
+    set vdd     $env(SIGNOFF_VDD)
+    set tables  [setup_tables $liberty $cell]
+    foreach {load suffix} $bench_loads {
+        foreach edge {rise fall} {
+            set levels {}
+            foreach point $grid_corners {
+                lassign $point i k
+                set setup [lindex [dict get $tables $edge] $i $k]
+                set path  setup_${edge}_${i}_${k}_[string map {. p} $load].sp
+                set log [bench_run $path [deck $vdd $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) \
+                    $cell $setup $edge [lindex $vusa::char::constraint_slews $i] \
+                    [lindex $vusa::char::constraint_slews $k] $load]]
+                if {![regexp -line {^qn_end\s*=\s*(\S+)} $log -> level]
+                        || ![string is double -strict $level]} {
+                    error "setup_load: no QN level in the run of $path"
+                }
+                lappend levels $level
+            }
+            set figure [expr {$edge eq "rise" ? "qn_stored_low" : "qn_stored_high"}]
+            puts [format "%s%s_pct = %.4f" $figure $suffix \
+                [expr {100.0 * [worst_level $edge $levels] / $vdd}]]
+        }
     }
     foreach edge {rise fall} {
-        set path setup_$edge.sp
-        set fh [open $path w]
-        puts $fh [deck $vdd $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $cell \
-            [dict get $times $edge] $edge]
-        close $fh
-        set log [exec ngspice -b $path 2>@1]
-        if {![regexp -line {^qn_end\s*=\s*(\S+)} $log -> level]
-                || ![string is double -strict $level]} {
-            error "setup_load: no QN level in the run of $path"
-        }
-        set figure [expr {$edge eq "rise" ? "qn_stored_low_pct" : "qn_stored_high_pct"}]
-        puts [format "%s = %.4f" $figure [expr {100.0 * $level / $vdd}]]
-        puts [format "setup_%s_ns = %.5f" $edge [dict get $times $edge]]
+        puts [format "setup_%s_ns = %.5f" $edge [lindex [dict get $tables $edge] 0 0]]
     }
 } message]} {
     puts stderr $message

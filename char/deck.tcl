@@ -69,9 +69,11 @@ proc vusa::char::settle {load} {
     return [expr {$settle_ns + $settle_ns_pf * $load}]
 }
 
-# PWL list of an input that starts low, rises at t0 and falls at t1, ns
-proc vusa::char::pulse_pwl {vdd ramp t0 t1 stop} {
-    return [format "0 0 %.6gn 0 %.6gn %s %.6gn %s %.6gn 0 %.6gn 0" \
+# PWL list of an input that starts high, falls at start, rises at t0
+# and falls again at t1, ns
+proc vusa::char::pulse_pwl {vdd ramp start t0 t1 stop} {
+    return [format "0 %s %.6gn %s %.6gn 0 %.6gn 0 %.6gn %s %.6gn %s %.6gn 0 %.6gn 0" \
+        $vdd $start $vdd [expr {$start + $ramp}] \
         $t0 [expr {$t0 + $ramp}] $vdd $t1 $vdd [expr {$t1 + $ramp}] $stop]
 }
 
@@ -84,6 +86,11 @@ proc vusa::char::pulse_pwl {vdd ramp t0 t1 stop} {
 # and sense) carries the point's load. Each point prints, per edge, the
 # delay, slew and end level of each output, and the supply charge, the
 # supply current just before the edge and the input charge.
+#
+# The pin starts high and falls once before the measured edges, so that
+# each of them starts from a state reached by switching. An inner node
+# between devices that are off keeps the charge that switching left on
+# it, which the operating point does not give.
 proc vusa::char::arc_deck {title corner netlist cell pin state points outputs} {
     variable slews
     variable loads
@@ -107,13 +114,14 @@ proc vusa::char::arc_deck {title corner netlist cell pin state points outputs} {
         set slew [lindex $slews $i]
         set load [lindex $loads $j]
         set r    [ramp $slew]
-        set t0   0.1
-        set t1   [expr {$t0 + $r + [settle $load]}]
-        set stop [expr {$t1 + $r + [settle $load]}]
+        set step [expr {$r + [settle $load]}]
+        set t0   [expr {0.1 + $step}]
+        set t1   [expr {$t0 + $step}]
+        set stop [expr {$t1 + $step}]
         foreach output [dict keys $outputs] {
             lappend lines "alter cl_[string tolower $output] = ${load}p"
         }
-        lappend lines "alter @v$p\[pwl\] = \[ [pulse_pwl $vdd $r $t0 $t1 $stop] \]"
+        lappend lines "alter @v$p\[pwl\] = \[ [pulse_pwl $vdd $r 0.1 $t0 $t1 $stop] \]"
         lappend lines [format "tran 10p %.6gn 0 1n" $stop]
         set echo "echo vusa $i $j"
         foreach edge {1 2} start [list $t0 $t1] end [list $t1 $stop] {
@@ -137,9 +145,9 @@ proc vusa::char::arc_deck {title corner netlist cell pin state points outputs} {
     return "[join $lines \n]\n"
 }
 
-# Measures of one output edge: input crossing to output crossing at half
-# supply, output slew between the kit's thresholds, and the output level
-# just before the end of the edge's window
+# Measures of one output edge in the window from start to end: input
+# crossing to output crossing at half supply, output slew between the
+# kit's thresholds, and the output level just before the window ends
 proc vusa::char::output_measures {tag pin output in out vdd start end} {
     variable slew_low
     variable slew_high
@@ -154,7 +162,7 @@ proc vusa::char::output_measures {tag pin output in out vdd start end} {
     set td [format %.6gn $start]
     set at [format %.6gn [expr {$end - 0.01}]]
     return [list \
-        "meas tran d$tag trig v($pin) val=$half $in=1 targ v($output) val=$half td=$td $out=1" \
+        "meas tran d$tag trig v($pin) val=$half td=$td $in=1 targ v($output) val=$half td=$td $out=1" \
         "meas tran s$tag trig v($output) val=$first td=$td $out=1 targ v($output) val=$second td=$td $out=1" \
         "meas tran v$tag find v($output) at=$at"]
 }

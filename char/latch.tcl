@@ -11,10 +11,14 @@ namespace eval vusa::char {
     variable search_steps  14
 
     # Stated constraint beyond the bisected boundary: a fixed part (ns)
-    # and a share of the boundary, so that the latch resolves well within
-    # a clock step at the stated value
+    # and a share of the boundary
     variable margin_ns     0.005
     variable margin_share  0.03
+
+    # Flat clock-low phase that every constraint trial starts with, the
+    # old level held (ns). The keeper's middle nodes reach their clocked
+    # levels in it, which the operating point with CLK high does not give.
+    variable clocked_low   5.0
 
     # Output load of the constraint runs (pF); QN is buffered from the
     # storage node, which the 0.3 pF setup bench confirms
@@ -89,15 +93,17 @@ proc vusa::char::latch_netlist_lines {title corner cell} {
 }
 
 # Setup or hold of D against the falling CLK, D rising (edge rise) or
-# falling (fall), at every point of the constraint grid. The trial at x
-# moves D's half-supply crossing to x before (setup) or after (hold) the
-# clock's.
+# falling (fall), at every point of the constraint grid. CLK starts high
+# with D at the old level, and falls and rises once before the closing
+# edge. The trial at x moves D's half-supply crossing to x before
+# (setup) or after (hold) the closing edge's.
 proc vusa::char::constraint_deck {title corner cell kind edge} {
     variable constraint_slews
     variable constraint_load
     variable search_low
     variable search_high
     variable search_steps
+    variable clocked_low
     set vdd [dict get $corner vdd]
     set old [expr {$edge eq "rise" ? 0 : $vdd}]
     set new [expr {$edge eq "rise" ? $vdd : 0}]
@@ -113,15 +119,20 @@ proc vusa::char::constraint_deck {title corner cell kind edge} {
         for {set k 0} {$k < [llength $constraint_slews]} {incr k} {
             set rd [ramp [lindex $constraint_slews $i]]
             set rc [ramp [lindex $constraint_slews $k]]
-            set clock [expr {0.2 + $rc + $rd + abs($search_low) + $search_high}]
+            set fall  0.2
+            set rise  [expr {$fall + $rc + $clocked_low}]
+            set high  [expr {$rise + $rc}]
+            set clock [expr {$high + 0.2 + $rc + $rd + abs($search_low) + $search_high}]
             set stop  [expr {$clock + $rc + $rd + abs($search_low) + $search_high + 5.0}]
             set sign  [expr {$kind eq "setup" ? -1 : 1}]
+            set history [format "%.6gn %s %.6gn 0 %.6gn 0 %.6gn %s" \
+                $fall $vdd [expr {$fall + $rc}] $rise $high $vdd]
             set trial [list \
                 "let d_mid = [format %.6g [expr {$clock * 1e-9}]] + $sign * x" \
                 "let d_start = d_mid - [format %.6g [expr {$rd * 0.5e-9}]]" \
                 "let d_end = d_mid + [format %.6g [expr {$rd * 0.5e-9}]]" \
                 "alter @vd\[pwl\] = \[ 0 $old \$&d_start $old \$&d_end $new [format %.6gn $stop] $new \]" \
-                "alter @vclk\[pwl\] = \[ 0 $vdd [format %.6gn [expr {$clock - $rc / 2.0}]] $vdd\
+                "alter @vclk\[pwl\] = \[ 0 $vdd $history [format %.6gn [expr {$clock - $rc / 2.0}]] $vdd\
                     [format %.6gn [expr {$clock + $rc / 2.0}]] 0 [format %.6gn $stop] 0 \]" \
                 {*}[trial_end $stop $test]]
             lappend lines {*}[bisection "$i $k" [format %.6g [expr {$search_low * 1e-9}]] \
@@ -133,7 +144,8 @@ proc vusa::char::constraint_deck {title corner cell kind edge} {
 }
 
 # Least high pulse of CLK, measured between half-supply crossings, that
-# stores new data, for each clock slew and each level stored
+# stores new data, for each clock slew and each level stored. The old
+# level is held through a clock-low phase before the pulse.
 proc vusa::char::pulse_deck {title corner cell} {
     variable constraint_slews
     variable constraint_load
@@ -141,6 +153,7 @@ proc vusa::char::pulse_deck {title corner cell} {
     variable pulse_high
     variable search_steps
     variable quick
+    variable clocked_low
     set vdd [dict get $corner vdd]
     set lines [latch_netlist_lines $title $corner $cell]
     lappend lines "alter cl_qn = ${constraint_load}p"
@@ -149,12 +162,12 @@ proc vusa::char::pulse_deck {title corner cell} {
         set rc [ramp [lindex $constraint_slews $k]]
         foreach level {0 1} {
             # D first stores the complement of level, then moves to the
-            # data that the pulse must store
+            # data that the pulse must store late in the clock-low phase
             set first  [expr {$level ? $vdd : 0}]
             set second [expr {$level ? 0 : $vdd}]
             set closed [expr {0.5 + $rc}]
-            set data   [expr {$closed + 0.5}]
-            set rise   [expr {$data + 0.5 + $rc}]
+            set rise   [expr {$closed + $clocked_low + $rc / 2.0}]
+            set data   [expr {$rise - $rc / 2.0 - 0.5}]
             set stop   [expr {$rise + $pulse_high + $rc + 5.0}]
             set qn_end [expr {$level ? "qn_end > [expr {$vdd / 2.0}]" : "qn_end < [expr {$vdd / 2.0}]"}]
             set r  [format %.6g [expr {$rc * 1e-9}]]
@@ -212,10 +225,8 @@ proc vusa::char::clock_deck {title corner cell} {
             [format "tran 10p %.6gn 0 1n" $stop]
         set echo "echo vusa $i $j"
         foreach edge {1 2} start [list $open1 $open2] end [list $close2 $stop] out {rise fall} {
-            set measures [output_measures ${edge}_qn clk qn rise $out $vdd $start $end]
-            # The clock's edge is its first rising crossing after start
-            lset measures 0 [regsub {rise=1} [lindex $measures 0] "rise=1 td=[format %.6gn $start]"]
-            lappend lines {*}$measures {*}[supply_measures $edge clk $start $end]
+            lappend lines {*}[output_measures ${edge}_qn clk qn rise $out $vdd $start $end] \
+                {*}[supply_measures $edge clk $start $end]
             foreach name {d s v} {
                 append echo " $name${edge}_qn=\$&$name${edge}_qn"
             }

@@ -542,6 +542,92 @@ foreach corner {typ_1p20V_25C slow_1p08V_125C} {
 }
 
 # ----------------------------------------------------------------------------
+# Histories of the decks
+# ----------------------------------------------------------------------------
+
+# Times (ns) and levels of the first PWL of a source in a deck, up to the
+# first vector; plain numbers are seconds
+proc pwl_of {deck source} {
+    regexp -line "^alter @$source\\\[pwl\\\] = \\\[ (.*) \\\]" $deck -> body
+    set points {}
+    foreach {time level} $body {
+        if {[string match {$*} $time] || [string match {$*} $level]} {
+            break
+        }
+        set time [expr {[string match *n $time] ? [string trimright $time n] : $time * 1e9}]
+        lappend points $time [expr {double($level)}]
+    }
+    return $points
+}
+
+# Half-supply crossings of a PWL list, as {time way} pairs
+proc crossings {points vdd} {
+    set half [expr {$vdd / 2.0}]
+    set found {}
+    foreach {t0 v0} [lrange $points 0 end-2] {t1 v1} [lrange $points 2 end] {
+        if {$t1 eq ""} {
+            break
+        }
+        if {($v0 - $half) * ($v1 - $half) < 0 || ($v1 == $half && $v0 != $half)} {
+            lappend found [format %.4f [expr {$t0 + ($half - $v0) * ($t1 - $t0) / ($v1 - $v0)}]] \
+                [expr {$v1 > $v0 ? "rise" : "fall"}]
+        }
+    }
+    return $found
+}
+
+# The latch's netlist where the characteriser looks for it, as a stand-in
+proc stand_in_latch {} {
+    set path [vusa::char::netlist vusa_latch_c2mos_1]
+    file mkdir [file dirname $path]
+    write_text $path ".subckt vusa_latch_c2mos_1 D CLK QN VDD VSS\n.ends\n"
+    return vusa_latch_c2mos_1
+}
+
+# The measured rise starts its window at t0 and the fall at t1, for the
+# input's crossing too; the pin's first fall lies before both
+test char-7.1 {arc deck: the pin starts high and falls once before the measured edges} -body {
+    set corner [typical]
+    set deck [vusa::char::arc_deck title $corner $kit_netlist $inverter A {} {{0 0}} {Y negative}]
+    set r    [vusa::char::ramp [lindex $vusa::char::slews 0]]
+    set step [expr {$r + [vusa::char::settle [lindex $vusa::char::loads 0]]}]
+    set trig {trig v\(a\) val=\S+ td=([0-9.e+-]+)n}
+    regexp -line "^meas tran d1_y $trig rise=1 targ .* td=(\\S+)n fall=1" $deck -> td1 target1
+    regexp -line "^meas tran d2_y $trig fall=1 targ .* td=(\\S+)n rise=1" $deck -> td2 target2
+    set points [pwl_of $deck va]
+    list [format %.2f [lindex $points 1]] [lmap {time way} [crossings $points 1.2] {set way}] \
+        [expr {abs($td1 - 0.1 - $step) < 1e-4}] [expr {abs($td2 - $td1 - $step) < 1e-4}] \
+        [expr {[lindex [crossings $points 1.2] 0] < $td1}] [expr {$target1 == $td1 && $target2 == $td2}]
+} -result {1.20 {fall rise fall} 1 1 1 1}
+
+test char-7.2 {constraint deck: CLK falls and rises once, D at the old level, before the closing edge} -body {
+    set corner [typical]
+    set deck [vusa::char::constraint_deck title $corner [stand_in_latch] setup fall]
+    set clock [pwl_of $deck vclk]
+    set rc [vusa::char::ramp [lindex $vusa::char::constraint_slews 0]]
+    lassign [crossings $clock 1.2] first - rise - closing
+    regexp -line {^let d_mid = ([0-9.e+-]+) \+ -1 \* x} $deck -> mid
+    regexp -line {^alter @vd\[pwl\] = \[ 0 (\S+) \$&d_start (\S+) } $deck -> start_level old_level
+    list [format %.2f [lindex $clock 1]] [lmap {time way} [crossings $clock 1.2] {set way}] \
+        [format %.4f [expr {$rise - $first - $rc}]] [format %.4f [expr {$mid * 1e9 - $closing}]] \
+        [format %.2f $start_level] [format %.2f $old_level]
+} -result [list 1.20 {fall rise fall} [format %.4f $vusa::char::clocked_low] 0.0000 1.20 1.20]
+
+# The first pulse stores QN low: D holds its old level 0 until half a
+# nanosecond before the pulse starts
+test char-7.3 {pulse deck: the clock-low phase holds the old level before D moves} -body {
+    set corner [typical]
+    set deck [vusa::char::pulse_deck title $corner [stand_in_latch]]
+    set clock [pwl_of $deck vclk]
+    set data  [pwl_of $deck vd]
+    set closed [lindex $clock 4]
+    set start  [lindex $clock 6]
+    list [lmap {time level} $clock {format %.2f $level}] [format %.4f [expr {$start - $closed}]] \
+        [format %.2f [lindex $data 1]] [format %.2f [lindex $data 3]] \
+        [format %.4f [expr {$start - [lindex $data 2]}]]
+} -result [list {1.20 1.20 0.00 0.00} [format %.4f $vusa::char::clocked_low] 0.00 0.00 0.5000]
+
+# ----------------------------------------------------------------------------
 
 file delete -force $scratch
 cleanupTests

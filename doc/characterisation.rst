@@ -47,8 +47,11 @@ pins) for setup and hold.
 
 Each input pin is toggled, rising then falling, with the other inputs held
 in one side state, and every output that follows the pin in that state is
-measured with the point's load. An output that does not end each edge
-within 10 % of its rail stops the characterisation.
+measured with the point's load. The pin starts high and falls once before
+the measured edges, so that each measured edge starts from a state reached
+by switching, with the charge that switching leaves on inner nodes between
+devices that are off. An output that does not end each edge within 10 % of
+its rail stops the characterisation.
 
 The arcs are taken in two passes. The first runs every side state of every
 pin at two points, the fastest input into the least load and the slowest
@@ -74,12 +77,23 @@ is low, and QN rises on one rising edge of CLK and falls on the next.
 Setup and hold of D against the falling edge of CLK, and the least high
 pulse of CLK that stores new data, are found by bisection, 14 steps over a
 fixed range (-2 to 3 ns for setup and hold, 0.005 to 3 ns for the pulse),
-with QN at 0.001 pF. A trial passes where QN holds the level that the
-trial asks for at its end, at least 5 ns after its last edge. A point whose search range does
-not hold the boundary stops the characterisation. Each value is written
-5 ps plus 3 % of its size beyond the boundary found, so that the latch
-resolves within a short clock step at the stated value. The pulse width is
-the greater of the two levels stored.
+with QN at 0.001 pF. Every trial starts from a latch that has been clocked.
+CLK is high with D at the old level at the operating point, and then stays
+low for 5 ns with the old level held before the edges of the trial. A trial
+passes where QN holds the level that the trial asks for at its end, at
+least 5 ns after its last edge. A point whose search range does not hold
+the boundary stops the characterisation. Each value is written 5 ps plus
+3 % of its size beyond the boundary found. The pulse width is the greater
+of the two levels stored.
+
+The clock cycle matters because of the keeper's middle nodes. While CLK is
+low, the keeper device next to X conducts and takes the middle node of its
+stack to the level of X. When CLK falls again, that node shares its charge
+with X just as X must take the new level, so a latch in use needs a longer
+setup than one started from an operating point with CLK high, and a
+shorter hold. The setup_load bench of the sign-off checks that a clocked
+latch stores each level at the stated setup time of the four corner points
+of the grid, with QN at 0.001 and 0.3 pF.
 
 4. Capacitance, Leakage and Energy
 ----------------------------------

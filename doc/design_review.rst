@@ -154,6 +154,12 @@ or run exists and is part of CI; a row that names a stage is still open.
      - The faults check on every landing, with its core-minutes recorded per
        stage, the design faults included. The junction cap comes with the
        cells of stage 6.
+   * - R13
+     - M
+     - Trials from an operating point with CLK high stated a falling-D
+       setup that a clocked latch does not meet.
+     - Trials start after one clock cycle, arcs after one pin toggle.
+     - Spec rows of setup_load and walked_state.
 
 2. Cases from the second review
 -------------------------------
@@ -178,9 +184,10 @@ adders exist.
        fed from the storage node, or the search is run at the largest QN
        load.
      - QN is buffered from the storage node. The setup_load bench of the
-       sign-off stores each level over the opposite one with QN at 0.3 pF and
-       D moving a picosecond earlier than the Liberty setup time, at both
-       corners (spec rows latch_setup_load_low and latch_setup_load_high).
+       sign-off stores each level over the opposite one in a latch clocked
+       once, with D moving at the Liberty setup time of the four corner
+       points of the grid and QN at 0.3 pF, at both corners (spec rows
+       latch_setup_load_low and latch_setup_load_high).
    * - S2
      - In an unbuffered adder an input pin conducts through the pass network
        to an output, which makes the input load depend on the output load,

@@ -177,7 +177,7 @@ flow log stays in ``build/block/NAME/flow.log``.
 ----------
 
 The figures below come from ``make block`` and ``make block-kit`` on the
-cells and sources of commit a03bf2a, on 2026-12-21, with the mirror adder
+cells and sources of commit 6a4a22d, on 2026-12-21, with the mirror adder
 18 sites, the SR-CPL adder 43 and the latch 15 sites wide. The kit-gate
 block is the same RTL with the platform's own synthesis (no adder map and
 the default Kogge-Stone carry map), so its explicit slices and latches
@@ -219,16 +219,16 @@ comparison is not a CI gate.
      - 0.000
      - ns
    * - Worst setup slack of flip-flops and outputs, slow corner
-     - 2.208
-     - 2.988
+     - 2.211
+     - 2.989
      - ns
    * - Worst setup slack of flip-flops and outputs, typical corner
-     - 3.258
+     - 3.259
      - 3.549
      - ns
    * - Worst hold slack, slow corner
-     - 0.225
-     - 0.222
+     - 0.224
+     - 0.223
      - ns
    * - Total power (flow report, typical)
      - 0.603

@@ -30,11 +30,11 @@ the figures below.
      - Share
      - Measured by
    * - Unit tests
-     - 0.73
+     - 0.89
      - 1
-     - 0.7
+     - 0.9
      - 2
-     - ``make unit`` at a3fd803
+     - ``make unit`` at 5a4b143
    * - Layout, schematic, LEF, Verilog and datasheet of every cell
      - 0.25
      - 5
@@ -42,11 +42,11 @@ the figures below.
      - 4
      - ``make views`` at a3fd803
    * - Width test sets, refusal cases and routing cliffs
-     - 1.848
+     - 1.429
      - 21
-     - 38.8
+     - 30.0
      - 14
-     - two-core CI at ebfb263
+     - two-core CI at 5a4b143
    * - ``signoff extract`` of every cell
      - 0.01
      - 5
@@ -54,17 +54,17 @@ the figures below.
      - 2
      - ``signoff extract`` at a3fd803
    * - Characterisation, two corners
-     - 3.51
+     - 3.53
      - 5
-     - 17.5
+     - 17.6
      - 45
-     - two-core CI at ebfb263
+     - two-core CI at 5a4b143
    * - Routed blocks
-     - 4.80
+     - 3.35
      - 4
-     - 19.2
+     - 13.4
      - 13
-     - two-core CI at ebfb263
+     - two-core CI at 5a4b143
    * - Column tests
      - 0
      - 0
@@ -72,37 +72,38 @@ the figures below.
      - 4
      - no column yet
    * - Sign-off run with its faults and benches
-     - 10.17
+     - 8.11
      - 1
-     - 10.2
+     - 8.1
      - 16
-     - two-core CI at ebfb263
+     - two-core CI at 5a4b143
    * - Total
      -
      -
-     - 87.8
+     - 71.4
      - 100
      -
 
 Two stages pass their shares and stand as pending rows. The width test
-dicts (``plan:budget:test_dicts``) spend 5.4 core-minutes in draw3, the
+dicts (``plan:budget:test_dicts``) spend 4.4 core-minutes in draw3, the
 one set that runs until its 20000 net routings are spent (Slice Template,
-Section 6.5), and 8.7 in draw4 and largest, which route only after most
-of them. The routed blocks (``plan:budget:block``) took 19.2
-core-minutes, against 15.3 in the two-core run at commit 705e822, 19.5 in
-the one at 68e0829 and 12.9 in the one at d2729ff. The cause of the spread
-was not looked into. The total is within 100.
+Section 6.5), and 6.4 in draw4 and largest, which route only after most
+of them. The routed blocks (``plan:budget:block``) took 13.4
+core-minutes, against 19.2 in the two-core run at commit ebfb263, 15.3 in
+the one at 705e822, 19.5 in the one at 68e0829 and 12.9 in the one at
+d2729ff. The cause of the spread was not looked into. The total is within
+100.
 
 2. Measured Stages
 ------------------
 
 The figures of this section come from the whole CI run on a fresh clone of
-commit ebfb263, pinned to two cores (``taskset -c 0,1``) with the machine
+commit 5a4b143, pinned to two cores (``taskset -c 0,1``) with the machine
 otherwise idle, where ``make`` prints the user and system time of each
 width test set, each group's sign-off run, each refusal case, each block,
 the characteriser, the shuttle checks and the sign-off run. The unit
-tests took 0.73 core-minutes and the views 1.24 in separate runs of
-``make unit`` and ``make views`` at commit a3fd803.
+tests took 0.89 core-minutes in a separate run of ``make unit`` at commit
+5a4b143, and the views 1.24 in one of ``make views`` at commit a3fd803.
 
 .. list-table::
    :header-rows: 1
@@ -112,25 +113,25 @@ tests took 0.73 core-minutes and the views 1.24 in separate runs of
      - Core-minutes
      - Items
    * - Width test sets, builds
-     - 32.6
+     - 25.7
      - 17 sets
    * - Width test sets, sign-off runs
-     - 4.8
+     - 3.3
      - 3 groups
    * - Refusal cases and routing cliffs
-     - 1.4
+     - 1.0
      - 4 cases
    * - Characterisation (170 ngspice runs)
-     - 17.53
+     - 17.63
      - 5 cells
-   * - Routed blocks (demo 4.9, dense 5.0, probe18 4.9, probe36 4.4)
-     - 19.2
+   * - Routed blocks (demo 3.5, dense 3.5, probe18 3.4, probe36 3.0)
+     - 13.4
      - 4 blocks
    * - Kit fill, density and antenna decks
-     - 0.26
+     - 0.18
      - 1 block
    * - Sign-off run with its 8 faults
-     - 10.17
+     - 8.11
      - 1 run
 
 2.1 Width Test Sets
@@ -140,7 +141,7 @@ Each width test set is drawn by its own Magic build under its test name
 (``vusa_t_SET``), and the sets of one group, the DPL adders, the SR-CPL
 adders and the others, are then judged together by one sign-off run of
 drc, lvs and abutment beside the tap and the kit's cells. The three runs
-took 2.28 (DPL, 7 sets drawn), 1.68 (SR-CPL, 5 sets) and 0.85
+took 1.67 (DPL, 7 sets drawn), 1.09 (SR-CPL, 5 sets) and 0.57
 core-minutes (others, 3 sets), where a run of each set on its own had
 cost 0.42 to 0.60 in the CI run at commit 1afcd23. The builds and cases
 are listed below.
@@ -155,71 +156,71 @@ are listed below.
      - Result
    * - dpl_widest
      - dpl
-     - 1.90
+     - 1.91
      - drawn, 60 sites at 0.82 um
    * - draw1
      - dpl
-     - 1.15
+     - 1.18
      - drawn, 58 sites at 0.82 um
    * - draw2
      - dpl
-     - 1.93
+     - 1.95
      - drawn, 72 sites at 0.82 um
    * - draw3
      - dpl
-     - 5.41
+     - 4.38
      - not routed, a listed miss
    * - draw4
      - dpl
-     - 4.89
+     - 3.59
      - drawn, 72 sites at 0.82 um
    * - largest
      - dpl
-     - 3.82
+     - 2.83
      - drawn, 70 sites at 0.82 um
    * - review1
      - dpl
-     - 0.69
+     - 0.51
      - not routed, a listed miss
    * - review2
      - dpl
-     - 1.92
+     - 1.41
      - drawn, 70 sites at 0.82 um
    * - smallest
      - dpl
-     - 0.55
+     - 0.36
      - drawn, 48 sites at 0.82 um
    * - srcpl_draw1
      - srcpl
-     - 1.77
+     - 1.31
      - drawn, 49 sites at 0.82 um
    * - srcpl_draw2
      - srcpl
-     - 1.61
+     - 1.21
      - drawn, 65 sites at 0.82 um
    * - srcpl_largest
      - srcpl
-     - 3.86
+     - 2.74
      - drawn, 70 sites at 0.82 um
    * - srcpl_smallest
      - srcpl
-     - 0.65
+     - 0.47
      - drawn, 43 sites at 0.82 um
    * - srcpl_widest
      - srcpl
-     - 1.49
+     - 1.18
      - drawn, 55 sites at 0.82 um
    * - latch_dynamic
      - other
-     - 0.04
+     - 0.03
      - drawn, 8 sites at 0.51 um
    * - latch_largest
      - other
-     - 0.05
+     - 0.03
      - drawn, 18 sites at 0.51 um
    * - mirror_largest
      - other
-     - 0.85
+     - 0.57
      - drawn, 37 sites at 0.82 um
    * - dpl_past_widest
      - refusal
@@ -227,21 +228,21 @@ are listed below.
      - refused before routing
    * - srcpl_past_widest
      - refusal
-     - 0.01
+     - 0.02
      - refused before routing
    * - dpl_cliff
      - cliff
-     - 0.97
+     - 0.70
      - not routed
    * - srcpl_cliff
      - cliff
-     - 0.43
+     - 0.27
      - not routed
 
-A set that routes at 0.82 um costs 0.5 to 4.9 core-minutes to build,
+A set that routes at 0.82 um costs 0.4 to 3.6 core-minutes to build,
 because the adders are first placed and given up at the three narrower
 pitches, and the widest sets then try several placements and orders of
-gap rows. draw3, which does not route, costs 5.4. review1 and the two
+gap rows. draw3, which does not route, costs 4.4. review1 and the two
 cliffs, which are placed in over 72 sites at 0.82 um, are given up after
 the narrower pitches. The refusal cases cost almost nothing, because they
 are refused before any routing.
@@ -307,6 +308,11 @@ plus system time of the whole run.
      - 2,775
      - 46.3
      - 90.7
+   * - 5a4b143
+     - 2 (``taskset -c 0,1``), machine otherwise idle
+     - 2,214
+     - 36.9
+     - 72.6
 
 The run at ebfb263 holds every stage of stage 4c with the last-pitch
 sequence of routing attempts and 20000 net routings a slice, and ends in
@@ -315,6 +321,15 @@ cores. Against the run at 705e822 (39.4 minutes), its width test sets
 took 3.7 core-minutes more, and its characterisation, blocks and sign-off
 run 9.9 more with the same cells; the cause of the second was not looked
 into.
+The run at 5a4b143 characterises every arc from a switched state and
+every latch trial from a latch clocked once (Characterisation, Sections 2
+and 3), and ends in 36.9 minutes. Every stage but the characterisation
+took a fifth to a third less than at ebfb263, and the characterisation
+about the same. Run side by side, each pinned to two cores of its own,
+``make lib`` took 13.07 core-minutes at 7f738ec and 19.80 at 5a4b143, so
+the change costs about half as much again in characterisation. The
+shorter stages suggest that the machine ran faster in that run, and the
+cause was not looked into.
 The run at 8c4c337, whose sets still had 16000 net routings each, took
 54.2 minutes while a widest-width search and a second build ran on the
 other six cores. Other work ran on the remaining cores during the earlier

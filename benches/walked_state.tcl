@@ -41,8 +41,9 @@ proc liberty_entries {path cell output pin when} {
     set pin_end [string first "pin (" $text [expr {$pin_start + 1}]]
     set text [string range $text $pin_start [expr {$pin_end < 0 ? "end" : $pin_end}]]
     set found {}
-    foreach chunk [lrange [split [string map {"timing ()" \x01} $text] \x01] 1 end] {
-        if {[regexp {related_pin : "([^"]*)";} $chunk -> related] && $related eq $pin
+    foreach chunk [split [string map {"timing ()" \x01T "internal_power ()" \x01P} $text] \x01] {
+        if {[string index $chunk 0] eq "T"
+                && [regexp {related_pin : "([^"]*)";} $chunk -> related] && $related eq $pin
                 && [regexp {when : "([^"]*)";} $chunk -> condition] && $condition eq $when} {
             lappend found $chunk
         }

@@ -36,8 +36,9 @@ proc entries {path} {
 # Liberty
 # ----------------------------------------------------------------------------
 
-# The small Liberty holds the same when under pin B and under CO, and a
-# group of A without a when, each with other values
+# The small Liberty holds the same when under pin B and under CO, a group
+# of A without a when, each with other values, and after that one a power
+# group of A with the same when
 test walked-1.1 {the group of S from A with its when, not B's, CO's or the default} -body {
     entries $small
 } -result {cell_fall 0.311 fall_transition 0.0411}

@@ -4,21 +4,6 @@ library (walked) {
     pin (S) {
       direction : output;
       timing () {
-        related_pin : "A";
-        timing_sense : non_unate;
-        cell_fall (TIMING_DELAY_7x7) {
-          values ( \
-            "0.911, 0.9, 0.9", \
-            "0.9, 0.9, 0.9" \
-          );
-        }
-        fall_transition (TIMING_DELAY_7x7) {
-          values ( \
-            "0.811, 0.8, 0.8" \
-          );
-        }
-      }
-      timing () {
         related_pin : "B";
         when : "B&!CI";
         cell_fall (TIMING_DELAY_7x7) {
@@ -62,6 +47,30 @@ library (walked) {
         fall_transition (TIMING_DELAY_7x7) {
           values ( \
             "0.111, 0.1" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "A";
+        timing_sense : non_unate;
+        cell_fall (TIMING_DELAY_7x7) {
+          values ( \
+            "0.911, 0.9, 0.9", \
+            "0.9, 0.9, 0.9" \
+          );
+        }
+        fall_transition (TIMING_DELAY_7x7) {
+          values ( \
+            "0.811, 0.8, 0.8" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        when : "B&!CI";
+        fall_power (PASSIVE_7) {
+          values ( \
+            "0.0022, 0.002" \
           );
         }
       }

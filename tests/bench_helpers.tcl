@@ -24,6 +24,51 @@ proc write_text {path text} {
     close $fh
 }
 
+# Times of a PWL source of a deck, in ns, and its levels
+proc pwl_points {text source} {
+    regexp -line "^$source \\S+ 0 pwl\\((\[^)\]*)\\)" $text -> body
+    set points {}
+    foreach {time level} $body {
+        lappend points [expr {[string trimright $time n] + 0.0}] $level
+    }
+    return $points
+}
+
+# Times at which a PWL list crosses half of vdd going the given way
+proc crossings {points vdd way} {
+    set half [expr {$vdd / 2.0}]
+    set times {}
+    foreach {t0 v0} [lrange $points 0 end-2] {t1 v1} [lrange $points 2 end] {
+        if {$t1 eq ""} {
+            break
+        }
+        if {($way eq "fall" && $v0 > $half && $v1 <= $half)
+                || ($way eq "rise" && $v0 < $half && $v1 >= $half)} {
+            lappend times [expr {$t0 + ($half - $v0) * ($t1 - $t0) / ($v1 - $v0)}]
+        }
+    }
+    return $times
+}
+
+# Empty subcircuit of the latch under the scratch folder, for deck text
+proc stand_in_netlist {} {
+    global scratch cell
+    set path [file join $scratch latch.spice]
+    write_text $path ".subckt $cell D CLK QN VDD VSS\n.ends\n"
+    return $path
+}
+
+# Rows of a constraint table of the latch's D group of a timing type,
+# read straight from the Liberty text
+proc rows_of {path type edge} {
+    global cell
+    set text [slurp $path]
+    set group [string first "timing_type : $type;" $text [string first "cell ($cell)" $text]]
+    set values [string first "values (" $text [string first "${edge}_constraint (" $text $group]]
+    set body [string range $text $values [string first ");" $text $values]]
+    return [lmap {-> row} [regexp -all -inline {"([^"]*)"} $body] {split [string map {" " ""} $row] ,}]
+}
+
 # A run folder under the scratch folder with the kit's .spiceinit and a
 # header of the kit's models at a process and temperature. Returns the
 # header's path.
@@ -70,4 +115,18 @@ proc bench_command {bench case} {
         cd $here
     }
     return [list $code [lindex [split $output \n] 0]]
+}
+
+# High or low QN after the bench's deck runs on the library schematic
+# at the typical corner, D offset ns from the closing edge as the bench
+# takes it
+proc schematic_level {name offset edge} {
+    global cell root
+    set header [model_folder $name tt 25]
+    set log [run_folder [file dirname $header] [deck 1.2 $header \
+        [file join $root views spice $cell.spice] $cell $offset $edge 0.0186 0.0186 0.001]]
+    if {![regexp -line {^qn_end\s*=\s*(\S+)} $log -> level]} {
+        error "no QN level in $name"
+    }
+    return [expr {$level > 0.6 ? "high" : "low"}]
 }

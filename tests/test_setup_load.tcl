@@ -43,57 +43,14 @@ proc marked {name edge index row {from ""}} {
     return $path
 }
 
-# A constraint table's rows read straight from the Liberty text
-proc rows_of {path edge} {
-    global cell
-    set text [slurp $path]
-    set group [string first "timing_type : setup_falling;" $text [string first "cell ($cell)" $text]]
-    set values [string first "values (" $text [string first "${edge}_constraint (" $text $group]]
-    set body [string range $text $values [string first ");" $text $values]]
-    return [lmap {-> row} [regexp -all -inline {"([^"]*)"} $body] {split [string map {" " ""} $row] ,}]
-}
-
-# Times of a PWL source of the deck, in ns, and its levels
-proc pwl_points {text source} {
-    regexp -line "^$source \\S+ 0 pwl\\((\[^)\]*)\\)" $text -> body
-    set points {}
-    foreach {time level} $body {
-        lappend points [expr {[string trimright $time n] + 0.0}] $level
-    }
-    return $points
-}
-
-# Times at which a PWL list crosses half of vdd going the given way
-proc crossings {points vdd way} {
-    set half [expr {$vdd / 2.0}]
-    set times {}
-    foreach {t0 v0} [lrange $points 0 end-2] {t1 v1} [lrange $points 2 end] {
-        if {$t1 eq ""} {
-            break
-        }
-        if {($way eq "fall" && $v0 > $half && $v1 <= $half)
-                || ($way eq "rise" && $v0 < $half && $v1 >= $half)} {
-            lappend times [expr {$t0 + ($half - $v0) * ($t1 - $t0) / ($v1 - $v0)}]
-        }
-    }
-    return $times
-}
-
-proc stand_in_netlist {} {
-    global scratch cell
-    set path [file join $scratch latch.spice]
-    write_text $path ".subckt $cell D CLK QN VDD VSS\n.ends\n"
-    return $path
-}
-
 # ----------------------------------------------------------------------------
 # Liberty
 # ----------------------------------------------------------------------------
 
 test setup-1.1 {tables hold the setup group's rows, rise and fall} -body {
     set tables [setup_tables $typical $cell]
-    list [expr {[dict get $tables rise] eq [rows_of $typical rise]}] \
-        [expr {[dict get $tables fall] eq [rows_of $typical fall]}] \
+    list [expr {[dict get $tables rise] eq [rows_of $typical setup_falling rise]}] \
+        [expr {[dict get $tables fall] eq [rows_of $typical setup_falling fall]}] \
         [llength [dict get $tables rise]] [llength [lindex [dict get $tables fall] 3]]
 } -result {1 1 4 4}
 
@@ -181,20 +138,9 @@ test setup-3.2 {one clock cycle with D at the old level comes before the trial} 
 # Runs on the schematic
 # ----------------------------------------------------------------------------
 
-# The typical corner's models around the library schematic: D a
-# nanosecond early stores the new level, D half a nanosecond after the
-# closing edge leaves the old one, in the bench's own deck
-proc schematic_level {name setup edge} {
-    global cell root
-    set header [model_folder $name tt 25]
-    set log [run_folder [file dirname $header] [deck 1.2 $header \
-        [file join $root views spice $cell.spice] $cell $setup $edge 0.0186 0.0186 0.001]]
-    if {![regexp -line {^qn_end\s*=\s*(\S+)} $log -> level]} {
-        error "no QN level in $name"
-    }
-    return [expr {$level > 0.6 ? "high" : "low"}]
-}
-
+# The library schematic at the typical corner, in the bench's own deck:
+# D a nanosecond early stores the new level, D half a nanosecond after
+# the closing edge leaves the old one
 test setup-4.1 {D rising early stores QN low, late leaves it high} -body {
     list [schematic_level rise_early 1.0 rise] [schematic_level rise_late -0.5 rise]
 } -result {low high}

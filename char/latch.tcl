@@ -93,17 +93,23 @@ proc vusa::char::latch_netlist_lines {title corner cell} {
 }
 
 # Setup or hold of D against the falling CLK, D rising (edge rise) or
-# falling (fall), at every point of the constraint grid. CLK starts high
-# with D at the old level, and falls and rises once before the closing
-# edge. The trial at x moves D's half-supply crossing to x before
-# (setup) or after (hold) the closing edge's.
-proc vusa::char::constraint_deck {title corner cell kind edge} {
+# falling (fall), at every point of the constraint grid, after one of
+# two clock histories. A clocked trial starts with CLK high and D at the
+# old level, and CLK falls and rises once before the closing edge. A
+# transparent trial starts from the operating point with CLK high, which
+# is where a long CLK-high phase ends. The trial at x moves D's
+# half-supply crossing to x before (setup) or after (hold) the closing
+# edge's.
+proc vusa::char::constraint_deck {title corner cell kind edge history} {
     variable constraint_slews
     variable constraint_load
     variable search_low
     variable search_high
     variable search_steps
     variable clocked_low
+    if {$history ni {clocked transparent}} {
+        return -code error "char: unknown clock history $history"
+    }
     set vdd [dict get $corner vdd]
     set old [expr {$edge eq "rise" ? 0 : $vdd}]
     set new [expr {$edge eq "rise" ? $vdd : 0}]
@@ -122,17 +128,18 @@ proc vusa::char::constraint_deck {title corner cell kind edge} {
             set fall  0.2
             set rise  [expr {$fall + $rc + $clocked_low}]
             set high  [expr {$rise + $rc}]
-            set clock [expr {$high + 0.2 + $rc + $rd + abs($search_low) + $search_high}]
+            set start [expr {$history eq "clocked" ? $high : 0.0}]
+            set clock [expr {$start + 0.2 + $rc + $rd + abs($search_low) + $search_high}]
             set stop  [expr {$clock + $rc + $rd + abs($search_low) + $search_high + 5.0}]
             set sign  [expr {$kind eq "setup" ? -1 : 1}]
-            set history [format "%.6gn %s %.6gn 0 %.6gn 0 %.6gn %s" \
-                $fall $vdd [expr {$fall + $rc}] $rise $high $vdd]
+            set cycle [expr {$history eq "clocked" ? [format "%.6gn %s %.6gn 0 %.6gn 0 %.6gn %s" \
+                $fall $vdd [expr {$fall + $rc}] $rise $high $vdd] : ""}]
             set trial [list \
                 "let d_mid = [format %.6g [expr {$clock * 1e-9}]] + $sign * x" \
                 "let d_start = d_mid - [format %.6g [expr {$rd * 0.5e-9}]]" \
                 "let d_end = d_mid + [format %.6g [expr {$rd * 0.5e-9}]]" \
                 "alter @vd\[pwl\] = \[ 0 $old \$&d_start $old \$&d_end $new [format %.6gn $stop] $new \]" \
-                "alter @vclk\[pwl\] = \[ 0 $vdd $history [format %.6gn [expr {$clock - $rc / 2.0}]] $vdd\
+                "alter @vclk\[pwl\] = \[ 0 $vdd $cycle [format %.6gn [expr {$clock - $rc / 2.0}]] $vdd\
                     [format %.6gn [expr {$clock + $rc / 2.0}]] 0 [format %.6gn $stop] 0 \]" \
                 {*}[trial_end $stop $test]]
             lappend lines {*}[bisection "$i $k" [format %.6g [expr {$search_low * 1e-9}]] \
@@ -363,8 +370,12 @@ proc vusa::char::latch_grid_runs {cell corner} {
             deck [pulse_deck "$cell high pulse width of CLK, $name" $corner $cell]]]
     foreach kind {setup hold} {
         foreach edge {rise fall} {
-            lappend runs [dict create pass grid name ${kind}_$edge kind $kind edge $edge \
-                deck [constraint_deck "$cell $kind of D $edge, $name" $corner $cell $kind $edge]]
+            foreach history {clocked transparent} {
+                lappend runs [dict create pass grid name ${kind}_${edge}_$history kind $kind \
+                    edge $edge history $history \
+                    deck [constraint_deck "$cell $kind of D $edge, $history, $name" \
+                        $corner $cell $kind $edge $history]]
+            }
         }
     }
     return $runs
@@ -408,10 +419,14 @@ proc vusa::char::latch_leakage {cell corner run} {
     return $pairs
 }
 
-# Constraint table of a setup or hold run, rows by data slew, with the
-# margin added to each bisected boundary
-proc vusa::char::constraint_rows {cell corner run} {
+# Constraint table of a setup or hold, rows by data slew: at each point
+# the greatest bisected boundary of the runs given, one a clock history,
+# with the margin added
+proc vusa::char::constraint_rows {cell corner runs} {
     variable constraint_slews
+    if {![llength $runs]} {
+        return -code error "char: no constraint runs for $cell"
+    }
     set keys {}
     set count [llength $constraint_slews]
     for {set i 0} {$i < $count} {incr i} {
@@ -419,13 +434,20 @@ proc vusa::char::constraint_rows {cell corner run} {
             lappend keys [list $i $k]
         }
     }
-    set path [file join [run_dir $corner $cell $run] run.log]
-    set values [read_run $path $keys {low high found}]
+    set tables {}
+    foreach run $runs {
+        set path [file join [run_dir $corner $cell $run] run.log]
+        set values [read_run $path $keys {low high found}]
+        foreach key $keys {
+            dict set tables $key [dict get $run name] [boundary $path $key $values]
+        }
+    }
     set rows {}
     for {set i 0} {$i < $count} {incr i} {
         set row {}
         for {set k 0} {$k < $count} {incr k} {
-            lappend row [with_margin [boundary $path [list $i $k] $values]]
+            set boundaries [dict get $tables [list $i $k]]
+            lappend row [with_margin [dict get $boundaries [extreme $boundaries max]]]
         }
         lappend rows $row
     }
@@ -514,7 +536,8 @@ proc vusa::char::latch_liberty {cell corner area} {
         foreach edge {rise fall} {
             lappend lines {*}[index_table 8 ${edge}_constraint CONSTRAINT_4x4 \
                 $constraint_slews $constraint_slews \
-                [constraint_rows $cell $corner [find_run $grid_runs ${kind}_$edge]]]
+                [constraint_rows $cell $corner [lmap history {clocked transparent} {
+                    find_run $grid_runs ${kind}_${edge}_$history}]]]
         }
         lappend lines "      \}"
     }

@@ -77,23 +77,29 @@ is low, and QN rises on one rising edge of CLK and falls on the next.
 Setup and hold of D against the falling edge of CLK, and the least high
 pulse of CLK that stores new data, are found by bisection, 14 steps over a
 fixed range (-2 to 3 ns for setup and hold, 0.005 to 3 ns for the pulse),
-with QN at 0.001 pF. Every trial starts from a latch that has been clocked.
-CLK is high with D at the old level at the operating point, and then stays
-low for 5 ns with the old level held before the edges of the trial. A trial
-passes where QN holds the level that the trial asks for at its end, at
-least 5 ns after its last edge. A point whose search range does not hold
-the boundary stops the characterisation. Each value is written 5 ps plus
-3 % of its size beyond the boundary found. The pulse width is the greater
-of the two levels stored.
+with QN at 0.001 pF. A clocked trial starts with CLK high and D at the old
+level at the operating point, and CLK then stays low for 5 ns with the old
+level held before the edges of the trial. A transparent trial starts from
+the operating point with CLK high, which is where a long CLK-high phase
+ends. A trial passes where QN holds the level that the trial asks for at
+its end, at least 5 ns after its last edge. A point whose search range
+does not hold the boundary stops the characterisation. Each setup and hold
+is the greater of the boundaries of a clocked and a transparent trial,
+written 5 ps plus 3 % of its size beyond it. The pulse width is found in
+clocked trials only, and is the greater of the two levels stored.
 
-The clock cycle matters because of the keeper's middle nodes. While CLK is
-low, the keeper device next to X conducts and takes the middle node of its
-stack to the level of X. When CLK falls again, that node shares its charge
-with X just as X must take the new level, so a latch in use needs a longer
-setup than one started from an operating point with CLK high, and a
-shorter hold. The setup_load bench of the sign-off checks that a clocked
-latch stores each level at the stated setup time of the four corner points
-of the grid, with QN at 0.001 and 0.3 pF.
+The clock history matters because of the keeper's middle nodes. While CLK
+is low, the keeper device next to X conducts and takes the middle node of
+its stack to the level of X. While CLK stays high, that node leaks back to
+its level at the operating point. When CLK falls, the node shares its
+charge with X just as X must take the new level, so a clocked latch needs
+the longer setup, and a latch held transparent for long the longer hold.
+The setup_load bench of the sign-off checks that a clocked latch stores
+each level at the stated setup time of the four corner points of the grid,
+with QN at 0.001 and 0.3 pF. The hold_transparent bench checks that a
+latch clocked once and then held transparent for 1 ms keeps the old level
+with D moving at the stated hold time of the same points, with QN at
+0.001 pF.
 
 4. Capacitance, Leakage and Energy
 ----------------------------------

@@ -160,6 +160,13 @@ or run exists and is part of CI; a row that names a stage is still open.
        setup that a clocked latch does not meet.
      - Trials start after one clock cycle, arcs after one pin toggle.
      - Spec rows of setup_load and walked_state.
+   * - R14
+     - M
+     - Clocked trials stated a hold that a latch held transparent for
+       milliseconds does not meet.
+     - Setup and hold are each the greater of a clocked and a transparent
+       trial.
+     - Spec rows of hold_transparent.
 
 2. Cases from the second review
 -------------------------------

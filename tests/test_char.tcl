@@ -602,7 +602,7 @@ test char-7.1 {arc deck: the pin starts high and falls once before the measured 
 
 test char-7.2 {constraint deck: CLK falls and rises once, D at the old level, before the closing edge} -body {
     set corner [typical]
-    set deck [vusa::char::constraint_deck title $corner [stand_in_latch] setup fall]
+    set deck [vusa::char::constraint_deck title $corner [stand_in_latch] setup fall clocked]
     set clock [pwl_of $deck vclk]
     set rc [vusa::char::ramp [lindex $vusa::char::constraint_slews 0]]
     lassign [crossings $clock 1.2] first - rise - closing
@@ -612,6 +612,28 @@ test char-7.2 {constraint deck: CLK falls and rises once, D at the old level, be
         [format %.4f [expr {$rise - $first - $rc}]] [format %.4f [expr {$mid * 1e9 - $closing}]] \
         [format %.2f $start_level] [format %.2f $old_level]
 } -result [list 1.20 {fall rise fall} [format %.4f $vusa::char::clocked_low] 0.0000 1.20 1.20]
+
+# The closing edge comes as long after the start as in a clocked trial
+# after its cycle, less that cycle
+test char-7.4 {constraint deck, transparent: CLK high from the operating point until the closing edge} -body {
+    set corner [typical]
+    set latch [stand_in_latch]
+    set deck [vusa::char::constraint_deck title $corner $latch hold rise transparent]
+    set clocked [vusa::char::constraint_deck title $corner $latch hold rise clocked]
+    set clock [pwl_of $deck vclk]
+    set rc [vusa::char::ramp [lindex $vusa::char::constraint_slews 0]]
+    lassign [crossings $clock 1.2] closing
+    lassign [crossings [pwl_of $clocked vclk] 1.2] - - - - clocked_closing
+    regexp -line {^let d_mid = ([0-9.e+-]+) \+ 1 \* x} $deck -> mid
+    regexp -line {^alter @vd\[pwl\] = \[ 0 (\S+) \$&d_start (\S+) } $deck -> start_level old_level
+    list [format %.2f [lindex $clock 1]] [lmap {time way} [crossings $clock 1.2] {set way}] \
+        [expr {abs($clocked_closing - $closing - 0.2 - 2 * $rc - $vusa::char::clocked_low) < 1e-4}] \
+        [expr {abs($mid * 1e9 - $closing) < 1e-4}] [format %.2f $start_level] [format %.2f $old_level]
+} -result {1.20 fall 1 1 0.00 0.00}
+
+test char-7.5 {constraint deck: an unknown clock history fails} -body {
+    vusa::char::constraint_deck title [typical] [stand_in_latch] hold rise stopped
+} -returnCodes error -result {char: unknown clock history stopped}
 
 # The first pulse stores QN low: D holds its old level 0 until half a
 # nanosecond before the pulse starts
@@ -626,6 +648,71 @@ test char-7.3 {pulse deck: the clock-low phase holds the old level before D move
         [format %.2f [lindex $data 1]] [format %.2f [lindex $data 3]] \
         [format %.4f [expr {$start - [lindex $data 2]}]]
 } -result [list {1.20 1.20 0.00 0.00} [format %.4f $vusa::char::clocked_low] 0.00 0.00 0.5000]
+
+# ----------------------------------------------------------------------------
+# Constraint tables from two clock histories
+# ----------------------------------------------------------------------------
+
+# A constraint run's log under the scratch build: every grid point's
+# boundary is base ns, and the points of edits theirs instead
+proc constraint_log {name base edits} {
+    set run [dict create pass grid name $name]
+    set folder [vusa::char::run_dir [typical] vusa_latch_c2mos_1 $run]
+    file mkdir $folder
+    set count [llength $vusa::char::constraint_slews]
+    set lines {}
+    for {set i 0} {$i < $count} {incr i} {
+        for {set k 0} {$k < $count} {incr k} {
+            set value $base
+            if {[dict exists $edits "$i $k"]} {
+                set value [dict get $edits "$i $k"]
+            }
+            if {$value eq "none"} {
+                lappend lines "vusa $i $k low=0 high=0 found=0"
+            } else {
+                lappend lines [format "vusa %d %d low=%.6g high=%.6g found=1" $i $k \
+                    [expr {($value - 0.0003) * 1e-9}] [expr {$value * 1e-9}]]
+            }
+        }
+    }
+    write_text [file join $folder run.log] "[join $lines \n]\n"
+    return $run
+}
+
+proc constraint_table {runs} {
+    return [lmap row [vusa::char::constraint_rows vusa_latch_c2mos_1 [typical] $runs] {
+        lmap value $row {format %.5f $value}}]
+}
+
+# -0.0833 ns with the margin is 0.97 * -0.0833 + 0.005
+test char-8.1 {each point takes the greater boundary, both orders, with the margin} -body {
+    set clocked [constraint_log hold_fall_clocked -0.0927 {{0 0} -0.0927 {3 3} 0.020}]
+    set transparent [constraint_log hold_fall_transparent -0.0927 {{0 0} -0.0833 {3 3} 0.010}]
+    set one [constraint_table [list $clocked $transparent]]
+    set two [constraint_table [list $transparent $clocked]]
+    list [lindex $one 0 0] [lindex $one 3 3] [lindex $one 1 2] [expr {$one eq $two}]
+} -result {-0.07580 0.02560 -0.08492 1}
+
+test char-8.2 {a single run gives its own boundaries with the margin} -body {
+    set clocked [constraint_log setup_rise_clocked 0.0600 {{2 1} 0.0700}]
+    set table [constraint_table [list $clocked]]
+    list [lindex $table 0 0] [lindex $table 2 1]
+} -result {0.06680 0.07710}
+
+test char-8.3 {a point without a boundary in either run fails} -body {
+    set clocked [constraint_log setup_fall_clocked 0.0600 {}]
+    set transparent [constraint_log setup_fall_transparent 0.0500 {{1 3} none}]
+    message {constraint_table [list $clocked $transparent]}
+} -match glob -result {char: *setup_fall_transparent*run.log: point {1 3} has no boundary inside the search range}
+
+test char-8.4 {a missing run log fails} -body {
+    set clocked [constraint_log hold_rise_clocked 0.0600 {}]
+    message {constraint_table [list $clocked [dict create pass grid name hold_rise_missing]]}
+} -match glob -result {char: run output *hold_rise_missing*run.log is missing}
+
+test char-8.5 {no run fails} -body {
+    constraint_table {}
+} -returnCodes error -result {char: no constraint runs for vusa_latch_c2mos_1}
 
 # ----------------------------------------------------------------------------
 

@@ -318,28 +318,28 @@ CLK-to-QN arc of the opening edge, setup and hold of D against the falling
 CLK and the least high pulse of CLK, at both corners. Setup, hold and pulse
 width are found by bisection, 14 steps over a fixed range, with QN at
 0.001 pF, and each is stated 5 ps plus 3 % beyond the boundary found.
-Every trial starts from a latch that has been clocked, with the old level
-held through 5 ns of CLK low (Characterisation, Section 3). The datasheet
-of vusa_latch_c2mos_1 gives these figures at a stated operating point.
+Each setup and hold is the greater of the boundaries found after one clock
+cycle and from an operating point with CLK high, and the pulse width is
+found after one clock cycle (Characterisation, Section 3). The datasheet of
+vusa_latch_c2mos_1 gives these figures at a stated operating point.
 
-The clock cycle matters because of the keeper stacks. While CLK is low and
+The clock history matters because of the keeper stacks. While CLK is low and
 X is low, XM10 conducts and takes KP down towards X, and while X is high,
 XM11 takes KN up. At an operating point with CLK high both keeper devices
 next to X are off, and KP sits near VDD and KN near VSS. When CLK falls,
 XM10 and XM11 conduct again and KP or KN shares its charge with X just as
 X must take the new level, so the clocked latch needs a longer setup and
-a shorter hold than one started from an operating point. The effect is
-larger for falling D, where KP meets a rising X.
+a shorter hold than one started from an operating point. While CLK stays
+high, KP and KN leak back towards their operating-point levels, so a latch
+held transparent for long needs the longer hold. The effect is larger for
+falling D, where KP meets a rising X.
 
 QN is buffered from the storage node, and the setup_load bench of the
 sign-off checks that a latch clocked once stores each level with D moving
 at the stated setup time of the four corner points of the constraint grid,
 with QN at 0.001 pF and at 0.3 pF.
 
-The stated hold assumes that CLK has been low within the last 20 us. A
-latch held transparent for much longer lets KP relax towards its level at
-the operating point and then needs a longer hold.
-In plain ngspice runs of the extracted netlist at the slow corner and
-commit 49c4fe1, falling D at the stated hold of the grid points (0.0186,
-0.0186 ns) and (2.5074, 0.0186 ns) kept the old level after 20 us of CLK
-high and lost it after 50 us and from an operating point with CLK high.
+The stated hold serves a CLK-high phase of any length. The hold_transparent
+bench of the sign-off checks it after 1 ms of CLK high, with D moving at the
+stated hold time of the four corner points of the constraint grid and QN at
+0.001 pF.

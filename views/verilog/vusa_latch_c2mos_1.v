@@ -15,7 +15,7 @@ module vusa_latch_c2mos_1 (QN, D, CLK);
     specify
         (D => QN)                 = (0.229, 0.204);
         (posedge CLK => (QN : D)) = (0.257, 0.189);
-        $setuphold(negedge CLK, D, 0.075, -0.056);
+        $setuphold(negedge CLK, D, 0.075, -0.046);
         $width(posedge CLK, 0.089);
     endspecify
 endmodule

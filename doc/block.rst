@@ -177,7 +177,7 @@ flow log stays in ``build/block/NAME/flow.log``.
 ----------
 
 The figures below come from ``make block`` and ``make block-kit`` on the
-cells and sources of commit 6a4a22d, on 2026-12-21, with the mirror adder
+cells and sources of commit bf30211, on 2026-12-22, with the mirror adder
 18 sites, the SR-CPL adder 43 and the latch 15 sites wide. The kit-gate
 block is the same RTL with the platform's own synthesis (no adder map and
 the default Kogge-Stone carry map), so its explicit slices and latches

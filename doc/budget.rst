@@ -54,11 +54,11 @@ the figures below.
      - 2
      - ``signoff extract`` at a3fd803
    * - Characterisation, two corners
-     - 3.53
+     - 3.55
      - 5
-     - 17.6
+     - 17.8
      - 45
-     - two-core CI at 5a4b143
+     - two-core CI at b915279
    * - Routed blocks
      - 3.35
      - 4
@@ -80,7 +80,7 @@ the figures below.
    * - Total
      -
      -
-     - 71.4
+     - 71.5
      - 100
      -
 
@@ -104,6 +104,9 @@ width test set, each group's sign-off run, each refusal case, each block,
 the characteriser, the shuttle checks and the sign-off run. The unit
 tests took 0.89 core-minutes in a separate run of ``make unit`` at commit
 5a4b143, and the views 1.24 in one of ``make views`` at commit a3fd803.
+The characterisation, which now also searches each latch setup and hold
+from the operating point with CLK high, comes from the same kind of run
+on commit b915279.
 
 .. list-table::
    :header-rows: 1
@@ -121,8 +124,8 @@ tests took 0.89 core-minutes in a separate run of ``make unit`` at commit
    * - Refusal cases and routing cliffs
      - 1.0
      - 4 cases
-   * - Characterisation (170 ngspice runs)
-     - 17.63
+   * - Characterisation (178 ngspice runs, run at b915279)
+     - 17.73
      - 5 cells
    * - Routed blocks (demo 3.5, dense 3.5, probe18 3.4, probe36 3.0)
      - 13.4
@@ -313,6 +316,11 @@ plus system time of the whole run.
      - 2,214
      - 36.9
      - 72.6
+   * - b915279
+     - 2 (``taskset -c 0,1``), short single-core runs on one other core
+     - 2,058
+     - 34.3
+     - 67.2
 
 The run at ebfb263 holds every stage of stage 4c with the last-pitch
 sequence of routing attempts and 20000 net routings a slice, and ends in
@@ -330,6 +338,14 @@ about the same. Run side by side, each pinned to two cores of its own,
 the change costs about half as much again in characterisation. The
 shorter stages suggest that the machine ran faster in that run, and the
 cause was not looked into.
+The run at b915279 adds the latch's eight constraint runs from the
+operating point with CLK high and ends in 34.3 minutes. Its
+characterisation took 17.73 core-minutes in 178 runs, against 17.63 in
+170 at 5a4b143, while the runs of an eight-core ``make lib`` summed to
+19.03 after the change and 17.75 before it. The spread between runs is
+larger than the cost of the eight runs, and its cause was not looked
+into. Its blocks took 11.2 core-minutes and its width test sets 27.3, both
+less than at 5a4b143.
 The run at 8c4c337, whose sets still had 16000 net routings each, took
 54.2 minutes while a widest-width search and a second build ran on the
 other six cores. Other work ran on the remaining cores during the earlier
